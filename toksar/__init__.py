@@ -1,0 +1,1 @@
+"""toksar, a multi-port register-file column on sky130."""

@@ -1,0 +1,33 @@
+"""Corners of the locked specification."""
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+from toksar.design import ROOT
+
+LIMITS = ROOT / "signoff" / "regfile_2w4r.limits.toml"
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def load(path=LIMITS):
+    """Every [[corner]] of the limits file, in its order."""
+    table = tomllib.loads(Path(path).read_text())
+    corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in table.get("corner", [])]
+    if not corners:
+        raise ValueError(f"{path} has no [[corner]]")
+    return corners
+
+
+def by_name(name, path=LIMITS):
+    for corner in load(path):
+        if corner.name == name:
+            return corner
+    raise KeyError(f"no corner {name} in {path}")

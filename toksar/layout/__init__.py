@@ -1,0 +1,1 @@
+"""Layout generators drawn with klayout.db."""

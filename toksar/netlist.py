@@ -1,0 +1,42 @@
+"""Schematic netlists rendered from the sizes file."""
+
+import sys
+from pathlib import Path
+
+import jinja2
+
+from toksar import design as sizes
+from toksar.layout import rf_cell
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+
+
+def render_cell(design):
+    """The SPICE text of rf_cell_2w4r, with the junctions that the layout draws."""
+    junctions = rf_cell.junctions(design)
+    devices = design["device"]
+
+    def device(name, role):
+        size = devices[role]
+        area = junctions[name]
+        return (f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g} "
+                f"ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
+
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    template = environment.get_template("rf_cell_2w4r.spice.j2")
+    return template.render(name=design["cell"]["name"], device=device)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else sizes.ROOT / "build" / "cells"
+    folder.mkdir(parents=True, exist_ok=True)
+    design = sizes.load()
+    path = folder / f"{design['cell']['name']}.spice"
+    path.write_text(render_cell(design))
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

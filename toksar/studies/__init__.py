@@ -1,0 +1,1 @@
+"""Studies of the register-file cell."""
