@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan of the register-file column was reviewed before design work began, and a second set of cases was later found by reading the plan and the specification. This table holds each finding with its severity, the fix that the design carries or the reason it has none, and the test or run that covers it. A row whose part is not built yet says which part it waits for, and its case stands in signoff/pending until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - A faulted cell that never flips, a butterfly that loses a lobe or a bisection past its bracket leaves a measure empty, so the run is void and sign-off counts no catch.
+     - serious
+     - The butterfly post script prints an SNM of zero or less for a lost lobe, and only a missing or garbled curve file is an error. The write and offset testbenches are not built yet, and their window length and bracket rules wait for them.
+     - tests/test_snm.py (one-lobe butterfly, truncated and garbled files). The two read_ports_as_pass_transistors fault entries fail their rows with printed figures. Write and offset parts wait for their testbenches.
+   * - 2
+     - Read ports load Q with gates only, so snm_loss is noise of either sign, and a small positive value trips the unit-prefix test of sign-off.
+     - serious
+     - The butterfly testbench lists snm_loss in as_printed, and the figure is never clamped or made absolute.
+     - Sign-off's snm_loss row at nine corners. tests/test_snm.py (hold less read in both orders).
+   * - 3
+     - A half-width replica read stack has no model, and an L-doubled one carries the wrong current, so REF leaves the midpoint.
+     - serious
+     - Replicas are whole read stacks and the reference capacitance is scaled. Waits for the tile.
+     - The read testbench's REF-to-bitline drop ratio, with the tile.
+   * - 4
+     - One reference line drives four amplifiers while each RBL drives one, so kickback turns a read-1 margin into a wrong bit at ss_cold.
+     - serious
+     - Four bitlines of capacitance and two replicas on each reference line, and every read and pattern testbench attaches all 16 amplifiers. Waits for the amplifier and the tile.
+     - The read testbench's margin at SE and 100 ps later, and the pattern testbench, with the tile.
+   * - 5
+     - Prediction against sign-off within 10% fails on sampling alone for a 30-sample sigma and mean.
+     - serious
+     - Deterministic figures are compared within 10%, and offset sigma is compared outside CI at 300 samples. Waits for the prediction comparison.
+     - Pending row toksar:prediction_agreement.
+   * - 6
+     - A long-L input pair hides the minimum_input_pair fault.
+     - serious
+     - The input pair is at the PDK's minimum length with offset bought by width. Waits for the amplifier.
+     - Pending row planted:minimum_input_pair.
+   * - 7
+     - CI overruns 60 minutes.
+     - serious
+     - Fault builds redraw only netlists and layouts (make netlists layouts). The tile, Liberty and Verilog budgets wait for their parts.
+     - .ci/run prints the time of each part, and signoff prints each check's time.
+   * - 8
+     - Stretch rows treated as constraints leave no feasible point, and high-threshold pfets cannot write a 1 at ss_cold.
+     - serious
+     - The cell's variant keeps low-threshold pfets in the write gates and puts the high threshold on the feedback inverter. The search and the variant study are not built yet.
+     - Run cell-sizing sweep in doc/studies/cell_sizing.md. Pending rows toksar:width_search and toksar:dual_threshold_variants.
+   * - 9
+     - A search at tt, ss and ff misses the worst write corner, sf_cold.
+     - serious
+     - The cell's write was swept at tt, ss_cold, sf_cold, fs_cold and ff_hot, and the chosen sizes were checked at all nine corners.
+     - Run cell-sizing check records 427 ps at sf_cold (444 ps at ss_hot), under 540 ps. The search's own corner list waits for toksar:width_search.
+   * - 10
+     - Swing 76 mV, sigma 14.8 mV and mean 4 mV meet every row and miss the goal.
+     - minor
+     - The search carries the goal as a constraint. Waits for the search.
+     - Pending row toksar:width_search.
+   * - 11
+     - A sense swing taken as an absolute difference passes a reference on the wrong side.
+     - minor
+     - Signed margins. Waits for the read testbench.
+     - Pending row regfile_2w4r:spec:sense_swing.
+   * - 12
+     - A timed read of the value that DOUT already holds gives no edge.
+     - minor
+     - Each timed read is preceded by a read of the opposite value. Waits for the read testbench.
+     - Pending row regfile_2w4r:spec:access_time.
+   * - 13
+     - One non-converging candidate loses its whole batch deck.
+     - minor
+     - Rerun that batch one candidate at a time. Waits for the ngspice driver.
+     - Pending row toksar:ngspice_driver.
+   * - 14
+     - Schematic netlists without drain and source areas lack 10 to 15% of the read bitline's capacitance.
+     - minor
+     - The layout generator's junction areas and perimeters are written into the schematic of the cell.
+     - tests/test_layout.py compares the schematic's junctions with the drawn diffusion. The read-figure comparison waits for toksar:prediction_agreement.
+   * - 15
+     - A 30-sample sigma reads up to 1.21 times the truth, so a true 13 mV sigma fails sign-off about 11% of the time.
+     - minor
+     - The search holds its 300-sample sigma to 12 mV. Waits for the search.
+     - Pending row toksar:width_search.
+
+Second review
+-------------
+
+These cases were found by reading the plan, and none of them was simulated when it was entered. Each concerns a part that is not built yet, so its rule is written into the plan of that part and the case stands in signoff/pending under the row that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - A single SE fires the amplifiers of an idle port with no input, so its DOUT takes a random value instead of holding its last read.
+     - serious
+     - Each read port gets its own SE, asserted only when that port reads. Not built yet.
+     - Pattern cycles with some ports idle, counting a changed DOUT on an idle port as an error (pending row regfile_2w4r:spec:pattern_errors).
+   * - 2
+     - The amplifiers sit outside the tile and are joined by ideal wires, so the RBL wiring past stacked amplifiers and their pitch are never extracted or checked.
+     - serious
+     - The 16 amplifiers with their RBL, REF and SE wiring are placed inside rf_tile_16x4, and DRC, LVS, extraction, the read and pattern testbenches and the views run on that cell. Not built yet.
+     - Pending rows regfile_2w4r:spec:access_time, regfile_2w4r:spec:sense_swing and regfile_2w4r:spec:pattern_errors.
+   * - 3
+     - The sense swing is measured without neighbouring bitlines switching against it, so coupling from an adjacent WBL can eat most of the margin.
+     - serious
+     - The read testbench switches the adjacent RBLs and both WBLs in the harmful direction for each data value, and RBLs are shielded in the layout where needed. Not built yet.
+     - Pending row regfile_2w4r:spec:sense_swing.
+   * - 4
+     - The offset testbench does not fix the common-mode level at which the amplifier is used.
+     - serious
+     - The offset testbench holds REF at the level that the read testbench shows at SE for the same corner and bisects RBL about it, and the search uses the same level. Not built yet.
+     - Pending rows regfile_2w4r:spec:offset_sigma and regfile_2w4r:spec:offset_mean.
+   * - 5
+     - A read of a word in the same cycle as a write to it returns neither old nor new data reliably.
+     - minor
+     - The datasheet states that a same-cycle read of a word being written is undefined, as are two conflicting writes to one word, and the Verilog model returns X for both. Not built yet.
+     - Pending rows views:datasheet and views:verilog.
