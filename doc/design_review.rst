@@ -84,7 +84,7 @@ First review
      - Schematic netlists without drain and source areas lack 10 to 15% of the read bitline's capacitance.
      - minor
      - The layout generator's junction areas and perimeters are written into the schematic of the cell.
-     - tests/test_layout.py compares the schematic's junctions with the drawn diffusion. The read-figure comparison waits for toksar:prediction_agreement.
+     - tests/test_layout.py checks the junctions of three devices against a hand calculation, checks that the diffusion drawn in the GDS equals the channels plus every junction given to the netlist, and checks that the schematic netlist carries them. The read-figure comparison waits for toksar:prediction_agreement.
    * - 15
      - A 30-sample sigma reads up to 1.21 times the truth, so a true 13 mV sigma fails sign-off about 11% of the time.
      - minor

@@ -1,17 +1,574 @@
-"""Layout of the 2W4R storage cell."""
+"""Layout of the 2W4R storage cell"""
+
+import itertools
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from toksar.layout import devices as dev
+from toksar.layout.devices import Gate, Strip, Terminal, box, snap
+
+PORTS = "WBL0 WBL1 WWL0 WWL1 WWLB0 WWLB1 RWL0 RWL1 RWL2 RWL3 RBL0 RBL1 RBL2 RBL3 VDD VSS".split()
+WORDLINES = ["RWL0", "RWL1", "RWL2", "RWL3", "WWL0", "WWL1", "WWLB0", "WWLB1"]
+BITLINES = ["WBL0", "WBL1", "RBL0", "RBL1", "RBL2", "RBL3"]
+ROLES = {"FN": "forward_n", "FP": "forward_p", "BN": "feedback_n", "BP": "feedback_p",
+         "W0N": "write_n", "W0P": "write_p", "W1N": "write_n", "W1P": "write_p"}
+ROLES |= {f"R{port}S": "read_select" for port in range(4)} | {f"R{port}D": "read_data" for port in range(4)}
+DRAINS = {"FN": "Q", "FP": "Q", "BN": "S", "BP": "S"} | {f"W{port}{kind}": f"WBL{port}" for port in range(2) for kind in "NP"}
+DRAINS |= {f"R{port}S": f"RBL{port}" for port in range(4)} | {f"R{port}D": f"R{port}" for port in range(4)}
+
+MARGIN = 135
+RAIL = 260
+BITLINE_PITCH = 400
+RISER_TO_BITLINE = 410
+RISER_EDGE = 210
+RISER_PITCH = 420
+TRACK_PITCH = dev.MET3_WIDTH + dev.MET3_SPACE
+TRACK_EDGE = dev.MET3_WIDTH // 2 + dev.MET3_SPACE // 2
+BAND = 130
+MCON_END = dev.MCON // 2 + dev.MET1_ENCLOSES_MCON_END
+VIA_END = dev.VIA // 2 + dev.VIA_ENCLOSURE_END
+RISER_VIA_END = dev.VIA // 2 + dev.VIA_ENCLOSURE_END
+RISER_VIA2_END = dev.VIA2 // 2 + dev.MET2_ENCLOSES_VIA2_END
+RISER_HALF = dev.VIA2 // 2 + dev.MET2_ENCLOSES_VIA2
+Q_PAD_RISE = 40  # nm from the foot of row N's Q contact column to the mcon of Q's met1 pad
+Q_OFFSET = dev.LI_WIDTH // 2 + dev.LI_SPACE + dev.LICON // 2
+PAD_REACH_N = dev.PC_TO_DIFF + dev.LICON + dev.POLY_ENCLOSES_LICON
+PAD_REACH_P = dev.PC_TO_PDIFF + dev.LICON + dev.POLY_ENCLOSES_LICON
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def gate(design, name, net):
+    size = design["device"][ROLES[name]]
+    return Gate(name, net, size["flavour"], dev.nanometres(size["w"]), dev.nanometres(size["l"]))
+
+
+def read_port(design, port):
+    """Items of one read port, from its bitline to the middle of its row"""
+    select, data = gate(design, f"R{port}S", f"RWL{port}"), gate(design, f"R{port}D", "Q")
+    return [Terminal(f"RBL{port}", dev.END_LENGTH), select, Terminal(f"R{port}", dev.gate_gap(select, data, False), False),
+            data, Terminal("VSS", dev.gate_gap(data, data, True) // 2)]
+
+
+def read_row(design, ports, middle, y):
+    """Two read ports mirrored about x = middle, sharing their last terminal"""
+    left, right = read_port(design, ports[0]), read_port(design, ports[1])
+    shared = Terminal(left[-1].net, left[-1].length + right[-1].length, left[-1].contacted)
+    items = left[:-1] + [shared] + right[-2::-1]
+    start = middle - sum(item.l if isinstance(item, Gate) else item.length for item in left[:-1]) - left[-1].length
+    return Strip(start, y, items)
+
+
+@dataclass
+class Route:
+    """A wordline from its poly contact to its riser and track"""
+    net: str
+    pad: tuple
+    band: int
+    riser: int = 0
+    track: int = 0
+
+
+@dataclass
+class Plan:
+    design: dict
+    strips: dict = field(default_factory=dict)
+    width: int = 0
+    height: int = 0
+
+
+def zone_gap(lower, upper, least):
+    """Least gap between two rows so that poly of different nets keeps POLY_SPACE.
+
+    lower and upper hold (x1, x2, net, reach): poly reaching into the gap from the row below or above.
+    """
+    gap = least
+    while True:
+        clear = True
+        for (ax1, ax2, anet, areach), (bx1, bx2, bnet, breach) in itertools.product(lower, upper):
+            if anet == bnet:
+                continue
+            dx = max(0, bx1 - ax2, ax1 - bx2)
+            dy = gap - areach - breach
+            if (dy < 0 and dx < dev.POLY_SPACE) or (dy >= 0 and dx * dx + dy * dy < dev.POLY_SPACE ** 2):
+                clear = False
+                break
+        if clear:
+            return gap
+        gap += dev.GRID
+
+
+def fet_gap(lower_strips, upper_strips, least):
+    """Least gap between two rows so that gates of unlike thresholds keep Magic's distances"""
+    gap = least
+    pairs = [(a, pa, b, pb) for a in lower_strips for pa in a.gates for b in upper_strips for pb in b.gates
+             if dev.fet_distance(pa.item.flavour, pb.item.flavour)]
+    while True:
+        clear = True
+        for a, pa, b, pb in pairs:
+            needed = dev.fet_distance(pa.item.flavour, pb.item.flavour)
+            dx = max(0, pb.x1 - pa.x2, pa.x1 - pb.x2)
+            dy = gap + (max(s.top() for s in lower_strips) - a.y - pa.item.w)
+            if dx * dx + dy * dy < needed * needed:
+                clear = False
+                break
+        if clear:
+            return gap
+        gap += dev.GRID
+
+
+def place(design, extra_width=0, extra_height=0):
+    """All strips and the cell outline, in nm; extra_height is added between the read rows and the latch"""
+    plan = Plan(design)
+    g = lambda name, net: gate(design, name, net)
+    bn, fn, bp, fp = g("BN", "Q"), g("FN", "S"), g("BP", "Q"), g("FP", "S")
+    w0n, w1n, w0p, w1p = g("W0N", "WWL0"), g("W1N", "WWL1"), g("W0P", "WWLB0"), g("W1P", "WWLB1")
+
+    # x of the latch, the write gates and the read rows; the latch's p strip keeps the n-well's enclosure from the cell edge
+    left = max(MARGIN, dev.NWELL_ENCLOSES_PDIFF)
+    for _ in range(2):
+        xb = left + dev.END_LENGTH
+        xf = xb + max(bn.l + dev.gate_gap(bn, fn, True), bp.l + dev.gate_gap(bp, fp, True))
+        latch_n = [Terminal("S", dev.END_LENGTH), bn, Terminal("VSS", xf - xb - bn.l), fn, Terminal("Q", dev.END_LENGTH)]
+        latch_p = [Terminal("S", dev.END_LENGTH), bp, Terminal("VDD", xf - xb - bp.l), fp, Terminal("Q", dev.END_LENGTH)]
+        latch_right = xf + max(fn.l, fp.l) + dev.END_LENGTH
+        write_n = [Terminal("WBL0", dev.END_LENGTH), w0n, Terminal("S", dev.gate_gap(w0n, w1n, True)), w1n, Terminal("WBL1", dev.END_LENGTH)]
+        write_p = [Terminal("WBL0", dev.END_LENGTH), w0p, Terminal("S", dev.gate_gap(w0p, w1p, True)), w1p, Terminal("WBL1", dev.END_LENGTH)]
+        middle_n = dev.END_LENGTH + w0n.l + write_n[2].length // 2
+        middle_p = dev.END_LENGTH + w0p.l + write_p[2].length // 2
+        write_middle = latch_right + dev.DIFF_SPACE + max(middle_n, middle_p)
+        q_end = xf + fn.l + dev.LICON_TO_GATE + dev.LICON // 2
+        middle = q_end - Q_OFFSET
+        row = read_row(design, (0, 1), middle, 0)
+        if row.x1 >= MARGIN:
+            break
+        left += MARGIN - row.x1
+
+    # y of the rows and the gaps between them
+    bottom_a = RAIL + dev.MET_SPACE + BAND + dev.LICON // 2 + dev.PC_TO_DIFF
+    row_a = read_row(design, (0, 1), middle, bottom_a)
+    top_a = row_a.top()
+    cols_a = row_a.gates
+    lower = [(cols_a[0].x1, cols_a[0].x2, "RWL0", dev.POLY_ENDCAP), (cols_a[3].x1, cols_a[3].x2, "RWL1", dev.POLY_ENDCAP),
+             (cols_a[1].x1, cols_a[1].x2, "Q", 10 ** 6), (cols_a[2].x1, cols_a[2].x2, "Q", 10 ** 6)]
+    upper = [(cols_a[0].x1, cols_a[0].x2, "RWL2", PAD_REACH_N), (cols_a[3].x1, cols_a[3].x2, "RWL3", PAD_REACH_N)]
+    gap_ab = zone_gap(lower, upper, 2 * dev.PC_TO_DIFF + dev.LICON)
+    row_b = read_row(design, (2, 3), middle, top_a + gap_ab)
+    top_b = row_b.top()
+
+    plan.strips = {"A": row_a, "B": row_b}
+    latch_probe_n = Strip(left, 0, latch_n)
+    write_probe_n = Strip(write_middle - middle_n, 0, write_n)
+    cols_b = row_b.gates
+    q_pad_reach = dev.PC_TO_DIFF + dev.LICON + dev.POLY_ENCLOSES_LICON_END
+    lower = [(cols_b[0].x1, cols_b[0].x2, "RWL2", dev.POLY_ENDCAP), (cols_b[3].x1, cols_b[3].x2, "RWL3", dev.POLY_ENDCAP),
+             (cols_b[1].x1, cols_b[1].x2, "Q", dev.POLY_ENDCAP), (cols_b[2].x1, cols_b[2].x2, "Q", q_pad_reach)]
+    upper = [(one.x1, one.x2, one.item.net, dev.POLY_ENDCAP) for one in latch_probe_n.gates]
+    upper += [(one.x1, one.x2, one.item.net, PAD_REACH_N) for one in write_probe_n.gates]
+    gap_bn = zone_gap(lower, upper, 2 * dev.PC_TO_DIFF + dev.LICON)
+    gap_bn = fet_gap([row_b], [latch_probe_n, write_probe_n], gap_bn) + extra_height
+    bottom_n = top_b + gap_bn
+    latch_n_strip = Strip(left, bottom_n, latch_n)
+    write_n_strip = Strip(write_middle - middle_n, bottom_n, write_n)
+    top_n = max(latch_n_strip.top(), write_n_strip.top())
+
+    latch_p_probe = Strip(left, 0, latch_p)
+    write_p_probe = Strip(write_middle - middle_p, 0, write_p)
+    lower = [(one.x1, one.x2, one.item.net, dev.POLY_ENDCAP) for one in write_n_strip.gates]
+    upper = [(one.x1, one.x2, one.item.net, dev.POLY_ENDCAP) for one in write_p_probe.gates]
+    least = max(dev.PC_TO_DIFF + dev.LICON + dev.PC_TO_PDIFF, dev.NWELL_TO_NDIFF + dev.NWELL_ENCLOSES_PDIFF)
+    gap_np = zone_gap(lower, upper, least)
+    gap_np = fet_gap([latch_n_strip, write_n_strip], [latch_p_probe, write_p_probe], gap_np)
+    bottom_p = top_n + gap_np
+    latch_p_strip = Strip(left, bottom_p, latch_p)
+    write_p_strip = Strip(write_middle - middle_p, bottom_p, write_p)
+    top_p = max(latch_p_strip.top(), write_p_strip.top())
+
+    plan.strips |= {"latch_n": latch_n_strip, "write_n": write_n_strip, "latch_p": latch_p_strip, "write_p": write_p_strip}
+    plan.middle = middle
+    plan.rows = {"A": (bottom_a, top_a), "B": (row_b.y, top_b), "N": (bottom_n, top_n), "P": (bottom_p, top_p)}
+    plan.height = top_p + dev.PC_TO_PDIFF + dev.LICON // 2 + BAND + dev.MET_SPACE + RAIL
+    right = max(strip.x2 for strip in plan.strips.values())
+    plan.width = right + MARGIN + extra_width
+    return plan
 
 
 def junctions(design):
-    """Drain and source areas (um2) and perimeters (um) of each device, as drawn.
-
-    Provisional: each end is a contacted diffusion 0.54 um long.
-    """
-    names = {"FN": "forward_n", "FP": "forward_p", "BN": "feedback_n", "BP": "feedback_p",
-             "W0N": "write_n", "W0P": "write_p", "W1N": "write_n", "W1P": "write_p"}
-    names |= {f"R{port}S": "read_select" for port in range(4)} | {f"R{port}D": "read_data" for port in range(4)}
+    """Drain and source areas (um2) and perimeters (um) of each device, as drawn"""
+    plan = place(design)
     found = {}
-    for name, role in names.items():
-        width = design["device"][role]["w"]
-        end = {"area": width * 0.54, "perimeter": 2 * (width + 0.54)}
-        found[name] = {"ad": end["area"], "as": end["area"], "pd": end["perimeter"], "ps": end["perimeter"]}
+    for strip in plan.strips.values():
+        measured = strip.junctions()
+        for index, placed in enumerate(strip.placed[1::2]):
+            name = placed.item.name
+            left_net, right_net = strip.placed[2 * index].item.net, strip.placed[2 * index + 2].item.net
+            left, right = measured[(name, "left")], measured[(name, "right")]
+            if DRAINS[name] == left_net:
+                drain, source = left, right
+            elif DRAINS[name] == right_net:
+                drain, source = right, left
+            else:
+                raise LayoutError(f"{name} has no terminal on its drain {DRAINS[name]}")
+            found[name] = {"ad": drain[0] / 1e6, "pd": drain[1] / 1e3, "as": source[0] / 1e6, "ps": source[1] / 1e3}
+    missing = sorted(set(ROLES) - set(found))
+    if missing:
+        raise LayoutError(f"no device drawn for {', '.join(missing)}")
     return found
+
+
+# Bitline columns
+
+def bitline_columns(bitlines, allowed, obstacles):
+    """Columns for the bitlines, each jogging in met1 from its contact in one of its rows.
+
+    bitlines: {name: [(row, x of contact, y of contact)]}, allowed: [(x1, x2)] for columns,
+    obstacles: {row: [(x1, x2)]} of met1 already in a row. Returns {name: (x, row, contact x, y)}.
+    """
+    names = list(bitlines)
+    best, best_cost = None, None
+    for choice in itertools.product(*(bitlines[name] for name in names)):
+        chosen = dict(zip(names, choice))
+        for order in itertools.permutations(names):
+            placed, last, cost = {}, None, 0
+            for name in order:
+                row, home, y = chosen[name]
+                x = home if last is None else max(home, last + BITLINE_PITCH)
+                if last is None:
+                    x = max(x, allowed[0][0])
+                for start, end in allowed:
+                    if x <= end:
+                        x = max(x, start)
+                        break
+                else:
+                    break
+                placed[name] = (x, row, home, y)
+                last, cost = x, cost + abs(x - home)
+            if len(placed) < len(names) or not _jogs_clear(placed, obstacles):
+                continue
+            if best_cost is None or cost < best_cost:
+                best, best_cost = placed, cost
+    return best
+
+
+def _jog(x, home):
+    return (min(x - VIA_END, home - MCON_END), max(x + VIA_END, home + MCON_END))
+
+
+def _jogs_clear(placed, obstacles):
+    by_row = {}
+    for name, (x, row, home, y) in placed.items():
+        by_row.setdefault(row, []).append(_jog(x, home))
+    for row, spans in by_row.items():
+        spans = sorted(spans + obstacles.get(row, []))
+        if any(second[0] - first[1] < dev.MET_SPACE for first, second in zip(spans, spans[1:])):
+            return False
+    return True
+
+
+# Wordline tracks
+
+def place_tracks(routes, height, columns):
+    """y of each met3 track, in the order of routes, keeping risers in one column apart"""
+    low, high = TRACK_EDGE, height - TRACK_EDGE
+    chosen = []
+    budget = [200000]
+
+    def riser(route, y):
+        return (min(route.band - RISER_VIA_END, y - RISER_VIA2_END), max(route.band + RISER_VIA_END, y + RISER_VIA2_END))
+
+    def search(index):
+        budget[0] -= 1
+        if budget[0] < 0:
+            return False
+        if index == len(routes):
+            return True
+        route = routes[index]
+        first = low if not chosen else chosen[-1] + TRACK_PITCH
+        last = high - (len(routes) - 1 - index) * TRACK_PITCH
+        candidates = sorted(range(first, last + 1, 10), key=lambda y: abs(y - route.band))
+        for y in candidates:
+            span = riser(route, y)
+            if any(other.riser == route.riser and not (span[0] - dev.MET_SPACE >= riser(other, other_y)[1]
+                                                          or riser(other, other_y)[0] - dev.MET_SPACE >= span[1])
+                   for other, other_y in zip(routes, chosen)):
+                continue
+            chosen.append(y)
+            if search(index + 1):
+                return True
+            chosen.pop()
+        return False
+
+    if not search(0):
+        raise LayoutError("the wordline tracks do not fit; the cell is too short for its risers")
+    for route, y in zip(routes, chosen):
+        route.track = y
+    return routes
+
+
+# Drawing
+
+def build(design):
+    """The cell's canvas and its plan: the least width for the bitlines, then the least height for the wordline risers"""
+    for taller in range(0, 2000, 50):
+        for wider in range(0, 3000, 50):
+            plan = place(design, wider, taller)
+            try:
+                canvas = draw(plan)
+            except LayoutError as error:
+                if "bitline" in str(error):
+                    continue
+                if "wordline" in str(error):
+                    break
+                raise
+            return canvas, plan
+    raise LayoutError("no room for the bitlines or the wordline risers")
+
+
+def draw(plan):
+    canvas = dev.Canvas()
+    design, strips, width, height = plan.design, plan.strips, plan.width, plan.height
+    row_a, row_b = strips["A"], strips["B"]
+    latch_n, latch_p, write_n, write_p = strips["latch_n"], strips["latch_p"], strips["write_n"], strips["write_p"]
+    bottom_a, top_a = plan.rows["A"]
+    bottom_b, top_b = plan.rows["B"]
+    bottom_n, top_n = plan.rows["N"]
+    bottom_p, top_p = plan.rows["P"]
+    middle = plan.middle
+    li_half = dev.LI_WIDTH // 2
+
+    # diffusion
+    for strip in strips.values():
+        dev.draw_strip(canvas, strip)
+
+    # contacts in the rows
+    contacts = {}
+    for key, strip in strips.items():
+        for index, placed in enumerate(strip.terminals):
+            if placed.item.contacted:
+                licons = strip.contact_column(index)
+                contacts[(key, index)] = (licons, dev.draw_contact(canvas, licons, mcon=False))
+
+    def contact(key, index):
+        return contacts[(key, index)][1]
+
+    def centre(column):
+        return column.center().x, column.center().y
+
+    # read rows: gates, pads on the wordline gates, the Q bar and the Q contact above row B
+    routes = {}
+    pad_a_y = bottom_a - dev.PC_TO_DIFF - dev.LICON // 2
+    pad_b_y = bottom_b - dev.PC_TO_DIFF - dev.LICON // 2
+    for row, pad_y, ports in ((row_a, pad_a_y, (0, 1)), (row_b, pad_b_y, (2, 3))):
+        select_left, data_left, data_right, select_right = row.gates
+        top = row.top()
+        for column, port in ((select_left, ports[0]), (select_right, ports[1])):
+            x = snap((column.x1 + column.x2) // 2)
+            canvas.add("poly", dev.poly_pad(x, pad_y, box(column.x1, pad_y, column.x2, top + dev.POLY_ENDCAP)))
+            dev.poly_contact(canvas, x, pad_y)
+            routes[f"RWL{port}"] = Route(f"RWL{port}", (x, pad_y), pad_y)
+    for data in (row_a.gates[1], row_a.gates[2]):
+        canvas.add("poly", box(data.x1, bottom_a - dev.POLY_ENDCAP, data.x2, top_b + dev.POLY_ENDCAP))
+    q_bar = box(row_a.gates[1].x1, top_a + 100, row_a.gates[2].x2, top_a + 250)
+    canvas.add("poly", q_bar)
+    q_x = middle + Q_OFFSET
+    q_pad_y = top_b + dev.PC_TO_DIFF + dev.LICON // 2
+    data = row_b.gates[2]
+    canvas.add("poly", box(data.x1, top_b, data.x2, q_pad_y))
+    canvas.add("poly", square_y(q_x, q_pad_y, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END))
+    dev.poly_contact(canvas, q_x, q_pad_y)
+
+    # latch gates: one column for BN and BP, one for FN and FP
+    for gate_n, gate_p in ((latch_n.gates[0], latch_p.gates[0]), (latch_n.gates[1], latch_p.gates[1])):
+        n_top, p_bottom = latch_n.y + gate_n.item.w, latch_p.y
+        canvas.add("poly", box(gate_n.x1, latch_n.y - dev.POLY_ENDCAP, gate_n.x2, n_top + dev.POLY_ENDCAP))
+        canvas.add("poly", box(gate_p.x1, p_bottom - dev.POLY_ENDCAP, gate_p.x2, p_bottom + gate_p.item.w + dev.POLY_ENDCAP))
+        canvas.add("poly", box(gate_n.x1, n_top, gate_n.x1 + min(gate_n.item.l, gate_p.item.l), p_bottom))
+
+    # Q contact on the BN/BP column between the rows
+    feedback_n, feedback_p = latch_n.gates[0], latch_p.gates[0]
+    q_latch_x = feedback_n.x1 + min(feedback_n.item.l, feedback_p.item.l) - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
+    q_latch_y = top_n + dev.PC_TO_DIFF + dev.LICON // 2
+    canvas.add("poly", square_y(q_latch_x, q_latch_y, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END))
+    dev.poly_contact(canvas, q_latch_x, q_latch_y)
+
+    # S contact on the FP column above row P
+    forward_p = latch_p.gates[1]
+    s_pad_x = forward_p.x2 - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
+    s_pad_y = top_p + dev.PC_TO_PDIFF + dev.LICON // 2
+    canvas.add("poly", square_y(s_pad_x, s_pad_y, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END))
+    canvas.add("poly", box(forward_p.x1, latch_p.y + forward_p.item.w, forward_p.x2, s_pad_y))
+    dev.poly_contact(canvas, s_pad_x, s_pad_y)
+
+    # write gates with their pads below row N and above row P
+    pad_n_y = bottom_n - dev.PC_TO_DIFF - dev.LICON // 2
+    pad_p_y = top_p + dev.PC_TO_PDIFF + dev.LICON // 2
+    for column, net in zip(write_n.gates, ("WWL0", "WWL1")):
+        x = snap((column.x1 + column.x2) // 2)
+        canvas.add("poly", dev.poly_pad(x, pad_n_y, box(column.x1, pad_n_y, column.x2, write_n.y + column.item.w + dev.POLY_ENDCAP)))
+        dev.poly_contact(canvas, x, pad_n_y)
+        routes[net] = Route(net, (x, pad_n_y), pad_n_y)
+    for column, net in zip(write_p.gates, ("WWLB0", "WWLB1")):
+        x = snap((column.x1 + column.x2) // 2)
+        canvas.add("poly", dev.poly_pad(x, pad_p_y, box(column.x1, write_p.y - dev.POLY_ENDCAP, column.x2, pad_p_y)))
+        dev.poly_contact(canvas, x, pad_p_y)
+        routes[net] = Route(net, (x, pad_p_y), pad_p_y)
+
+    # VSS: row N's source down to the read rows' shared source, then to the substrate tap
+    vss_n = contact("latch_n", 1)
+    vss_a, vss_b = contact("A", 2), contact("B", 2)
+    jog_y = snap((top_b + bottom_n) // 2)
+    canvas.add("li", box(vss_n.center().x - li_half, jog_y - li_half, vss_n.center().x + li_half, vss_n.top))
+    canvas.add("li", box(vss_n.center().x - li_half, jog_y - li_half, middle + li_half, jog_y + li_half))
+    canvas.add("li", box(middle - li_half, RAIL // 2 - dev.LICON // 2, middle + li_half, jog_y + li_half))
+    ptap = dev.tap(canvas, "p", middle, RAIL // 2)
+
+    # VDD: row P's source up to the rail, and the n-well tap
+    vdd_p = contact("latch_p", 1)
+    canvas.add("li", box(vdd_p.center().x - li_half, vdd_p.bottom, vdd_p.center().x + li_half, height - RAIL // 2 + dev.MCON // 2))
+    canvas.add("mcon", dev.square(vdd_p.center().x, height - RAIL // 2, dev.MCON // 2))
+    ntap_x = MARGIN + dev.NWELL_ENCLOSES_PDIFF + dev.LICON // 2 + dev.TAP_ENCLOSES_LICON_END
+    ntap_y = height - dev.NWELL_ENCLOSES_PDIFF - dev.TAP_ENCLOSES_LICON - dev.LICON // 2
+    ntap = dev.tap(canvas, "n", ntap_x, ntap_y, mcon=False)
+    canvas.add("li", box(ntap_x - li_half, ntap_y, ntap_x + li_half, height - RAIL // 2 + dev.MCON // 2))
+    canvas.add("mcon", dev.square(ntap_x, height - RAIL // 2, dev.MCON // 2))
+
+    # Q: the latch's drains, the BN/BP contact and the read rows' Q contact
+    q_n, q_p = contact("latch_n", 2), contact("latch_p", 2)
+    canvas.add("li", box(q_n.center().x - li_half, q_pad_y, q_n.center().x + li_half, q_n.top))
+    canvas.add("li", box(q_latch_x - li_half, q_latch_y - li_half, max(q_n.center().x, q_p.center().x) + li_half, q_latch_y + li_half))
+    canvas.add("li", box(q_n.center().x - li_half, q_n.bottom, q_n.center().x + li_half, q_latch_y + li_half))
+    canvas.add("li", box(q_p.center().x - li_half, q_latch_y - li_half, q_p.center().x + li_half, q_p.top))
+
+    # S: the latch's and the write gates' shared terminals, joined in met1 between the rows
+    s_end_n, s_end_p = contact("latch_n", 0), contact("latch_p", 0)
+    s_write_n, s_write_p = contact("write_n", 1), contact("write_p", 1)
+    s_y = q_latch_y
+    strap(canvas, s_end_n, s_end_p, s_y)
+    strap(canvas, s_write_n, s_write_p, s_y)
+    for x in (s_end_n.center().x, s_write_n.center().x):
+        canvas.add("mcon", dev.square(x, s_y, dev.MCON // 2))
+    band = box(s_end_n.center().x - MCON_END, s_y - dev.MCON // 2 - dev.MET1_ENCLOSES_MCON,
+               s_write_n.center().x + MCON_END, s_y + dev.MCON // 2 + dev.MET1_ENCLOSES_MCON)
+    canvas.add("met1", band)
+    canvas.add("mcon", dev.square(s_pad_x, s_pad_y, dev.MCON // 2))
+    stub = box(s_pad_x - MCON_END, band.top - 1, s_pad_x + MCON_END, s_pad_y + dev.MCON // 2 + dev.MET1_ENCLOSES_MCON)
+    canvas.add("met1", stub)
+    canvas.label("met1", "S", snap((s_end_n.center().x + s_pad_x) // 2), s_y)
+
+    # write bitlines: join each bitline's two contacts in li between the rows
+    for index in (0, 2):
+        strap(canvas, contact("write_n", index), contact("write_p", index), s_y)
+
+    # rails
+    rails = {"VSS": box(0, 0, width, RAIL), "VDD": box(0, height - RAIL, width, height)}
+    for net, rail in rails.items():
+        canvas.add("met1", rail)
+        canvas.label("met1", net, width // 2, rail.center().y, rail)
+
+    # wordline risers and tracks
+    riser_left, riser_right = RISER_EDGE, width - RISER_EDGE
+    riser_middle = min(routes["WWL1"].pad[0], routes["WWLB1"].pad[0]) - MCON_END - dev.MET_SPACE - RISER_VIA_END
+    riser_middle = min(riser_middle, riser_right - RISER_PITCH)
+    for net, x in (("RWL0", riser_left), ("RWL2", riser_left), ("WWL0", riser_middle), ("WWLB0", riser_middle),
+                   ("RWL1", riser_right), ("RWL3", riser_right), ("WWL1", riser_right), ("WWLB1", riser_right)):
+        routes[net].riser = x
+    place_tracks([routes[net] for net in WORDLINES], height, None)
+    for net in WORDLINES:
+        route = routes[net]
+        pad_x, pad_y = route.pad
+        dev.mcon_pad(canvas, pad_x, pad_y)
+        canvas.add("met1", box(min(pad_x - MCON_END, route.riser - RISER_VIA_END), pad_y - BAND,
+                               max(pad_x + MCON_END, route.riser + RISER_VIA_END), pad_y + BAND))
+        cut, _ = dev.via_pads(route.riser, pad_y)
+        canvas.add("via", cut)
+        cut2, _, pad3 = dev.via2_pads(route.riser, route.track)
+        canvas.add("via2", cut2)
+        canvas.add("met2", box(route.riser - RISER_HALF, min(pad_y - RISER_VIA_END, route.track - RISER_VIA2_END),
+                               route.riser + RISER_HALF, max(pad_y + RISER_VIA_END, route.track + RISER_VIA2_END)))
+        track = box(0, route.track - dev.MET3_WIDTH // 2, width, route.track + dev.MET3_WIDTH // 2)
+        canvas.add("met3", track)
+        canvas.label("met3", net, width // 2, route.track, track)
+
+    # bitline columns, each jogging in met1 from a contact in one of its rows
+    homes = {}
+    for port, (key, index) in enumerate((("A", 0), ("A", 4), ("B", 0), ("B", 4))):
+        column = contact(key, index)
+        homes[f"RBL{port}"] = [(key, *centre(column))]
+    for index, net in ((0, "WBL0"), (2, "WBL1")):
+        homes[net] = [(key, *centre(contact(key, index))) for key in ("write_n", "write_p")]
+    risers = sorted({riser_left, riser_middle, riser_right})
+    allowed, start = [], riser_left + RISER_TO_BITLINE
+    for riser in risers[1:]:
+        if riser - RISER_TO_BITLINE > start:
+            allowed.append((start, riser - RISER_TO_BITLINE))
+        start = max(start, riser + RISER_TO_BITLINE)
+    obstacles = {"write_p": [(stub.left, stub.right)], "latch_p": [(stub.left, stub.right)]}
+    obstacles = {key: spans for key, spans in obstacles.items()}
+    columns = bitline_columns({net: [(row, x, y) for row, x, y in spots] for net, spots in homes.items()},
+                              allowed, {"write_p": [(stub.left, stub.right)]})
+    if columns is None:
+        raise LayoutError("the bitline columns do not fit")
+    for net, (x, row, home, y) in columns.items():
+        canvas.add("mcon", dev.square(home, y, dev.MCON // 2))
+        canvas.add("met1", box(min(x - VIA_END, home - MCON_END), y - BAND, max(x + VIA_END, home + MCON_END), y + BAND))
+        cut, pad = dev.via_pads(x, y)
+        canvas.add("via", cut)
+        canvas.add("met2", pad)
+        line = box(x - 70, 0, x + 70, height)
+        canvas.add("met2", line)
+        canvas.label("met2", net, x, height // 2, line)
+
+    # Q on met1: a pad on an mcon at the foot of row N's Q contact column, drawn after every other met1
+    q_cut = dev.square(q_n.center().x, q_n.bottom + dev.MCON // 2 + Q_PAD_RISE, dev.MCON // 2)
+    q_pad = q_cut.enlarged(dev.MET1_ENCLOSES_MCON_END, dev.MET1_ENCLOSES_MCON_END)
+    near = canvas.region("met1").merged().interacting(db.Region(q_pad.enlarged(dev.MET_SPACE - 1, dev.MET_SPACE - 1)))
+    if not near.is_empty():
+        raise LayoutError(f"the met1 pad of Q at {q_pad} comes within {dev.MET_SPACE} nm of other met1")
+    canvas.add("mcon", q_cut)
+    canvas.add("met1", q_pad)
+    canvas.label("met1", "Q", q_cut.center().x, q_cut.center().y)
+
+    # implants, wells and threshold layers
+    cell_box = box(0, 0, width, height)
+    n_rows = box(0, bottom_a - dev.IMPLANT_ENCLOSURE, width, top_n + dev.IMPLANT_ENCLOSURE)
+    p_row = box(0, bottom_p - dev.IMPLANT_ENCLOSURE, width, top_p + dev.IMPLANT_ENCLOSURE)
+    canvas.put("nsdm", (db.Region(n_rows) + canvas.region("nsdm_wanted").interacting(db.Region(ntap))) & db.Region(cell_box))
+    canvas.put("psdm", (db.Region(p_row) + canvas.region("psdm_wanted").interacting(db.Region(ptap))) & db.Region(cell_box))
+    del canvas.regions["nsdm_wanted"], canvas.regions["psdm_wanted"]
+    canvas.add("nwell", box(0, bottom_p - dev.NWELL_ENCLOSES_PDIFF, width, height))
+    gates = [(strip.gate_box(one), one.item.flavour) for strip in strips.values() for one in strip.gates]
+    for layer, wanted in (("lvtn", dev.is_lvt), ("hvtp", dev.is_hvt)):
+        region = dev.threshold_layer([gate_box for gate_box, flavour in gates if wanted(flavour)], cell_box)
+        for gate_box, flavour in gates:
+            if not wanted(flavour) and not region.interacting(db.Region(gate_box.enlarged(dev.VT_ENCLOSES_GATE - 1, dev.VT_ENCLOSES_GATE - 1))).is_empty():
+                raise LayoutError(f"{layer} comes within {dev.VT_ENCLOSES_GATE} nm of a {flavour} gate at {gate_box}")
+        if not region.is_empty():
+            canvas.put(layer, region)
+    npc = canvas.region("npc").merged()
+    canvas.put("npc", npc.sized(dev.NPC_MIN // 2).sized(-(dev.NPC_MIN // 2)).merged())
+    return canvas
+
+
+def square_y(x, y, half_x, half_y):
+    return db.Box(x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def strap(canvas, lower, upper, y):
+    """li from a contact in row N to one in row P, stepping sideways at y when they are not aligned"""
+    half = dev.LI_WIDTH // 2
+    x1, x2 = lower.center().x, upper.center().x
+    canvas.add("li", box(x1 - half, lower.bottom, x1 + half, y + half))
+    canvas.add("li", box(min(x1, x2) - half, y - half, max(x1, x2) + half, y + half))
+    canvas.add("li", box(x2 - half, y - half, x2 + half, upper.top))
+
+
+def write(folder, design):
+    canvas, plan = build(design)
+    layout, _ = canvas.write(design["cell"]["name"])
+    path = folder / f"{design['cell']['name']}.gds"
+    layout.write(str(path))
+    return path, plan
