@@ -23,8 +23,10 @@ netlists:
 layouts:
 	$(PY) -m toksar.layout build/gds
 
-# Run the tests and sign-off, each timed, then show what stays open
-test: all
+# Build, run the tests and sign off, each timed, then show what stays open
+test: $(VENV)/installed
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlists layouts || status=$$?; \
+	echo "test: netlists and layouts took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
 	echo "test: python tests took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

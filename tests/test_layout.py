@@ -52,7 +52,8 @@ def test_every_port_and_both_storage_nets_are_labelled(written):
     assert found["VDD"] == {"met1"} and found["VSS"] == {"met1"}
     assert found["S"] == {"met1"}
     assert found["Q"] == {"met1"}
-    assert set(found) == set(rf_cell.PORTS) | {"S", "Q"}
+    subcircuit = next(line for line in netlist.render_cell(sizes.load()).splitlines() if line.startswith(".subckt"))
+    assert set(found) == set(subcircuit.split()[2:]) | {"S", "Q"}
 
 
 def test_junctions_against_hand_calculation():
@@ -109,3 +110,9 @@ def test_drawn_diffusion_equals_channels_and_junctions(written):
     terminals = sum(one["ad"] + one["as"] for one in found.values())
     print(f"drawn {drawn:.4f} um2, channels {channels:.4f} um2, junctions {terminals:.4f} um2")
     assert drawn == pytest.approx(channels + terminals, abs=1e-4)
+
+
+def test_q_pad_off_its_contact_column_fails(monkeypatch):
+    monkeypatch.setattr(rf_cell, "Q_PAD_RISE", 10 ** 4)
+    with pytest.raises(rf_cell.LayoutError, match="leaves row N's Q contact column"):
+        rf_cell.build(sizes.load())

@@ -50,7 +50,6 @@ MET3_SPACE = 300
 NWELL_ENCLOSES_PDIFF = 180
 NWELL_TO_NDIFF = 340
 IMPLANT_ENCLOSURE = 125
-IMPLANT_MIN = 380
 VT_ENCLOSES_GATE = 180
 VT_MIN = 380
 TAP_ENCLOSES_LICON_END = 120
@@ -78,8 +77,10 @@ def box(x1, y1, x2, y2):
     return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
-def square(x, y, half):
-    return db.Box(x - half, y - half, x + half, y + half)
+def square(x, y, half, half_y=None):
+    """A box centred on (x, y), half wide each way and half_y (default: half) high each way"""
+    half_y = half if half_y is None else half_y
+    return db.Box(x - half, y - half_y, x + half, y + half_y)
 
 
 class Canvas:
@@ -275,28 +276,27 @@ def draw_strip(canvas, strip):
     canvas.add(implant + "_wanted", strip.diffusion().bbox().enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
 
 
-def draw_contact(canvas, licons, mcon=False):
+def draw_contact(canvas, licons):
     """Diffusion or tap contacts with their li, which reaches past the end licons sideways"""
     column = db.Region(licons).bbox()
     for licon in licons:
         canvas.add("licon", licon)
     canvas.add("li", box(column.left - LI_ENCLOSES_LICON_END, column.bottom, column.right + LI_ENCLOSES_LICON_END, column.top))
-    if mcon:
-        for licon in licons:
-            canvas.add("mcon", licon)
     return column
 
 
-def poly_contact(canvas, x, y, li_sideways=False):
+def poly_contact(canvas, x, y):
     """A licon centred on (x, y) over poly that the caller draws, with its npc and li; returns the licon box"""
     licon = square(x, y, LICON // 2)
     canvas.add("licon", licon)
     canvas.add("npc", licon.enlarged(NPC_ENCLOSES_LICON, NPC_ENCLOSES_LICON))
-    if li_sideways:
-        canvas.add("li", licon.enlarged(LI_ENCLOSES_LICON_END, 0))
-    else:
-        canvas.add("li", licon.enlarged(0, LI_ENCLOSES_LICON_END))
+    canvas.add("li", licon.enlarged(0, LI_ENCLOSES_LICON_END))
     return licon
+
+
+def poly_landing(x, y):
+    """Poly under a poly contact at (x, y), reaching further up and down"""
+    return square(x, y, LICON // 2 + POLY_ENCLOSES_LICON, LICON // 2 + POLY_ENCLOSES_LICON_END)
 
 
 def poly_pad(x, y, column):

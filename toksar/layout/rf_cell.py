@@ -1,7 +1,6 @@
 """Layout of the 2W4R storage cell"""
 
 import itertools
-import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -9,7 +8,6 @@ import klayout.db as db
 from toksar.layout import devices as dev
 from toksar.layout.devices import Gate, Strip, Terminal, box, snap
 
-PORTS = "WBL0 WBL1 WWL0 WWL1 WWLB0 WWLB1 RWL0 RWL1 RWL2 RWL3 RBL0 RBL1 RBL2 RBL3 VDD VSS".split()
 WORDLINES = ["RWL0", "RWL1", "RWL2", "RWL3", "WWL0", "WWL1", "WWLB0", "WWLB1"]
 BITLINES = ["WBL0", "WBL1", "RBL0", "RBL1", "RBL2", "RBL3"]
 ROLES = {"FN": "forward_n", "FP": "forward_p", "BN": "feedback_n", "BP": "feedback_p",
@@ -29,7 +27,6 @@ TRACK_EDGE = dev.MET3_WIDTH // 2 + dev.MET3_SPACE // 2
 BAND = 130
 MCON_END = dev.MCON // 2 + dev.MET1_ENCLOSES_MCON_END
 VIA_END = dev.VIA // 2 + dev.VIA_ENCLOSURE_END
-RISER_VIA_END = dev.VIA // 2 + dev.VIA_ENCLOSURE_END
 RISER_VIA2_END = dev.VIA2 // 2 + dev.MET2_ENCLOSES_VIA2_END
 RISER_HALF = dev.VIA2 // 2 + dev.MET2_ENCLOSES_VIA2
 Q_PAD_RISE = 40  # nm from the foot of row N's Q contact column to the mcon of Q's met1 pad
@@ -40,6 +37,14 @@ PAD_REACH_P = dev.PC_TO_PDIFF + dev.LICON + dev.POLY_ENCLOSES_LICON
 
 class LayoutError(ValueError):
     pass
+
+
+class BitlineError(LayoutError):
+    """The bitline columns do not fit: the cell must be wider"""
+
+
+class WordlineError(LayoutError):
+    """The wordline tracks do not fit: the cell must be taller"""
 
 
 def gate(design, name, net):
@@ -271,14 +276,14 @@ def _jogs_clear(placed, obstacles):
 
 # Wordline tracks
 
-def place_tracks(routes, height, columns):
+def place_tracks(routes, height):
     """y of each met3 track, in the order of routes, keeping risers in one column apart"""
     low, high = TRACK_EDGE, height - TRACK_EDGE
     chosen = []
     budget = [200000]
 
     def riser(route, y):
-        return (min(route.band - RISER_VIA_END, y - RISER_VIA2_END), max(route.band + RISER_VIA_END, y + RISER_VIA2_END))
+        return (min(route.band - VIA_END, y - RISER_VIA2_END), max(route.band + VIA_END, y + RISER_VIA2_END))
 
     def search(index):
         budget[0] -= 1
@@ -303,7 +308,7 @@ def place_tracks(routes, height, columns):
         return False
 
     if not search(0):
-        raise LayoutError("the wordline tracks do not fit; the cell is too short for its risers")
+        raise WordlineError("the wordline tracks do not fit; the cell is too short for its risers")
     for route, y in zip(routes, chosen):
         route.track = y
     return routes
@@ -318,12 +323,10 @@ def build(design):
             plan = place(design, wider, taller)
             try:
                 canvas = draw(plan)
-            except LayoutError as error:
-                if "bitline" in str(error):
-                    continue
-                if "wordline" in str(error):
-                    break
-                raise
+            except BitlineError:
+                continue
+            except WordlineError:
+                break
             return canvas, plan
     raise LayoutError("no room for the bitlines or the wordline risers")
 
@@ -349,11 +352,10 @@ def draw(plan):
     for key, strip in strips.items():
         for index, placed in enumerate(strip.terminals):
             if placed.item.contacted:
-                licons = strip.contact_column(index)
-                contacts[(key, index)] = (licons, dev.draw_contact(canvas, licons, mcon=False))
+                contacts[(key, index)] = dev.draw_contact(canvas, strip.contact_column(index))
 
     def contact(key, index):
-        return contacts[(key, index)][1]
+        return contacts[(key, index)]
 
     def centre(column):
         return column.center().x, column.center().y
@@ -378,7 +380,7 @@ def draw(plan):
     q_pad_y = top_b + dev.PC_TO_DIFF + dev.LICON // 2
     data = row_b.gates[2]
     canvas.add("poly", box(data.x1, top_b, data.x2, q_pad_y))
-    canvas.add("poly", square_y(q_x, q_pad_y, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END))
+    canvas.add("poly", dev.poly_landing(q_x, q_pad_y))
     dev.poly_contact(canvas, q_x, q_pad_y)
 
     # latch gates: one column for BN and BP, one for FN and FP
@@ -392,14 +394,14 @@ def draw(plan):
     feedback_n, feedback_p = latch_n.gates[0], latch_p.gates[0]
     q_latch_x = feedback_n.x1 + min(feedback_n.item.l, feedback_p.item.l) - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
     q_latch_y = top_n + dev.PC_TO_DIFF + dev.LICON // 2
-    canvas.add("poly", square_y(q_latch_x, q_latch_y, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END))
+    canvas.add("poly", dev.poly_landing(q_latch_x, q_latch_y))
     dev.poly_contact(canvas, q_latch_x, q_latch_y)
 
     # S contact on the FP column above row P
     forward_p = latch_p.gates[1]
     s_pad_x = forward_p.x2 - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
     s_pad_y = top_p + dev.PC_TO_PDIFF + dev.LICON // 2
-    canvas.add("poly", square_y(s_pad_x, s_pad_y, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON, dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END))
+    canvas.add("poly", dev.poly_landing(s_pad_x, s_pad_y))
     canvas.add("poly", box(forward_p.x1, latch_p.y + forward_p.item.w, forward_p.x2, s_pad_y))
     dev.poly_contact(canvas, s_pad_x, s_pad_y)
 
@@ -419,7 +421,6 @@ def draw(plan):
 
     # VSS: row N's source down to the read rows' shared source, then to the substrate tap
     vss_n = contact("latch_n", 1)
-    vss_a, vss_b = contact("A", 2), contact("B", 2)
     jog_y = snap((top_b + bottom_n) // 2)
     canvas.add("li", box(vss_n.center().x - li_half, jog_y - li_half, vss_n.center().x + li_half, vss_n.top))
     canvas.add("li", box(vss_n.center().x - li_half, jog_y - li_half, middle + li_half, jog_y + li_half))
@@ -471,24 +472,24 @@ def draw(plan):
 
     # wordline risers and tracks
     riser_left, riser_right = RISER_EDGE, width - RISER_EDGE
-    riser_middle = min(routes["WWL1"].pad[0], routes["WWLB1"].pad[0]) - MCON_END - dev.MET_SPACE - RISER_VIA_END
+    riser_middle = min(routes["WWL1"].pad[0], routes["WWLB1"].pad[0]) - MCON_END - dev.MET_SPACE - VIA_END
     riser_middle = min(riser_middle, riser_right - RISER_PITCH)
     for net, x in (("RWL0", riser_left), ("RWL2", riser_left), ("WWL0", riser_middle), ("WWLB0", riser_middle),
                    ("RWL1", riser_right), ("RWL3", riser_right), ("WWL1", riser_right), ("WWLB1", riser_right)):
         routes[net].riser = x
-    place_tracks([routes[net] for net in WORDLINES], height, None)
+    place_tracks([routes[net] for net in WORDLINES], height)
     for net in WORDLINES:
         route = routes[net]
         pad_x, pad_y = route.pad
         dev.mcon_pad(canvas, pad_x, pad_y)
-        canvas.add("met1", box(min(pad_x - MCON_END, route.riser - RISER_VIA_END), pad_y - BAND,
-                               max(pad_x + MCON_END, route.riser + RISER_VIA_END), pad_y + BAND))
+        canvas.add("met1", box(min(pad_x - MCON_END, route.riser - VIA_END), pad_y - BAND,
+                               max(pad_x + MCON_END, route.riser + VIA_END), pad_y + BAND))
         cut, _ = dev.via_pads(route.riser, pad_y)
         canvas.add("via", cut)
-        cut2, _, pad3 = dev.via2_pads(route.riser, route.track)
+        cut2, _, _ = dev.via2_pads(route.riser, route.track)
         canvas.add("via2", cut2)
-        canvas.add("met2", box(route.riser - RISER_HALF, min(pad_y - RISER_VIA_END, route.track - RISER_VIA2_END),
-                               route.riser + RISER_HALF, max(pad_y + RISER_VIA_END, route.track + RISER_VIA2_END)))
+        canvas.add("met2", box(route.riser - RISER_HALF, min(pad_y - VIA_END, route.track - RISER_VIA2_END),
+                               route.riser + RISER_HALF, max(pad_y + VIA_END, route.track + RISER_VIA2_END)))
         track = box(0, route.track - dev.MET3_WIDTH // 2, width, route.track + dev.MET3_WIDTH // 2)
         canvas.add("met3", track)
         canvas.label("met3", net, width // 2, route.track, track)
@@ -506,12 +507,10 @@ def draw(plan):
         if riser - RISER_TO_BITLINE > start:
             allowed.append((start, riser - RISER_TO_BITLINE))
         start = max(start, riser + RISER_TO_BITLINE)
-    obstacles = {"write_p": [(stub.left, stub.right)], "latch_p": [(stub.left, stub.right)]}
-    obstacles = {key: spans for key, spans in obstacles.items()}
     columns = bitline_columns({net: [(row, x, y) for row, x, y in spots] for net, spots in homes.items()},
                               allowed, {"write_p": [(stub.left, stub.right)]})
     if columns is None:
-        raise LayoutError("the bitline columns do not fit")
+        raise BitlineError("the bitline columns do not fit")
     for net, (x, row, home, y) in columns.items():
         canvas.add("mcon", dev.square(home, y, dev.MCON // 2))
         canvas.add("met1", box(min(x - VIA_END, home - MCON_END), y - BAND, max(x + VIA_END, home + MCON_END), y + BAND))
@@ -524,6 +523,8 @@ def draw(plan):
 
     # Q on met1: a pad on an mcon at the foot of row N's Q contact column, drawn after every other met1
     q_cut = dev.square(q_n.center().x, q_n.bottom + dev.MCON // 2 + Q_PAD_RISE, dev.MCON // 2)
+    if not q_n.contains(q_cut.p1) or not q_n.contains(q_cut.p2):
+        raise LayoutError(f"the mcon of Q at {q_cut} leaves row N's Q contact column {q_n}")
     q_pad = q_cut.enlarged(dev.MET1_ENCLOSES_MCON_END, dev.MET1_ENCLOSES_MCON_END)
     near = canvas.region("met1").merged().interacting(db.Region(q_pad.enlarged(dev.MET_SPACE - 1, dev.MET_SPACE - 1)))
     if not near.is_empty():
@@ -551,10 +552,6 @@ def draw(plan):
     npc = canvas.region("npc").merged()
     canvas.put("npc", npc.sized(dev.NPC_MIN // 2).sized(-(dev.NPC_MIN // 2)).merged())
     return canvas
-
-
-def square_y(x, y, half_x, half_y):
-    return db.Box(x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def strap(canvas, lower, upper, y):
