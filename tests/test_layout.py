@@ -1,6 +1,12 @@
 """Layout generator of the storage cell: the written GDS, its labels and the junctions it reports"""
 
 import copy
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -116,3 +122,122 @@ def test_q_pad_off_its_contact_column_fails(monkeypatch):
     monkeypatch.setattr(rf_cell, "Q_PAD_RISE", 10 ** 4)
     with pytest.raises(rf_cell.LayoutError, match="leaves row N's Q contact column"):
         rf_cell.build(sizes.load())
+
+
+def clean_routes():
+    """The wordline routes and height of the cell as drawn"""
+    design = sizes.load()
+    canvas, plan = rf_cell.build(design)
+    captured = {}
+    original = rf_cell.place_tracks
+
+    def capture(routes, height):
+        captured["routes"], captured["height"] = copy.deepcopy(routes), height
+        return original(routes, height)
+
+    rf_cell.place_tracks = capture
+    try:
+        rf_cell.draw(plan)
+    finally:
+        rf_cell.place_tracks = original
+    return captured["routes"], captured["height"]
+
+
+def test_outline_is_the_least_that_draws():
+    design = sizes.load()
+    _, plan = rf_cell.build(design)
+    base = rf_cell.place(design)
+    taller, wider = plan.height - base.height, plan.width - base.width
+    print(f"outline {plan.width} x {plan.height} nm, {wider} nm wider and {taller} nm taller than placed")
+
+    # scan every smaller extra height, then every smaller extra width
+    for extra in rf_cell.EXTRA_HEIGHTS:
+        if extra >= taller:
+            break
+        assert not rf_cell.reaches(design, 0, extra, rf_cell.WordlineError), extra
+    for extra in rf_cell.EXTRA_WIDTHS:
+        if extra >= wider:
+            break
+        assert not rf_cell.reaches(design, extra, taller, (rf_cell.WordlineError, rf_cell.BitlineError)), extra
+
+
+def test_place_tracks_fails_before_searching(monkeypatch):
+    routes, height = clean_routes()
+    by_net = {route.net: index for index, route in enumerate(routes)}
+    monkeypatch.setattr(rf_cell, "TRACK_STEPS", 0)
+
+    # move RWL0's and RWL2's pads down to the lowest track, and RWL3's pad onto RWL1's pad
+    squeezed, stacked = copy.deepcopy(routes), copy.deepcopy(routes)
+    squeezed[by_net["RWL0"]].band = rf_cell.TRACK_EDGE
+    squeezed[by_net["RWL2"]].band = rf_cell.TRACK_EDGE + 2 * rf_cell.VIA_END + dev.MET_SPACE
+    stacked[by_net["RWL3"]].band = routes[by_net["RWL1"]].band
+    cases = [("far too short", routes, height // 2, "need"), ("RWL0 under RWL2", squeezed, height, "no room"),
+             ("RWL1 on RWL3", stacked, height, "share a riser column")]
+    for name, case, tall, message in cases:
+        start = time.perf_counter()
+        with pytest.raises(rf_cell.WordlineError, match=message) as raised:
+            rf_cell.place_tracks(copy.deepcopy(case), tall)
+        print(f"{name}, {tall} nm: {raised.value} ({time.perf_counter() - start:.4f} s)")
+
+
+def test_place_tracks_that_runs_out_of_steps_fails(monkeypatch):
+    routes, height = clean_routes()
+    placed = rf_cell.place_tracks(copy.deepcopy(routes), height)
+    print("tracks", [route.track for route in placed])
+    monkeypatch.setattr(rf_cell, "TRACK_STEPS", len(routes))
+    with pytest.raises(rf_cell.WordlineError, match="gave up after"):
+        rf_cell.place_tracks(routes, height)
+    assert [route.track for route in routes] == [0] * len(routes)
+
+
+# Fault patches
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+BUILD_BOUND = 30  # s, to catch a track search of minutes; each build takes under a second
+
+
+def patched_copy(patch, folder):
+    """A copy of toksar/, design/ and any other top-level folder that the patch touches, with the patch applied"""
+    touched = {line.split()[1].split("/", 2)[1] for line in patch.read_text().splitlines() if line.startswith("+++ ")}
+    for name in sorted({"toksar", "design"} | touched):
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+        elif source.exists():
+            shutil.copy2(source, folder / name)
+    subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder, check=True)
+
+
+def run_timed(folder, *arguments):
+    environment = dict(os.environ, PYTHONPATH=str(folder))
+    start = time.perf_counter()
+    done = subprocess.run([sys.executable, *arguments], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=BUILD_BOUND)
+    elapsed = time.perf_counter() - start
+    print(f"  {' '.join(arguments)}: exit {done.returncode} in {elapsed:.2f} s")
+    print("  " + (done.stdout + done.stderr).strip().replace("\n", "\n  "))
+    return done, elapsed
+
+
+def test_there_are_fault_patches():
+    print([patch.name for patch in FAULTS])
+    assert FAULTS
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda patch: patch.stem)
+def test_fault_builds_its_netlist_and_layout_in_seconds(patch, tmp_path):
+    print(f"applying {patch.name}")
+    patched_copy(patch, tmp_path)
+
+    # check that the copy, not the working tree, is imported
+    done, _ = run_timed(tmp_path, "-c", "import toksar; print(toksar.__file__)")
+    assert done.returncode == 0
+    assert Path(done.stdout.strip()).resolve().is_relative_to(tmp_path.resolve())
+
+    # build the netlist and the layout
+    for module in ("toksar.netlist", "toksar.layout"):
+        print(f"building {module} with {patch.name}")
+        done, elapsed = run_timed(tmp_path, "-m", module, str(tmp_path / "build"))
+        assert done.returncode == 0, done.stderr
+        assert elapsed < BUILD_BOUND

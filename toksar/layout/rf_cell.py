@@ -33,6 +33,10 @@ Q_PAD_RISE = 40  # nm from the foot of row N's Q contact column to the mcon of Q
 Q_OFFSET = dev.LI_WIDTH // 2 + dev.LI_SPACE + dev.LICON // 2
 PAD_REACH_N = dev.PC_TO_DIFF + dev.LICON + dev.POLY_ENCLOSES_LICON
 PAD_REACH_P = dev.PC_TO_PDIFF + dev.LICON + dev.POLY_ENCLOSES_LICON
+TRACK_STEP = 10
+TRACK_STEPS = 1000  # the bounded track search takes one step per track and one more when the tracks fit
+EXTRA_HEIGHTS = range(0, 2000, 50)
+EXTRA_WIDTHS = range(0, 3000, 50)
 
 
 class LayoutError(ValueError):
@@ -279,22 +283,51 @@ def _jogs_clear(placed, obstacles):
 def place_tracks(routes, height):
     """y of each met3 track, in the order of routes, keeping risers in one column apart"""
     low, high = TRACK_EDGE, height - TRACK_EDGE
-    chosen = []
-    budget = [200000]
 
     def riser(route, y):
         return (min(route.band - VIA_END, y - RISER_VIA2_END), max(route.band + VIA_END, y + RISER_VIA2_END))
 
+    # check the track count against the height
+    needed = (len(routes) - 1) * TRACK_PITCH + 2 * TRACK_EDGE
+    if needed > height:
+        raise WordlineError(f"{len(routes)} wordline tracks need {needed} nm, but the cell is {height} nm tall")
+
+    # bound each track by the pads that share its riser column
+    floor = [low + index * TRACK_PITCH for index in range(len(routes))]
+    ceiling = [high - (len(routes) - 1 - index) * TRACK_PITCH for index in range(len(routes))]
+    for (first, lower), (second, upper) in itertools.combinations(enumerate(routes), 2):
+        if lower.riser != upper.riser:
+            continue
+        if upper.band - lower.band < 2 * VIA_END + dev.MET_SPACE:
+            raise WordlineError(f"{lower.net} and {upper.net} share a riser column, but their pads at y = {lower.band} "
+                                f"and {upper.band} leave no room between the risers")
+        ceiling[first] = min(ceiling[first], upper.band - VIA_END - dev.MET_SPACE - RISER_VIA2_END)
+        floor[second] = max(floor[second], lower.band + VIA_END + dev.MET_SPACE + RISER_VIA2_END)
+
+    # round the bounds onto the search grid and carry them along the stack of tracks
+    floor = [low - (low - y) // TRACK_STEP * TRACK_STEP for y in floor]
+    ceiling = [low + (y - low) // TRACK_STEP * TRACK_STEP for y in ceiling]
+    for index in range(1, len(routes)):
+        floor[index] = max(floor[index], floor[index - 1] + TRACK_PITCH)
+    for index in range(len(routes) - 2, -1, -1):
+        ceiling[index] = min(ceiling[index], ceiling[index + 1] - TRACK_PITCH)
+    for route, bottom, top in zip(routes, floor, ceiling):
+        if bottom > top:
+            raise WordlineError(f"the track of {route.net} has no room between y = {bottom} and {top}; the cell is too short for its risers")
+
+    # search the tracks nearest their pads first
+    chosen = []
+    steps = [TRACK_STEPS]
+
     def search(index):
-        budget[0] -= 1
-        if budget[0] < 0:
+        steps[0] -= 1
+        if steps[0] < 0:
             return False
         if index == len(routes):
             return True
         route = routes[index]
-        first = low if not chosen else chosen[-1] + TRACK_PITCH
-        last = high - (len(routes) - 1 - index) * TRACK_PITCH
-        candidates = sorted(range(first, last + 1, 10), key=lambda y: abs(y - route.band))
+        first = floor[index] if not chosen else max(floor[index], chosen[-1] + TRACK_PITCH)
+        candidates = sorted(range(first, ceiling[index] + 1, TRACK_STEP), key=lambda y: abs(y - route.band))
         for y in candidates:
             span = riser(route, y)
             if any(other.riser == route.riser and not (span[0] - dev.MET_SPACE >= riser(other, other_y)[1]
@@ -308,6 +341,8 @@ def place_tracks(routes, height):
         return False
 
     if not search(0):
+        if steps[0] < 0:
+            raise WordlineError(f"the wordline track search gave up after {TRACK_STEPS} steps")
         raise WordlineError("the wordline tracks do not fit; the cell is too short for its risers")
     for route, y in zip(routes, chosen):
         route.track = y
@@ -317,18 +352,51 @@ def place_tracks(routes, height):
 # Drawing
 
 def build(design):
-    """The cell's canvas and its plan: the least width for the bitlines, then the least height for the wordline risers"""
-    for taller in range(0, 2000, 50):
-        for wider in range(0, 3000, 50):
-            plan = place(design, wider, taller)
-            try:
-                canvas = draw(plan)
-            except BitlineError:
-                continue
-            except WordlineError:
-                break
-            return canvas, plan
-    raise LayoutError("no room for the bitlines or the wordline risers")
+    """The cell's canvas and its plan: the least height for the wordline tracks, then the least width for the bitlines"""
+    # find the least extra height, then the least extra width at that height
+    taller = least(EXTRA_HEIGHTS, lambda extra: reaches(design, 0, extra, WordlineError))
+    if taller is None:
+        raise WordlineError(f"the wordline tracks do not fit in {EXTRA_HEIGHTS[-1]} nm of extra height")
+    wider = least(EXTRA_WIDTHS, lambda extra: reaches(design, extra, taller, (WordlineError, BitlineError)))
+    if wider is None:
+        raise BitlineError(f"the bitline columns do not fit in {EXTRA_WIDTHS[-1]} nm of extra width")
+
+    # draw the chosen outline
+    plan = place(design, wider, taller)
+    return draw(plan), plan
+
+
+def reaches(design, wider, taller, errors):
+    """Whether the outline draws without raising one of errors.
+
+    draw places the tracks before the bitlines, and both before its other checks, so any other LayoutError
+    means that those stages passed. It is left to the draw of the chosen outline.
+    """
+    try:
+        draw(place(design, wider, taller))
+    except errors:
+        return False
+    except LayoutError:
+        pass
+    return True
+
+
+def least(extras, fits):
+    """The least of extras for which fits holds, found by bisection, or None when it fails at the largest"""
+    if fits(extras[0]):
+        return extras[0]
+    if not fits(extras[-1]):
+        return None
+
+    # keep one failing and one fitting index, so the step below the result is known to fail
+    failing, fitting = 0, len(extras) - 1
+    while fitting - failing > 1:
+        middle = (failing + fitting) // 2
+        if fits(extras[middle]):
+            fitting = middle
+        else:
+            failing = middle
+    return extras[fitting]
 
 
 def draw(plan):
