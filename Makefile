@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/regfile_2w4r.toml
 
-.PHONY: all netlists layouts test pytest signoff clean
+.PHONY: all netlists layouts benches test pytest signoff clean
 
 all: $(VENV)/installed netlists layouts
 
@@ -22,6 +22,10 @@ netlists:
 
 layouts:
 	$(PY) -m toksar.layout build/gds
+
+# Render the generated sign-off testbenches, which are committed
+benches:
+	$(PY) -m toksar.benches benches
 
 # Build, run the tests and sign off, each timed, then show what stays open
 test: $(VENV)/installed

@@ -1,15 +1,42 @@
 """Schematic testbenches of the sizing tool"""
 
+import argparse
 import copy
+import dataclasses
 import re
+import sys
+from pathlib import Path
 
-from toksar import netlist, snm, spice
+from toksar import design as sizes, devices, netlist, snm, spice
+from toksar.layout import devices as layout_devices
 
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)\s+(.*)$")
 
-# Nets of the idle ports, by port name
-PORT_NETS = ((r"WBL\d+", "wbl"), (r"WWLB\d+", "wwlb"), (r"WWL\d+", "wwl"), (r"RWL\d+", "rwl"), (r"RBL\d+", "rbl"),
-             (r"VDD", "vdd"), (r"VSS", "0"))
+# Nets of the idle ports, by port kind
+IDLE_NETS = {"WBL": "wbl", "WWLB": "wwlb", "WWL": "wwl", "RWL": "rwl", "RBL": "rbl", "VDD": "vdd", "VSS": "0"}
+
+
+def ports_of(text):
+    """Port names of the first .subckt in text"""
+    match = SUBCKT.search(text)
+    if not match:
+        raise ValueError("the cell netlist holds no .subckt line")
+    return match[1], match[2].split()
+
+
+def port_nets(ports, kinds):
+    """Nets of an instance whose ports are named by kind and number (WBL0, RWL3, VDD).
+
+    kinds maps each kind to a net, or to a function of the port number that gives the net.
+    """
+    nets = []
+    for name in ports:
+        match = re.fullmatch(r"([A-Za-z]+?)(\d*)", name)
+        net = kinds.get(match[1].upper()) if match else None
+        if net is None:
+            raise ValueError(f"port {name} has no net in the testbench")
+        nets.append(net(int(match[2] or 0)) if callable(net) else net)
+    return " ".join(nets)
 
 
 def renamed(text, name):
@@ -23,14 +50,8 @@ def renamed(text, name):
 
 
 def connection(text):
-    """The nets of an instance of the subckt in text, each port tied to the net of its kind."""
-    nets = []
-    for port in SUBCKT.search(text)[2].split():
-        net = next((net for pattern, net in PORT_NETS if re.fullmatch(pattern, port, re.I)), None)
-        if net is None:
-            raise ValueError(f"port {port} has no net in the schematic testbenches")
-        nets.append(net)
-    return " ".join(nets)
+    """The nets of an instance of the subckt in text, each port tied to the idle net of its kind."""
+    return port_nets(ports_of(text)[1], IDLE_NETS)
 
 
 class Write(spice.Bench):
@@ -108,3 +129,164 @@ class Butterfly(spice.Bench):
         except snm.SnmError as error:
             raise spice.MissingFigure(str(error)) from None
         return figures
+
+
+# Write bitline driver of the column benches
+@dataclasses.dataclass(frozen=True)
+class Driver:
+    n_flavour: str = "nfet_01v8"
+    n_fingers: int = 2
+    n_width: float = 2.0
+    n_length: float = 0.15
+    p_flavour: str = "pfet_01v8_lvt"
+    p_fingers: int = 2
+    p_width: float = 3.0
+    p_length: float = 0.35
+
+    def junctions(self, width):
+        """Contacted ends of one finger, as the layout generator draws them"""
+        end = layout_devices.END_LENGTH / 1000
+        area, perimeter = width * end, 2 * (width + end)
+        return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+    def context(self):
+        devices.check(self.n_flavour, self.n_width, self.n_length)
+        devices.check(self.p_flavour, self.p_width, self.p_length)
+        return dataclasses.asdict(self) | {"n_junctions": self.junctions(self.n_width),
+                                           "p_junctions": self.junctions(self.p_width)}
+
+
+def _write_column(ports, index, port, data, words):
+    key = f"c{index}p{port}d{data}"
+    high, low = "{vdd}", "0"
+    column = {"key": key, "port": port, "data": data,
+              "old_input": high if data else low, "new_input": low if data else high,
+              "idle_input": "high" if data else "0",
+              "old_s": low if data else high, "old_q": high if data else low,
+              "s_edge": "rise" if data else "fall", "s_level": 0.9 if data else 0.1,
+              "q_edge": "fall" if data else "rise", "q_level": 0.1 if data else 0.9}
+    shared = {"WBL": lambda number: f"wbl{number}_{key}", "RWL": "0", "RBL": "rbl", "VDD": f"vdd_{key}", "VSS": "0"}
+    selected = shared | {"WWL": lambda number: f"wwl_{key}" if number == port else "0",
+                         "WWLB": lambda number: f"wwlb_{key}" if number == port else "high"}
+    idle = shared | {"WWL": "0", "WWLB": "high"}
+    column["nets"] = [port_nets(ports, selected if word == 0 else idle) for word in range(words)]
+    return column
+
+
+class CellBench(spice.Bench):
+    """A testbench rendered from a template for a list of cells, each a .subckt text when it is a candidate"""
+
+    def render(self, cells, title):
+        """The deck text for [(name, ports, subckt text or '', suffix of its printed figures)]"""
+        raise NotImplementedError
+
+    def deck(self, candidates):
+        cells = []
+        for index, text in enumerate(candidates):
+            text = renamed(text, f"cand{index}")
+            cells.append((f"cand{index}", ports_of(text)[1], text, f"_{index}"))
+        return self.render(cells, f"{len(cells)} candidate cells")
+
+
+class ColumnWrite(CellBench):
+    """Write both values through every write port of each candidate cell on a loaded write bitline.
+
+    A candidate is a .subckt text. Figures are write_time (ps) and write_energy (fJ), the worst column, and the
+    same of each column under its key (p0d1 is port 0 writing a 1).
+    """
+
+    title = "column write"
+    words = 16
+    data_ps = 50
+    slew_ps = 50
+    wordline_ps = 500
+    window_ps = 2000
+    step_ps = 10
+    driver = Driver()
+
+    def render(self, cells, title):
+        context = []
+        for index, (name, ports, text, suffix) in enumerate(cells):
+            write_ports = sorted(int(port[3:]) for port in ports if re.fullmatch(r"WBL\d+", port, re.I))
+            if not write_ports:
+                raise ValueError(f"{name} has no write bitline port")
+            columns = [_write_column(ports, index, port, data, self.words) for port in write_ports for data in (1, 0)]
+            context.append({"name": name, "subckt": text, "suffix": suffix, "write_ports": write_ports,
+                            "columns": columns})
+        middle = self.wordline_ps + self.slew_ps // 2
+        return netlist.template("write_bench.sp.j2").render(
+            title=title, words=self.words, driver=self.driver.context(), cells=context, data_ps=self.data_ps,
+            slew_ps=self.slew_ps, wordline_ps=self.wordline_ps, wordline_mid_ps=middle, window_ps=self.window_ps,
+            end_ps=middle + self.window_ps, step_ps=self.step_ps)
+
+    def figures(self, run, index, candidate):
+        found = {}
+        for name in ("write_time", "write_energy"):
+            value = run.values.get(f"{name}_{index}")
+            if value is None:
+                raise spice.MissingFigure(f"{name}_{index} is not printed")
+            found[name] = value
+        prefix = f"c{index}"
+        for key, value in run.values.items():
+            match = re.fullmatch(rf"(write_time|write_energy)_{prefix}(p\d+d[01])", key)
+            if match:
+                found[f"{match[1]}_{match[2]}"] = value
+        return found
+
+
+class Leakage(CellBench):
+    """Supply and bitline current of each candidate cell holding either value with its ports off.
+
+    A candidate is a .subckt text. Figures are leakage_per_bit, the larger state, and leakage_s_high and
+    leakage_s_low, in pA.
+    """
+
+    title = "leakage"
+
+    def render(self, cells, title):
+        context = []
+        for index, (name, ports, text, suffix) in enumerate(cells):
+            states = []
+            for label, high in (("high", True), ("low", False)):
+                key = f"c{index}s{label}"
+                kinds = {"WBL": f"wbl_{key}", "WWL": "0", "WWLB": "high", "RWL": "0", "RBL": f"rbl_{key}",
+                         "VDD": f"vdd_{key}", "VSS": "0"}
+                states.append({"key": key, "label": label, "nets": port_nets(ports, kinds),
+                               "wbl": "0" if high else "{vdd}", "s": "{vdd}" if high else "0", "q": "0" if high else "{vdd}"})
+            context.append({"name": name, "subckt": text, "suffix": suffix, "states": states})
+        return netlist.template("leakage_bench.sp.j2").render(title=title, cells=context)
+
+    def figures(self, run, index, candidate):
+        names = {"leakage_per_bit": f"leakage_per_bit_{index}", "leakage_s_high": f"leakage_c{index}shigh",
+                 "leakage_s_low": f"leakage_c{index}slow"}
+        found = {}
+        for figure, printed in names.items():
+            if printed not in run.values:
+                raise spice.MissingFigure(f"{printed} is not printed")
+            found[figure] = run.values[printed]
+        return found
+
+
+def signoff_decks(folder):
+    """Write the sign-off decks of rf_cell_2w4r into folder"""
+    design = sizes.load()
+    name, ports = ports_of(netlist.render_cell(design))
+    folder = Path(folder)
+    written = []
+    for bench, file in ((ColumnWrite(), "write.sp"), (Leakage(), "leakage.sp")):
+        path = folder / file
+        path.write_text(bench.render([(name, ports, "", "")], name))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Render the sign-off decks of the storage cell")
+    parser.add_argument("folder", nargs="?", default=str(sizes.ROOT / "benches"))
+    options = parser.parse_args(argv)
+    for path in signoff_decks(options.folder):
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
