@@ -14,6 +14,30 @@ FEEDBACK_FLAVOURS = {"low": ("nfet_01v8_lvt", "pfet_01v8_lvt"), "high": ("nfet_0
 WRITE_WIDTHS = (0.84, 1.26, 1.68)
 FORWARD_N_WIDTHS = (0.84, 1.26)
 
+# Resizing candidates for the loaded write bitline, as changes to the sizes that the ideal-bitline sweep chose
+BEFORE_LOADING = {"forward_n": {"w": 0.84}, "forward_p": {"w": 0.84}, "write_p": {"w": 1.68}}
+LOADED = {
+    "ideal-bitline choice": {},
+    "write p 2.1": {"write_p": {"w": 2.1}},
+    "write p 2.5": {"write_p": {"w": 2.5}},
+    "write n and p 2.1": {"write_n": {"w": 2.1}, "write_p": {"w": 2.1}},
+    "feedback n L 1.0": {"feedback_n": {"l": 1.0}},
+    "feedback n L 1.5": {"feedback_n": {"l": 1.5}},
+    "forward 0.62": {"forward_n": {"w": 0.62}, "forward_p": {"w": 0.62}},
+    "forward 1.26": {"forward_n": {"w": 1.26}, "forward_p": {"w": 1.26}},
+    "forward p 0.62": {"forward_p": {"w": 0.62}},
+    "forward n 1.26": {"forward_n": {"w": 1.26}},
+    "write p 2.1, forward 1.06": {"write_p": {"w": 2.1}, "forward_n": {"w": 1.06}, "forward_p": {"w": 1.06}},
+    "write p 2.1, forward 1.26": {"write_p": {"w": 2.1}, "forward_n": {"w": 1.26}, "forward_p": {"w": 1.26}},
+    "write p 2.5, forward 1.26 (committed)": {"write_p": {"w": 2.5}, "forward_n": {"w": 1.26}, "forward_p": {"w": 1.26}},
+    "write p 2.5, forward n 1.26 p 1.06": {"write_p": {"w": 2.5}, "forward_n": {"w": 1.26}, "forward_p": {"w": 1.06}},
+}
+
+# Wiring of the storage nodes in fF, from Magic's extraction of the cell with 0.84 um forward devices
+# (S carried 2.68 fF and Q 2.20 fF in all, 0.43 fF of it between them). The schematic has junctions but no
+# wires, and the write after extraction was 195 ps slower at sf_cold than on the schematic.
+WIRING = (("S", "VSS", 2.25), ("Q", "VSS", 1.77), ("S", "Q", 0.43))
+
 
 def candidates(base):
     """Variants of the sizes file: feedback length and flavours, write-gate width, forward nfet width."""
@@ -54,6 +78,15 @@ def model_snm(design, corner):
         return None, str(error)
 
 
+def wired(text):
+    """A cell netlist with the storage nodes' wiring added before its .ends"""
+    lines = [f"CWIRE{index} {first} {second} {value:g}f" for index, (first, second, value) in enumerate(WIRING)]
+    body, ends, rest = text.rpartition(".ends")
+    if not ends:
+        raise ValueError("the cell netlist holds no .ends line")
+    return body + "\n".join(lines) + "\n" + ends + rest
+
+
 def figure(result, name):
     return f"{result.figures[name]:.0f}" if result.feasible else "infeasible"
 
@@ -75,17 +108,51 @@ def sweep(options):
                 print(f"{label} at {name} is infeasible: {outcome[index].reason}")
 
 
+def loaded(options):
+    """Write time and energy of the resizing candidates on the loaded bitline, schematic with the nodes' wiring."""
+    base = sizes.load()
+    named = []
+    for label, changes in LOADED.items():
+        design = copy.deepcopy(base)
+        for role, size in (BEFORE_LOADING | changes).items():
+            design["device"][role] = design["device"][role] | size
+        named.append((label, design))
+    chosen = options.corners.split(",")
+    texts = [wired(netlist.render_cell(design)) for _, design in named]
+    results = spice.evaluate(benches.ColumnWrite(), texts, chosen, Path(options.folder) / "loaded", workers=options.workers,
+                             per_deck=4)
+    print("write time (ps) of write 1 / write 0, and write energy (fJ), on the 16-word bitline with the storage nodes' wiring")
+    print(f"{'candidate':38s}" + "".join(f"{name:>20s}" for name in results))
+    for index, (label, design) in enumerate(named):
+        mark = "*" if illegal(design) else " "
+        cells = []
+        for name in results:
+            outcome = results[name][index]
+            if not outcome.feasible:
+                cells.append("infeasible")
+                continue
+            figures = outcome.figures
+            cells.append(f"{figures['write_time_p0d1']:.0f} / {figures['write_time_p0d0']:.0f} / {figures['write_energy']:.1f}")
+        print(f"{label:36s} {mark}" + "".join(f"{cell:>20s}" for cell in cells))
+    for index, (label, design) in enumerate(named):
+        for name, outcome in results.items():
+            if not outcome[index].feasible:
+                print(f"{label} at {name} is infeasible: {outcome[index].reason}")
+
+
 def check(options):
-    """Write time and butterfly of the sizes file at every corner on the schematic, with the model's SNM."""
+    """Column write and butterfly of the sizes file at every corner on the schematic, with the model's SNM."""
     design = sizes.load()
     every = corners.load()
     names = [corner.name for corner in every]
     folder = Path(options.folder) / "check"
-    write = spice.evaluate(benches.Write(), [design], names, folder / "write", workers=options.workers)
+    write = spice.evaluate(benches.ColumnWrite(), [netlist.render_cell(design)], names, folder / "write",
+                           workers=options.workers)
     snms = spice.evaluate(benches.Butterfly(), [netlist.render_cell(design)], names, folder / "butterfly",
                           workers=options.workers)
     print("every device of the sizes file is a legal point of the legality table")
-    print(f"{'corner':10s}{'write_time ps':>15s}{'hold_snm mV':>13s}{'read_snm mV':>13s}{'snm_loss mV':>13s}{'model snm mV':>14s}")
+    print(f"{'corner':10s}{'write_time ps':>15s}{'write_energy fJ':>17s}{'hold_snm mV':>13s}{'read_snm mV':>13s}"
+          f"{'snm_loss mV':>13s}{'model snm mV':>14s}")
     reasons = {}
     for corner in every:
         written, butterfly = write[corner.name][0], snms[corner.name][0]
@@ -94,7 +161,7 @@ def check(options):
             continue
         figures = butterfly.figures
         predicted, reasons[corner.name] = model_snm(design, corner)
-        print(f"{corner.name:10s}{written.figures['write_time']:15.0f}{figures['hold_snm']:13.1f}"
+        print(f"{corner.name:10s}{written.figures['write_time']:15.0f}{written.figures['write_energy']:17.1f}{figures['hold_snm']:13.1f}"
               f"{figures['read_snm']:13.1f}{figures['snm_loss']:13.2f}{'-' if predicted is None else f'{predicted:.1f}':>14s}")
     for name, reason in reasons.items():
         if reason:
@@ -103,12 +170,12 @@ def check(options):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("step", choices=("sweep", "check"))
+    parser.add_argument("step", choices=("sweep", "loaded", "check"))
     parser.add_argument("--folder", default="build/studies/cell_sizing")
     parser.add_argument("--corners", default="tt,ss_cold,sf_cold,fs_cold,ff_hot", help="corners of the sweep")
     parser.add_argument("--workers", type=int, default=None)
     options = parser.parse_args(argv)
-    {"sweep": sweep, "check": check}[options.step](options)
+    {"sweep": sweep, "loaded": loaded, "check": check}[options.step](options)
 
 
 if __name__ == "__main__":

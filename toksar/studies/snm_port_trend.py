@@ -43,8 +43,12 @@ def _check_ports(ports):
     return int(ports)
 
 
-def render(design, ports, style, name="port_study_cell", writes=WRITE_PORTS):
-    """The .subckt text of the latch with ports read ports of style 'pass' or 'stack'."""
+def render(design, ports, style, name="port_study_cell", writes=WRITE_PORTS, junctions=None,
+           generator="toksar.studies.snm_port_trend for the port-count SNM study"):
+    """The .subckt text of the latch with ports read ports of style 'pass' or 'stack'.
+
+    junctions, where given, maps each device name (FN, W0P, R5S) to its drain and source parameters.
+    """
     ports = _check_ports(ports)
     if style not in STYLES:
         raise StudyError(f"read port style must be one of {', '.join(STYLES)}, not {style!r}")
@@ -52,13 +56,19 @@ def render(design, ports, style, name="port_study_cell", writes=WRITE_PORTS):
         raise StudyError(f"the write port count must be a whole number, 0 or more, not {writes!r}")
     roles = design["device"]
 
-    def device(role):
+    def device(instance, role):
         if role not in roles:
             raise StudyError(f"the design has no {role} device")
         size = roles[role]
-        return f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g}"
+        text = f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g}"
+        if junctions is not None:
+            if instance not in junctions:
+                raise StudyError(f"no junctions are given for {instance}")
+            text += f" {junctions[instance]}"
+        return text
 
-    return netlist.template(TEMPLATE).render(name=name, ports=ports, style=style, writes=writes, device=device)
+    return netlist.template(TEMPLATE).render(name=name, ports=ports, style=style, writes=writes, device=device,
+                                             generator=generator)
 
 
 def pass_design(base, forward_width=None, pass_length=None):
