@@ -134,7 +134,7 @@ These cases were found by reading the plan, and none of them was simulated when 
 Review after the first cell
 ---------------------------
 
-These cases were found once the storage cell had signed off its SNM rows, by reading the landed cell and the plan of the next steps and by short probes. They keep the numbers of that review. Findings 17, 19 and 22 concern the write testbench and the amplifier, and are entered with them.
+These cases were found once the storage cell had signed off its SNM rows, by reading the landed cell and the plan of the next steps and by short probes. They keep the numbers of that review. The amplifier's own layout build under finding 22 is checked when the amplifier is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -150,11 +150,21 @@ These cases were found once the storage cell had signed off its SNM rows, by rea
      - serious
      - The sweep runs through the ngspice driver. A missing crossing in a finished run is the window, which the write bench defines as its figure, while an aborted run is split and its failing candidate is reported infeasible with the log line that condemned it. A measure that a bench needs and does not get is rerun alone and then reported infeasible.
      - tests/test_spice.py (a deck that aborts for one candidate, an empty measure rerun alone, an empty measure that the bench defines as its window). tests/test_benches.py (a write that never flips gives the window).
+   * - 17
+     - The committed write time comes from an ideal bitline and 20 ps wordline edges. A real bitline driver and the load of 15 more cells slow the write at sf_cold, and the margin to 600 ps may vanish after extraction.
+     - serious
+     - benches/write.sp writes both values through both ports of the extracted cell on a 16-word write bitline, driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 2 x 3.0/0.35 um, with 50 ps wordline edges. The case was real. The cell as first signed off wrote in 419 ps at sf_cold on the schematic but in 614 ps after extraction, because S and Q carry 2.7 and 2.2 fF of wiring. The write-gate pfet was widened from 1.68 to 2.5 um and the forward inverter from 0.84 to 1.26 um, and the layout was redrawn (5.295 x 8.8 um). A driver with a pfet_01v8 at L = 0.15 um was tried first and dropped, because at 1.2 V its bitline reached 90% only after 2.3 ns at sf_cold.
+     - Sign-off's write_time (483.3 ps worst, sf_cold) and write_time_mismatch (348.6 ps worst of 30 samples at tt). The runs cell-sizing loaded (the resizing candidates with the storage nodes' wiring) and cell-sizing check (the schematic figure for the same load) in doc/studies/cell_sizing.md. tests/test_column_benches.py (switched cells whose write time and energy are known by hand, in both port orders, and a write that never flips).
    * - 18
      - pfet_01v8_hvt at 0.42/0.5 um fails the kit's model check at ss, so a search that moves the feedback pfet's length can propose a device that does not simulate.
      - serious
      - The legality table is simulated at every locked corner and toksar.design refuses a point outside it. The legality run found 0.42/0.5 um stopping at ss_cold (Dsub and Pclm negative), and also found the committed feedback pfet (0.42/0.7 um) warning at ss_cold, so the feedback pfet was moved to 0.44/0.7 um.
      - The legality run in doc/studies/legality.md. tests/test_devices.py (the committed table refuses 0.42/0.5 um with the stop that the run found, the sizes file refuses it, and a deck at ss_cold condemns it alone).
+   * - 19
+     - Quartered write gates and a low-threshold feedback nfet pass every signed row, because the cell has no write testbench yet.
+     - serious
+     - The write testbench now signs off write_time. The four mutations of the review's draw were rerun as a score on the resized cell, each applied to the sizes file in a copy, drawn with make netlists layouts and simulated on the extracted cell with signoff sim write. Two are caught: the write pfet at a quarter (0.62 um) never writes a 1 at ss_cold (2000 ps), and the forward pfet at half width (0.62 um) writes in 699 ps at sf_cold. Two are not: the write nfet at a quarter (0.42 um) writes in 590 ps at ss_hot and a nfet_01v8_lvt feedback nfet in 560 ps at sf_cold. Both meet the 600 ps row, so the design is not made weaker to catch them, and both are slower than the 540 ps that finding 9 asks of the chosen sizes at sf_cold. They stay as misses of the score.
+     - The rerun of the draw described here (2 of 4 caught). The planted fault strong_feedback_inverter, which sign-off catches at 2000 ps at every corner.
    * - 20
      - Every run sets ng_nomodcheck, so a legality table built through the same runs marks every point legal, and a check of W against 1.1 W misses a current that falls across a bin edge.
      - serious
@@ -165,13 +175,18 @@ These cases were found once the storage cell had signed off its SNM rows, by rea
      - serious
      - Mismatch is its own argument of the driver, apart from the seed, and every run has a fixed seed.
      - tests/test_spice.py (a seeded nominal deck loads the plain section and gives two equal devices equal currents, and the same deck with mismatch loads the mismatch section and does not).
+   * - 22
+     - With the pass-transistor fault applied, drawing the cell took minutes, because 22 failed placements each ran a track search of 200000 steps, so the fault check took most of a CI run.
+     - serious
+     - The track search first checks the track count against the height and the spacing of the pads that share a riser column, and then searches within those bounds for at most 1000 steps. The outline is found by bisection of the extra height and then the extra width. The faulted cell now draws in 0.14 s (198 s before), at 5295 x 7800 nm, because the old search gave up at heights where its tracks fit. The clean cell and the strong-feedback cell come out shape for shape as before.
+     - tests/test_layout.py (each patch in tests/faults builds its netlist and layout in a copy and is timed, a track search that cannot fit fails before searching, one that runs out of steps fails, and no smaller outline draws). The faults check took 35 s of the sign-off run of this change.
    * - 23
      - The locked corners select only the kit's resistor and capacitor parameter files, so a bitline swing or write dominated by wiring is judged at ss with nominal wire capacitance.
      - serious
      - The read and write testbenches of the tile and the crossings run will carry a stated wiring factor on the extracted bitline capacitance. Waits for the tile and the crossings run.
      - Pending rows toksar:crossings and regfile_2w4r:spec:sense_swing.
    * - 24
-     - At the committed sizes four 0.42 um pass ports take the Q-low lobe from 374.9 to 88.7 mV at tt, so a fit over 1 to 8 ports mixes a lost lobe's missing margin with SNM and shows a trend that is an artefact.
+     - At the sizes of that review (forward inverter 0.84 um), four 0.42 um pass ports take the Q-low lobe from 374.9 to 88.7 mV at tt, so a fit over 1 to 8 ports mixes a lost lobe's missing margin with SNM and shows a trend that is an artefact.
      - serious
-     - The trend is fitted on a study cell whose forward nfet (3.5/0.35 um) has 35.7 times the W/L of one pass device (0.42/1.5 um), which keeps both lobes at eight ports at every corner. The committed-ratio pass cell is reported beside it only up to the port count where its lobe is lost (six ports at ff_hot and sf_hot, seven at sf_cold, none at tt, where 26.4 mV remains at eight ports), and a lost lobe ends every fit and comparison.
+     - The trend is fitted on a study cell whose forward nfet (3.5/0.35 um) has 35.7 times the W/L of one pass device (0.42/1.5 um), which keeps both lobes at eight ports at every corner. The committed-ratio pass cell is reported beside it only up to the port count where its lobe is lost (eight ports at sf_hot and none at the other corners, with 60.6 mV left at eight ports at tt and 2.2 mV at ff_hot), and a lost lobe ends every fit and comparison.
      - The port-count study in doc/studies/snm_port_trend.md, which names the ratio and the range of each fit. tests/test_snm_port_trend.py (a series with a lost lobe in the middle, a zero as a lost lobe).

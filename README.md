@@ -27,7 +27,10 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 |---|---|
 | `python -m toksar.devices legality` | simulates the legality grid at every corner and writes design/legality.csv |
 | `python -m toksar.devices fit` | fits square-law device parameters to the legality run's currents and writes design/square_law.csv |
-| `python -m toksar.studies.cell_sizing sweep` or `check` | sweeps the cell's write time, or checks the sizes file's write time and butterfly at every corner |
+| `python -m toksar.studies.cell_sizing sweep`, `loaded` or `check` | sweeps the cell's write time from an ideal bitline, compares resizing candidates on the loaded write bitline, or checks the sizes file's column write and butterfly at every corner |
+| `python -m toksar.studies.strong_inverter` | sweeps the forward inverter's width for 1 to 8 read ports and finds the least write power-delay product |
+| `python -m toksar.studies.leakage` | compares the leakage testbench with the sum of the off currents of the cell's devices biased alone |
+| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp and benches/leakage.sp from their templates |
 | `python -m toksar.studies.snm_port_trend` | compares the SNM against the number of read ports with the analytic model |
 | `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
 
