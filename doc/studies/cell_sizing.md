@@ -75,7 +75,7 @@ feedback high L=1.5 write W=1.68 forward n W=0.84    *        322        373    
 feedback high L=1.5 write W=1.68 forward n W=1.26    *        334        387        402        268        304
 ```
 
-Write gates of 0.84 um write a 1 at sf_cold only with a feedback length of 1 um or more, and then take 600 to 840 ps. Gates of 1.26 um need a feedback length of 0.7 um or more. With 1.68 um gates, a feedback inverter of high threshold at L = 0.7 um gives the shortest worst case among the legal candidates (322 ps at sf_cold with a 1.26 um forward nfet). A longer feedback device is weaker, but its larger gate loads Q and slows the end of the write. A wider forward nfet lowers the trip point but adds load, and hardly changes the worst case.
+Write gates of 0.84 um write a 1 at sf_cold only with a high-threshold feedback inverter of L = 0.7 um or a feedback length of 1 um or more, and then take 600 to 1370 ps. Gates of 1.26 um need a feedback length of 0.7 um or more to write within 700 ps there. With 1.68 um gates, a feedback inverter of high threshold at L = 0.7 um gives the shortest worst case among the legal candidates (322 ps at sf_cold with a 1.26 um forward nfet). A longer feedback device is weaker, but its larger gate loads Q and slows the end of the write. A wider forward nfet lowers the trip point but adds load, and hardly changes the worst case.
 
 ## Resizing for the loaded write bitline
 
