@@ -91,6 +91,18 @@ def figure(result, name):
     return f"{result.figures[name]:.0f}" if result.feasible else "infeasible"
 
 
+def print_table(named, results, text, label_width, cell_width):
+    """A row of text(result) at each corner for every (label, design), then the reason of each infeasible one"""
+    print(f"{'candidate':{label_width + 2}s}" + "".join(f"{name:>{cell_width}s}" for name in results))
+    for index, (label, design) in enumerate(named):
+        mark = "*" if illegal(design) else " "
+        print(f"{label:{label_width}s} {mark}" + "".join(f"{text(results[name][index]):>{cell_width}s}" for name in results))
+    for index, (label, design) in enumerate(named):
+        for name, outcome in results.items():
+            if not outcome[index].feasible:
+                print(f"{label} at {name} is infeasible: {outcome[index].reason}")
+
+
 def sweep(options):
     """Write time of every candidate of the grid."""
     named = candidates(sizes.load())
@@ -98,14 +110,7 @@ def sweep(options):
     results = spice.evaluate(benches.Write(), [design for _, design in named], chosen, Path(options.folder) / "sweep",
                              workers=options.workers)
     print("write time (ps), port 0, ideal bitline; * marks a candidate with a device outside the legality table")
-    print(f"{'candidate':54s}" + "".join(f"{name:>11s}" for name in results))
-    for index, (label, design) in enumerate(named):
-        mark = "*" if illegal(design) else " "
-        print(f"{label:52s} {mark}" + "".join(f"{figure(results[name][index], 'write_time'):>11s}" for name in results))
-    for index, (label, design) in enumerate(named):
-        for name, outcome in results.items():
-            if not outcome[index].feasible:
-                print(f"{label} at {name} is infeasible: {outcome[index].reason}")
+    print_table(named, results, lambda outcome: figure(outcome, "write_time"), 52, 11)
 
 
 def loaded(options):
@@ -122,22 +127,14 @@ def loaded(options):
     results = spice.evaluate(benches.ColumnWrite(), texts, chosen, Path(options.folder) / "loaded", workers=options.workers,
                              per_deck=4)
     print("write time (ps) of write 1 / write 0, and write energy (fJ), on the 16-word bitline with the storage nodes' wiring")
-    print(f"{'candidate':38s}" + "".join(f"{name:>20s}" for name in results))
-    for index, (label, design) in enumerate(named):
-        mark = "*" if illegal(design) else " "
-        cells = []
-        for name in results:
-            outcome = results[name][index]
-            if not outcome.feasible:
-                cells.append("infeasible")
-                continue
-            figures = outcome.figures
-            cells.append(f"{figures['write_time_p0d1']:.0f} / {figures['write_time_p0d0']:.0f} / {figures['write_energy']:.1f}")
-        print(f"{label:36s} {mark}" + "".join(f"{cell:>20s}" for cell in cells))
-    for index, (label, design) in enumerate(named):
-        for name, outcome in results.items():
-            if not outcome[index].feasible:
-                print(f"{label} at {name} is infeasible: {outcome[index].reason}")
+
+    def both(outcome):
+        if not outcome.feasible:
+            return "infeasible"
+        figures = outcome.figures
+        return f"{figures['write_time_p0d1']:.0f} / {figures['write_time_p0d0']:.0f} / {figures['write_energy']:.1f}"
+
+    print_table(named, results, both, 36, 20)
 
 
 def check(options):
