@@ -70,3 +70,62 @@ def test_schematic_carries_sizes_and_junctions():
     forward = next(words for words in devices if words[0] == "XFN")
     assert forward[1:6] == ["Q", "S", "VSS", "VSS", f"sky130_fd_pr__{design['device']['forward_n']['flavour']}"]
     assert float(dict(word.split("=") for word in forward[6:])["w"]) == design["device"]["forward_n"]["w"]
+
+
+AMPLIFIER = '''[device.a]
+flavour = "nfet_01v8"
+w = 0.42
+l = 0.35
+
+[amplifier]
+name = "amp"
+
+[amplifier.device.input]
+flavour = "nfet_01v8"
+w = {w}
+l = {l}
+fingers = {fingers}
+'''
+
+
+def test_amplifier_length_just_under_the_kit_minimum_fails(tmp_path):
+    with pytest.raises(sizes.DesignError, match="under 0.15"):
+        sizes.load(write_sizes(tmp_path, AMPLIFIER.format(w=1.0, l=0.149, fingers=1)))
+    assert sizes.load(write_sizes(tmp_path, AMPLIFIER.format(w=1.0, l=0.15, fingers=1)))["amplifier"]["device"]["input"]["l"] == 0.15
+
+
+def test_amplifier_point_outside_the_legality_table_fails(tmp_path):
+    # 0.42/0.15 um is the kit's minimum, which the legality table refuses
+    with pytest.raises(sizes.DesignError, match="amplifier input"):
+        sizes.load(write_sizes(tmp_path, AMPLIFIER.format(w=0.42, l=0.15, fingers=1)))
+
+
+@pytest.mark.parametrize("fingers", ["0", "1.5", "'2'", "true"])
+def test_amplifier_fingers_must_be_a_whole_count(tmp_path, fingers):
+    with pytest.raises(sizes.DesignError, match="fingers"):
+        sizes.load(write_sizes(tmp_path, AMPLIFIER.format(w=1.0, l=0.15, fingers=fingers)))
+
+
+def test_amplifier_without_devices_fails(tmp_path):
+    with pytest.raises(sizes.DesignError, match="amplifier"):
+        sizes.load(write_sizes(tmp_path, '[device.a]\nflavour = "nfet_01v8"\nw = 0.42\nl = 0.35\n\n[amplifier]\nname = "amp"\n'))
+
+
+def test_amplifier_schematic_repeats_fingers_and_carries_sizes():
+    print("rendering rf_sense_amp")
+    design = sizes.load()
+    amplifier = design["amplifier"]["device"]
+    text = netlist.render_amplifier(design)
+    devices = [line.split() for line in text.split("\n") if line.startswith("X")]
+    assert len(devices) == amplifier["tail"]["fingers"] + 2 * amplifier["input"]["fingers"] + 16
+    assert not re.search(r"(?i)\bm\s*=", text)
+    header = re.search(r"(?m)^\.subckt (\S+) (.*)$", text)
+    assert header[1] == "rf_sense_amp"
+    assert header[2].split() == ["RBL", "REF", "SE", "DOUT", "VDD", "VSS"]
+    pair = [words for words in devices if re.fullmatch(r"XI[RF]\d+", words[0])]
+    assert sorted(words[2] for words in pair) == ["RBL"] * amplifier["input"]["fingers"] + ["REF"] * amplifier["input"]["fingers"]
+    for words in pair:
+        fields = dict(word.split("=") for word in words[6:])
+        assert words[5] == f"sky130_fd_pr__{amplifier['input']['flavour']}"
+        assert (float(fields["w"]), float(fields["l"])) == (amplifier["input"]["w"], amplifier["input"]["l"])
+        assert all(float(fields[key]) > 0 for key in ("ad", "as", "pd", "ps"))

@@ -10,6 +10,7 @@ SIZES = ROOT / "design" / "regfile_2w4r.toml"
 
 FLAVOURS = ("nfet_01v8_lvt", "nfet_01v8", "pfet_01v8_hvt", "pfet_01v8_lvt")
 MIN_LENGTH = 0.35
+AMPLIFIER_MIN_LENGTH = legality.KIT_MIN_LENGTH
 
 
 class DesignError(ValueError):
@@ -26,21 +27,38 @@ def load(path=SIZES):
     devices = design.get("device")
     if not devices:
         raise DesignError(f"{path}: no [device.*] tables")
-    for role, device in devices.items():
-        if device.get("flavour") not in FLAVOURS:
-            raise DesignError(f"{path}: {role} has flavour {device.get('flavour')!r}, not one of {', '.join(FLAVOURS)}")
-        if not device.get("l", 0) >= MIN_LENGTH:
-            raise DesignError(f"{path}: {role} has l = {device.get('l')}, under {MIN_LENGTH} um")
-        if not device.get("w", 0) >= 0.42:
-            raise DesignError(f"{path}: {role} has w = {device.get('w')}, under the kit's 0.42 um")
+    check_fields(devices, MIN_LENGTH, path.name)
+    amplifier = design.get("amplifier")
+    if amplifier is not None:
+        if not amplifier.get("name") or not amplifier.get("device"):
+            raise DesignError(f"{path}: [amplifier] needs a name and [amplifier.device.*] tables")
+        check_fields(amplifier["device"], AMPLIFIER_MIN_LENGTH, path.name, "amplifier ")
+        for role, device in amplifier["device"].items():
+            fingers = device.get("fingers")
+            if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+                raise DesignError(f"{path.name}: amplifier {role} has fingers = {fingers!r}, not a whole number of 1 or more")
     check_devices(design, path.name)
     return design
 
 
+def check_fields(devices, least_length, source, group=""):
+    for role, device in devices.items():
+        if device.get("flavour") not in FLAVOURS:
+            raise DesignError(f"{source}: {group}{role} has flavour {device.get('flavour')!r}, not one of {', '.join(FLAVOURS)}")
+        if not device.get("l", 0) >= least_length:
+            raise DesignError(f"{source}: {group}{role} has l = {device.get('l')}, under {least_length} um")
+        if not device.get("w", 0) >= 0.42:
+            raise DesignError(f"{source}: {group}{role} has w = {device.get('w')}, under the kit's 0.42 um")
+
+
 def check_devices(design, source="the design"):
     """Raise DesignError unless every device is a legal point of the legality table."""
-    for role, device in design["device"].items():
-        try:
-            legality.check(device["flavour"], device["w"], device["l"])
-        except legality.LegalityError as error:
-            raise DesignError(f"{source}: {role}: {error}") from None
+    groups = [("", design["device"])]
+    if "amplifier" in design:
+        groups.append(("amplifier ", design["amplifier"]["device"]))
+    for group, devices in groups:
+        for role, device in devices.items():
+            try:
+                legality.check(device["flavour"], device["w"], device["l"])
+            except legality.LegalityError as error:
+                raise DesignError(f"{source}: {group}{role}: {error}") from None

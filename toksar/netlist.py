@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from toksar import design as sizes
-from toksar.layout import rf_cell
+from toksar.layout import rf_cell, rf_sense_amp
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -32,14 +32,31 @@ def render_cell(design):
     return template("rf_cell_2w4r.spice.j2").render(name=design["cell"]["name"], device=device)
 
 
+def render_amplifier(design, junctions=None):
+    """The SPICE text of rf_sense_amp, one instance per finger, with the junctions that the layout draws"""
+    junctions = rf_sense_amp.junctions(design) if junctions is None else junctions
+    devices = design["amplifier"]["device"]
+
+    def device(name, role):
+        size = devices[role]
+        area = junctions[name]
+        return (f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g} "
+                f"ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
+
+    return template("rf_sense_amp.spice.j2").render(name=design["amplifier"]["name"], device=device,
+                                                    fingers=lambda role: devices[role]["fingers"])
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else sizes.ROOT / "build" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     design = sizes.load()
-    path = folder / f"{design['cell']['name']}.spice"
-    path.write_text(render_cell(design))
-    print(f"wrote {path}")
+    for name, text in ((design["cell"]["name"], render_cell(design)),
+                       (design["amplifier"]["name"], render_amplifier(design))):
+        path = folder / f"{name}.spice"
+        path.write_text(text)
+        print(f"wrote {path}")
 
 
 if __name__ == "__main__":

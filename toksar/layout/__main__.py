@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from toksar import design as sizes
-from toksar.layout import rf_cell
+from toksar.layout import rf_cell, rf_sense_amp
 
 
 def main(argv=None):
@@ -14,8 +14,9 @@ def main(argv=None):
     folder = Path(argv[0])
     folder.mkdir(parents=True, exist_ok=True)
     design = sizes.load()
-    path, plan = rf_cell.write(folder, design)
-    print(f"wrote {path} ({plan.width / 1000:g} x {plan.height / 1000:g} um)")
+    for generator in (rf_cell, rf_sense_amp):
+        path, plan = generator.write(folder, design)
+        print(f"wrote {path} ({plan.width / 1000:g} x {plan.height / 1000:g} um)")
 
 
 if __name__ == "__main__":

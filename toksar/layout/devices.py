@@ -346,3 +346,21 @@ def threshold_layer(gates, cell_box):
     closing = VT_MIN // 2
     region = region.merged().sized(closing).sized(-closing).merged()
     return region & db.Region(cell_box)
+
+
+def draw_threshold_layers(canvas, strips, cell_box, error=ValueError):
+    """lvtn and hvtp over the gates of their flavours in strips, raising error where one comes near another gate"""
+    gates = [(strip.gate_box(one), one.item.flavour) for strip in strips for one in strip.gates]
+    for layer, wanted in (("lvtn", is_lvt), ("hvtp", is_hvt)):
+        region = threshold_layer([gate_box for gate_box, flavour in gates if wanted(flavour)], cell_box)
+        for gate_box, flavour in gates:
+            if not wanted(flavour) and not region.interacting(db.Region(gate_box.enlarged(VT_ENCLOSES_GATE - 1, VT_ENCLOSES_GATE - 1))).is_empty():
+                raise error(f"{layer} comes within {VT_ENCLOSES_GATE} nm of a {flavour} gate at {gate_box}")
+        if not region.is_empty():
+            canvas.put(layer, region)
+
+
+def close_npc(canvas):
+    """npc with gaps and slivers under its minimum width closed"""
+    npc = canvas.region("npc").merged()
+    canvas.put("npc", npc.sized(NPC_MIN // 2).sized(-(NPC_MIN // 2)).merged())

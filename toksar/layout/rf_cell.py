@@ -609,16 +609,8 @@ def draw(plan):
     canvas.put("psdm", (db.Region(p_row) + canvas.region("psdm_wanted").interacting(db.Region(ptap))) & db.Region(cell_box))
     del canvas.regions["nsdm_wanted"], canvas.regions["psdm_wanted"]
     canvas.add("nwell", box(0, bottom_p - dev.NWELL_ENCLOSES_PDIFF, width, height))
-    gates = [(strip.gate_box(one), one.item.flavour) for strip in strips.values() for one in strip.gates]
-    for layer, wanted in (("lvtn", dev.is_lvt), ("hvtp", dev.is_hvt)):
-        region = dev.threshold_layer([gate_box for gate_box, flavour in gates if wanted(flavour)], cell_box)
-        for gate_box, flavour in gates:
-            if not wanted(flavour) and not region.interacting(db.Region(gate_box.enlarged(dev.VT_ENCLOSES_GATE - 1, dev.VT_ENCLOSES_GATE - 1))).is_empty():
-                raise LayoutError(f"{layer} comes within {dev.VT_ENCLOSES_GATE} nm of a {flavour} gate at {gate_box}")
-        if not region.is_empty():
-            canvas.put(layer, region)
-    npc = canvas.region("npc").merged()
-    canvas.put("npc", npc.sized(dev.NPC_MIN // 2).sized(-(dev.NPC_MIN // 2)).merged())
+    dev.draw_threshold_layers(canvas, strips.values(), cell_box, LayoutError)
+    dev.close_npc(canvas)
     return canvas
 
 

@@ -1,0 +1,123 @@
+"""Layout generator of the sense amplifier"""
+
+import copy
+
+import klayout.db as db
+import pytest
+
+from toksar import design as sizes, netlist
+from toksar.layout import rf_cell, rf_sense_amp
+
+METAL = {(67, 5): "li", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
+PINS = {(68, 16): "met1", (69, 16): "met2", (70, 16): "met3"}
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    design = sizes.load()
+    path, plan = rf_sense_amp.write(folder, design)
+    layout = db.Layout()
+    layout.read(str(path))
+    print(f"wrote {path.name}, {plan.width} x {plan.height} nm")
+    return design, plan, layout
+
+
+def labels(layout):
+    """{text: [(metal, x, y)]} of the labels in the top cell"""
+    top = layout.top_cell()
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text.string, []).append((METAL.get((info.layer, info.datatype), str(info)),
+                                                                shape.text.x, shape.text.y))
+    return found
+
+
+def pin_boxes(layout, metal):
+    top = layout.top_cell()
+    layer = next(key for key, name in PINS.items() if name == metal)
+    return [shape.bbox() for shape in top.shapes(layout.layer(*layer)).each()]
+
+
+def test_one_top_cell_no_wider_than_the_storage_cell(written):
+    design, plan, layout = written
+    top = layout.top_cell()
+    cell_width = rf_cell.build(design)[1].width
+    print(f"amplifier {top.bbox().width()} x {top.bbox().height()} nm, storage cell {cell_width} nm wide")
+    assert top.name == design["amplifier"]["name"]
+    assert len(list(layout.each_cell())) == 1
+    assert (top.bbox().width(), top.bbox().height()) == (plan.width, plan.height)
+    assert plan.width <= cell_width
+
+
+def test_every_port_is_labelled_on_its_metal(written):
+    _, plan, layout = written
+    found = labels(layout)
+    print(found)
+    expected = {"RBL": "met2", "REF": "met2", "DOUT": "met2", "SE": "met3", "VDD": "met1", "VSS": "met1"}
+    assert set(found) == set(expected)
+    for net, metal in expected.items():
+        assert {label[0] for label in found[net]} == {metal}, net
+
+    # RBL and REF enter from above, so their pins reach the top edge
+    for net in ("RBL", "REF"):
+        _, x, y = found[net][0]
+        pin = next(one for one in pin_boxes(layout, "met2") if one.contains(db.Point(x, y)))
+        assert pin.top == plan.height, net
+
+
+def test_junctions_cover_every_device_and_the_drawn_diffusion(written):
+    design, _, layout = written
+    found = rf_sense_amp.junctions(design)
+    devices = design["amplifier"]["device"]
+    assert set(found) == set(rf_sense_amp.names(design))
+    assert all(value > 0 for junction in found.values() for value in junction.values())
+    drawn = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(65, 20))).merged().area() / 1e6
+    channels = sum(devices[role]["w"] * devices[role]["l"] for role in rf_sense_amp.names(design).values())
+    terminals = sum(one["ad"] + one["as"] for one in found.values())
+    print(f"drawn {drawn:.4f} um2, channels {channels:.4f} um2, junctions {terminals:.4f} um2")
+    assert drawn == pytest.approx(channels + terminals, abs=1e-4)
+
+
+def test_schematic_takes_the_drawn_junctions():
+    design = sizes.load()
+    found = rf_sense_amp.junctions(design)
+    text = netlist.render_amplifier(design)
+    line = next(line for line in text.splitlines() if line.startswith("XIR0 "))
+    fields = dict(word.split("=") for word in line.split()[6:])
+    assert float(fields["ad"]) == pytest.approx(found["IR0"]["ad"], rel=1e-3)
+    assert float(fields["ps"]) == pytest.approx(found["IR0"]["ps"], rel=1e-3)
+
+
+def test_mirror_sides_carry_equal_junctions():
+    found = rf_sense_amp.junctions(sizes.load())
+    for name, junction in found.items():
+        other = found[rf_sense_amp.mirrored_name(name)]
+        assert junction == pytest.approx(other), name
+
+
+def test_width_just_past_the_limit_fails():
+    design = sizes.load()
+    with pytest.raises(rf_sense_amp.AmplifierError, match="wider than the 5285 nm"):
+        rf_sense_amp.build(design, limit=rf_sense_amp.WIDTH - 5)
+    _, plan = rf_sense_amp.build(design, limit=rf_sense_amp.WIDTH)
+    assert plan.width == rf_sense_amp.WIDTH
+
+
+def test_missing_amplifier_section_fails():
+    design = copy.deepcopy(sizes.load())
+    del design["amplifier"]
+    with pytest.raises(rf_sense_amp.AmplifierError, match="no \\[amplifier\\]"):
+        rf_sense_amp.place(design)
+
+
+@pytest.mark.parametrize("role, fingers", [("input", 1), ("input", 2), ("input", 3), ("tail", 1), ("tail", 3)])
+def test_other_finger_counts_draw(role, fingers):
+    design = copy.deepcopy(sizes.load())
+    design["amplifier"]["device"][role]["fingers"] = fingers
+    _, plan = rf_sense_amp.build(design)
+    print(f"{role} with {fingers} fingers: {plan.width} x {plan.height} nm")
+    assert set(rf_sense_amp.junctions(design)) == set(rf_sense_amp.names(design))

@@ -17,6 +17,22 @@ rf_cell_2w4r is an asymmetric latch. A strong forward inverter drives the output
 
 The sizes and device flavours are held in design/regfile_2w4r.toml, together with the runs that chose them. The schematic netlist (build/cells/rf_cell_2w4r.spice) is rendered from that file by a jinja2 template, and the layout (build/gds/rf_cell_2w4r.gds) is drawn from the same file by a klayout.db generator. Bitlines run vertically on met2 and wordlines horizontally on met3, so cells abut into a tile.
 
+## The sense amplifier
+
+rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. While SE is low, four pfets hold both latch outputs and both drains of the input pair at VDD. When SE rises, the clocked tail draws current through the pair, and the side whose gate is higher pulls its drain and then its latch output down first. The cross-coupled latch regenerates the difference to full swing. Two NAND gates form an SR latch on the outputs, so DOUT follows a decision and holds it while SE is low. Each read port has its own SE, so the amplifiers of an idle port keep their last DOUT.
+
+| Port | Direction | Function |
+|---|---|---|
+| RBL | in | read bitline |
+| REF | in | reference line of the port |
+| SE | in | sense enable, active high |
+| DOUT | out | high when RBL was above REF at the last rising SE |
+| VDD, VSS | supply | 1.2 V and ground |
+
+Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair and of the latch's nfets, which contribute about equally. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
+
+The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers can stack under each bit of a tile. VSS runs along the top and bottom edges and VDD across the middle, so amplifiers abut each other and the cell's VSS rail without flipping. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
+
 ## The sizing tool
 
 toksar simulates through one driver, toksar.spice.evaluate. It takes a testbench, a list of candidates and a list of corners, loads the PDK's models once for each deck, and places many candidates in one deck as independent circuits (40 by default). Decks run in a pool of workers that share the cores, each ngspice run with one thread, its own folder and a fixed seed. Mismatch is chosen apart from the seed, so a seeded nominal run loads the plain model section. A deck that ngspice aborts is split, and a candidate whose measure is empty is rerun alone, until the failing candidate stands alone. That candidate is returned as infeasible with the log line that condemned it, and the rest of its deck is kept. The number of reruns of each deck is limited by a count.
@@ -30,7 +46,8 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.studies.cell_sizing sweep`, `loaded` or `check` | sweeps the cell's write time from an ideal bitline, compares resizing candidates on the loaded write bitline, or checks the sizes file's column write and butterfly at every corner |
 | `python -m toksar.studies.strong_inverter` | sweeps the forward inverter's width for 1 to 8 read ports and finds the least write power-delay product |
 | `python -m toksar.studies.leakage` | compares the leakage testbench with the sum of the off currents of the cell's devices biased alone |
-| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp and benches/leakage.sp from their templates |
+| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp, benches/leakage.sp and benches/offset.sp from their templates |
+| `python -m toksar.studies.sense_amp` | estimates the amplifier's offset sigma from the kit's mismatch parameters of the input pair, budgets it device by device, and samples it 300 times at tt, ss_cold and ff_hot |
 | `python -m toksar.studies.snm_port_trend` | compares the SNM against the number of read ports with the analytic model |
 | `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
 
