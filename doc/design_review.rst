@@ -18,8 +18,8 @@ First review
    * - 1
      - A faulted cell that never flips, a butterfly that loses a lobe or a bisection past its bracket leaves a measure empty, so the run is void and sign-off counts no catch.
      - serious
-     - The butterfly post script prints an SNM of zero or less for a lost lobe, and only a missing or garbled curve file is an error. The write and offset testbenches are not built yet, and their window length and bracket rules wait for them.
-     - tests/test_snm.py (one-lobe butterfly, truncated and garbled files). The two read_ports_as_pass_transistors fault entries fail their rows with printed figures. Write and offset parts wait for their testbenches.
+     - The butterfly post script prints an SNM of zero or less for a lost lobe, and only a missing or garbled curve file is an error. The write testbench prints its window for a cell that never flips. The offset testbench tries both ends of its 150 mV bracket before it bisects, and prints the end that the decision never crossed.
+     - tests/test_snm.py (one-lobe butterfly, truncated and garbled files). tests/test_column_benches.py (a write that never flips). tests/test_offset_bench.py (ideal comparators at +200 and -200 mV print the bracket). The read_ports_as_pass_transistors, strong_feedback_inverter and minimum_input_pair fault entries fail their rows with printed figures.
    * - 2
      - Read ports load Q with gates only, so snm_loss is noise of either sign, and a small positive value trips the unit-prefix test of sign-off.
      - serious
@@ -43,8 +43,8 @@ First review
    * - 6
      - A long-L input pair hides the minimum_input_pair fault.
      - serious
-     - The input pair is at the PDK's minimum length with offset bought by width. Waits for the amplifier.
-     - Pending row planted:minimum_input_pair.
+     - The input pair of rf_sense_amp is nfet_01v8 at the PDK's minimum length of 0.15 um, four fingers of 2.5 um a side. The minimum_input_pair fault cuts it to one finger of 0.42 um a side, the PDK's minimum width, in the sizes file.
+     - The minimum_input_pair fault entry, which sign-off catches with an offset sigma of 80.5 to 90.7 mV over 30 samples at the three corners (90.7 mV at ff_hot). The study in doc/studies/sense_amp.md.
    * - 7
      - CI overruns 60 minutes.
      - serious
@@ -88,8 +88,8 @@ First review
    * - 15
      - A 30-sample sigma reads up to 1.21 times the truth, so a true 13 mV sigma fails sign-off about 11% of the time.
      - minor
-     - The search holds its 300-sample sigma to 12 mV. Waits for the search.
-     - Pending row toksar:width_search.
+     - The search will hold its 300-sample sigma to 12 mV. Until it exists, the amplifier's sizes were chosen by the offset study, whose 300-sample sigma is 8.44 mV at tt, 8.20 mV at ss_cold and 8.94 mV at ff_hot on the schematic with drawn junctions.
+     - The study in doc/studies/sense_amp.md. Pending row toksar:width_search for the search itself.
 
 Second review
 -------------
@@ -108,8 +108,8 @@ These cases were found by reading the plan, and none of them was simulated when 
    * - 1
      - A single SE fires the amplifiers of an idle port with no input, so its DOUT takes a random value instead of holding its last read.
      - serious
-     - Each read port gets its own SE, asserted only when that port reads. Not built yet.
-     - Pattern cycles with some ports idle, counting a changed DOUT on an idle port as an error (pending row regfile_2w4r:spec:pattern_errors).
+     - Each read port gets its own SE, asserted only when that port reads. rf_sense_amp ends in a NAND latch that holds DOUT while SE is low, and each NAND's input device sits next to VSS, so the held value moves the next decision's offset by less than 1 mV (4.7 to 5.2 mV with the input device next to DOUT). The tile and the pattern testbench are not built yet.
+     - tests/test_offset_bench.py (DOUT holds both values while the input reverses with SE low, and the offset with DOUT held high and held low). Pattern cycles with some ports idle, counting a changed DOUT on an idle port as an error (pending row regfile_2w4r:spec:pattern_errors).
    * - 2
      - The amplifiers sit outside the tile and are joined by ideal wires, so the RBL wiring past stacked amplifiers and their pitch are never extracted or checked.
      - serious
@@ -123,8 +123,8 @@ These cases were found by reading the plan, and none of them was simulated when 
    * - 4
      - The offset testbench does not fix the common-mode level at which the amplifier is used.
      - serious
-     - The offset testbench holds REF at the level that the read testbench shows at SE for the same corner and bisects RBL about it, and the search uses the same level. Not built yet.
-     - Pending rows regfile_2w4r:spec:offset_sigma and regfile_2w4r:spec:offset_mean.
+     - The offset testbench bisects RBL about REF. Until the read testbench measures REF at SE, REF is held at VDD less 100 mV at every corner, and the deck says so. The offset rows are to be rerun at the read testbench's level once it exists.
+     - Sign-off's offset_sigma and offset_mean at VDD less 100 mV. The common mode of a real read waits for the read testbench (pending row regfile_2w4r:spec:sense_swing).
    * - 5
      - A read of a word in the same cycle as a write to it returns neither old nor new data reliably.
      - minor
@@ -134,7 +134,7 @@ These cases were found by reading the plan, and none of them was simulated when 
 Review after the first cell
 ---------------------------
 
-These cases were found once the storage cell had signed off its SNM rows, by reading the landed cell and the plan of the next steps and by short probes. They keep the numbers of that review. The amplifier's own layout build under finding 22 is checked when the amplifier is drawn.
+These cases were found once the storage cell had signed off its SNM rows, by reading the landed cell and the plan of the next steps and by short probes. They keep the numbers of that review. Finding 22 also covers the amplifier's own layout build.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +179,7 @@ These cases were found once the storage cell had signed off its SNM rows, by rea
      - With the pass-transistor fault applied, drawing the cell took minutes, because 22 failed placements each ran a track search of 200000 steps, so the fault check took most of a CI run.
      - serious
      - The track search first checks the track count against the height and the spacing of the pads that share a riser column, and then searches within those bounds for at most 1000 steps. The outline is found by bisection of the extra height and then the extra width. The faulted cell now draws in 0.14 s (198 s before), at 5295 x 7800 nm, because the old search gave up at heights where its tracks fit. The clean cell and the strong-feedback cell come out shape for shape as before.
-     - tests/test_layout.py (each patch in tests/faults builds its netlist and layout in a copy and is timed, a track search that cannot fit fails before searching, one that runs out of steps fails, and no smaller outline draws). The faults check took 35 s of the sign-off run of this change.
+     - tests/test_layout.py (each patch in tests/faults builds its netlist and layout in a copy and is timed, a track search that cannot fit fails before searching, one that runs out of steps fails, and no smaller outline draws). The amplifier's generator places every row and level from the sizes in one pass and has no search, and the minimum_input_pair patch builds its netlist in 0.51 s and its layouts (the cell and the amplifier) in 0.56 s in that test, with sign-off running alongside. CI prints the time of each part.
    * - 23
      - The locked corners select only the kit's resistor and capacitor parameter files, so a bitline swing or write dominated by wiring is judged at ss with nominal wire capacitance.
      - serious

@@ -4,6 +4,7 @@ import argparse
 import copy
 import dataclasses
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -267,13 +268,72 @@ class Leakage(CellBench):
         return found
 
 
+class Offset(CellBench):
+    """Input-referred offset of each candidate amplifier by bisection, over samples instances of each.
+
+    A candidate is a .subckt text. Under mismatch, every instance is its own sample. Figures are offset_mean
+    and offset_sigma (mV) over the samples, with sigma taken with one degree of freedom less, resolve_time (ps),
+    the slowest sample, and the offsets themselves under offsets.
+    """
+
+    title = "offset"
+    ref_drop_mv = 100
+    bracket_mv = 150
+    steps = 12
+    overdrive_mv = 20
+    edge_ps = 50
+    se_rise_ps = 1000
+    se_high_ps = 1950
+    window_ps = 2900
+    decision_step_ps = 10
+    step_ps = 2
+
+    def __init__(self, samples=1):
+        self.samples = samples
+
+    def render(self, cells, title):
+        context, keys, suffixes = [], [], []
+        for index, (name, ports, text, suffix) in enumerate(cells):
+            if ports != ["RBL", "REF", "SE", "DOUT", "VDD", "VSS"]:
+                raise ValueError(f"{name} has ports {' '.join(ports)}, not RBL REF SE DOUT VDD VSS")
+            samples = []
+            for number in range(self.samples):
+                key = f"c{index}s{number}"
+                samples.append({"key": key, "number": number})
+                keys.append(key)
+                suffixes.append(f"{suffix}_{number}" if self.samples > 1 else suffix)
+            context.append({"name": name, "subckt": text, "samples": samples})
+        period = 4000
+        return netlist.template("offset_bench.sp.j2").render(
+            title=title, cells=context, keys=keys, suffixes=suffixes, count=len(keys), ref_drop_mv=self.ref_drop_mv,
+            bracket_mv=self.bracket_mv, steps=self.steps, resolution_mv=2 * self.bracket_mv / 2 ** self.steps,
+            overdrive_mv=self.overdrive_mv, edge_ps=self.edge_ps, se_rise_ps=self.se_rise_ps,
+            se_high_ps=self.se_high_ps, se_period_ps=period, window_ps=self.window_ps, step_ps=self.step_ps,
+            decision_step_ps=self.decision_step_ps, step_up_ps=period, step_down_ps=2 * period, resolve_window_ps=self.se_high_ps,
+            resolve_end_ps=2 * period + self.se_rise_ps + self.se_high_ps)
+
+    def figures(self, run, index, candidate):
+        offsets, resolve = [], []
+        for number in range(self.samples):
+            suffix = f"_{index}_{number}" if self.samples > 1 else f"_{index}"
+            for name, found in (("offset", offsets), ("resolve_time", resolve)):
+                if f"{name}{suffix}" not in run.values:
+                    raise spice.MissingFigure(f"{name}{suffix} is not printed")
+                found.append(run.values[f"{name}{suffix}"])
+        return {"offset_mean": statistics.fmean(offsets),
+                "offset_sigma": statistics.stdev(offsets) if len(offsets) > 1 else 0.0,
+                "resolve_time": max(resolve), "offsets": offsets}
+
+
 def signoff_decks(folder):
-    """Write the sign-off decks of rf_cell_2w4r into folder"""
+    """Write the sign-off decks of rf_cell_2w4r and rf_sense_amp into folder"""
     design = sizes.load()
-    name, ports = ports_of(netlist.render_cell(design))
+    cell = ports_of(netlist.render_cell(design))
+    amplifier = ports_of(netlist.render_amplifier(design))
     folder = Path(folder)
     written = []
-    for bench, file in ((ColumnWrite(), "write.sp"), (Leakage(), "leakage.sp")):
+    for bench, file, (name, ports) in ((ColumnWrite(), "write.sp", cell), (Leakage(), "leakage.sp", cell),
+                                       (Offset(), "offset.sp", amplifier)):
         path = folder / file
         path.write_text(bench.render([(name, ports, "", "")], name))
         written.append(path)
@@ -281,7 +341,7 @@ def signoff_decks(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Render the sign-off decks of the storage cell")
+    parser = argparse.ArgumentParser(description="Render the sign-off decks of the storage cell and the sense amplifier")
     parser.add_argument("folder", nargs="?", default=str(sizes.ROOT / "benches"))
     options = parser.parse_args(argv)
     for path in signoff_decks(options.folder):
