@@ -36,13 +36,18 @@ def run(texts, folder, samples=1):
 
 
 def test_bisection_finds_known_offsets_and_keeps_the_bracket(tmp_path):
-    print("bisecting ideal comparators at +37, -12.3, +200 and -200 mV")
-    found = run([comparator("a", 0.037), comparator("b", -0.0123), comparator("c", 0.2), comparator("d", -0.2)], tmp_path)
+    print("bisecting ideal comparators at +37, -12.3, +200, -200, +149 and -151 mV")
+    offsets = (0.037, -0.0123, 0.2, -0.2, 0.149, -0.151)
+    found = run([comparator(f"c{index}", offset) for index, offset in enumerate(offsets)], tmp_path)
     resolution = 2 * benches.Offset.bracket_mv / 2 ** benches.Offset.steps
     assert found[0]["offset_mean"] == pytest.approx(37, abs=resolution)
     assert found[1]["offset_mean"] == pytest.approx(-12.3, abs=resolution)
     assert found[2]["offset_mean"] == 150
     assert found[3]["offset_mean"] == -150
+
+    # just inside and just past the bracket
+    assert found[4]["offset_mean"] == pytest.approx(149, abs=resolution)
+    assert found[5]["offset_mean"] == -150
 
 
 def test_resolve_time_matches_its_time_constant(tmp_path):

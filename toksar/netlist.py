@@ -18,30 +18,30 @@ def template(name):
     return environment.get_template(name)
 
 
+def kit_device(size, area):
+    """The model and parameters of one kit device of the given size and junctions"""
+    return (f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g} "
+            f"ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
+
+
 def render_cell(design):
     """The SPICE text of rf_cell_2w4r, with the junctions that the layout draws."""
     junctions = rf_cell.junctions(design)
     devices = design["device"]
 
     def device(name, role):
-        size = devices[role]
-        area = junctions[name]
-        return (f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g} "
-                f"ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
+        return kit_device(devices[role], junctions[name])
 
     return template("rf_cell_2w4r.spice.j2").render(name=design["cell"]["name"], device=device)
 
 
-def render_amplifier(design, junctions=None):
+def render_amplifier(design):
     """The SPICE text of rf_sense_amp, one instance per finger, with the junctions that the layout draws"""
-    junctions = rf_sense_amp.junctions(design) if junctions is None else junctions
+    junctions = rf_sense_amp.junctions(design)
     devices = design["amplifier"]["device"]
 
     def device(name, role):
-        size = devices[role]
-        area = junctions[name]
-        return (f"sky130_fd_pr__{size['flavour']} w={size['w']:g} l={size['l']:g} "
-                f"ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
+        return kit_device(devices[role], junctions[name])
 
     return template("rf_sense_amp.spice.j2").render(name=design["amplifier"]["name"], device=device,
                                                     fingers=lambda role: devices[role]["fingers"])

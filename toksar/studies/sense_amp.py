@@ -136,7 +136,7 @@ def agrees(sigma, estimate):
 
 
 def sample_offsets(text, corner, samples, folder, chunks=CHUNKS, workers=None):
-    """Offsets (mV) and resolve times (ps) of samples mismatch draws, in chunks of decks with their own seeds"""
+    """Offsets (mV) of samples mismatch draws and their slowest resolve time (ps), in decks with their own seeds"""
     per_chunk = math.ceil(samples / chunks)
     bench = benches.Offset(per_chunk)
 

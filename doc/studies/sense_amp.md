@@ -8,7 +8,7 @@ benches/offset.sp is rendered by `python -m toksar.benches` from toksar/template
 
 resolve_time is SE at 50% to DOUT at 50%, the slower of a rising and a falling DOUT, each timed decision following one of the opposite value. The input is 20 mV past the amplifier's own offset, so that every mismatch sample has an edge.
 
-tests/test_offset_bench.py checks the bench against ideal comparators whose offsets are known (+37 mV and -12.3 mV come out within the step, +200 mV and -200 mV print the bracket), against one whose DOUT follows its decision through a 100 ps time constant (resolve time 100 ln 2 ps), and against the amplifier with one side of its input pair narrowed to 70% in either order (the weaker RBL side reads a positive offset).
+tests/test_offset_bench.py checks the bench against ideal comparators whose offsets are known (+37, -12.3 and +149 mV come out within the step, and -151, +200 and -200 mV print the bracket), against one whose DOUT follows its decision through a 100 ps time constant (resolve time 100 ln 2 ps), and against the amplifier with one side of its input pair narrowed to 70% in either order (the weaker RBL side reads a positive offset).
 
 ## Sizes
 
@@ -24,7 +24,7 @@ Every nfet is nfet_01v8 at the PDK's minimum length of 0.15 um, where the legali
 | NAND nfets | 4 | 1.0/0.15 |
 | NAND pfets | 4 | 0.6/0.35 |
 
-The first sizes (pair 2 x 3.0 um a side, latch nfets 1.5 um, tail 2 x 2.0 um) gave a sigma of 13.75 mV over 120 samples at tt. The budget below showed the latch nfets contributing as much as the pair, so they were widened to 3.0 um, the pair was given four fingers a side, and the tail was narrowed to 2 x 1.0 um, which lowers the pair's overdrive and so the latch's share. Lengthening the latch nfets to 0.5 um was tried and doubled the sigma (26.3 mV over 60 samples), because it slows regeneration.
+The first sizes (pair 2 x 3.0 um a side, latch nfets 1.5 um, tail 2 x 2.0 um) gave a sigma of 13.75 mV over 120 samples at tt. The budget below showed the latch nfets contributing as much as the pair, so they were widened to 3.0 um, the pair was given four fingers a side, and the tail was narrowed to 2 x 1.0 um, which lowers the pair's overdrive and so the latch's share. Latch nfets of 2.0/0.5 um were tried in place of 1.5/0.15 um and doubled the sigma (26.3 against 12.9 mV over the same 60 samples), because the longer devices slow regeneration.
 
 Each NAND of the output latch has its input device (gate OR or OF) next to VSS. With the input device next to DOUT, the channel under OR or OF followed the held DOUT, and the offset moved by 4.7 to 5.2 mV either way with the value that the latch held before SE rose. With the input device next to VSS that channel sits at ground in either state, and the move is 0.1 to 0.8 mV. tests/test_offset_bench.py holds it under 1 mV at tt.
 
@@ -46,9 +46,9 @@ These are the figures of `python -m toksar.studies.sense_amp` on the schematic w
 | ss_cold | 0.27 | 8.20 | 7.92 | -0.11 | 668.3 | 727.4 |
 | ff_hot | 0.25 | 8.94 | 8.62 | -0.04 | 439.9 | 466.3 |
 
-The sigma is under the 12 mV target at all three corners, and the budget lies within 4% of it. At tt the sigma is 1.258 times the Pelgrom estimate of the pair alone (6.71 mV), inside the 0.9 to 1.5 band. The budget at tt puts 2.43 to 2.50 mV on each of the eight input fingers, 2.87 and 3.00 mV on the two latch nfets and at most 0.70 mV on any other device, so the pair gives 64% of the variance and the latch nfets 36%. The nominal offsets lie within two steps of the bisection (0.073 mV) of zero, because the schematic is symmetric.
+The sigma is under the 12 mV target at all three corners, and the budget lies within 4% of it. At tt the sigma is 1.258 times the Pelgrom estimate of the pair alone (6.71 mV), inside the 0.9 to 1.5 band. The budget at tt puts 2.43 to 2.50 mV on each of the eight input fingers, 2.87 and 3.00 mV on the two latch nfets and at most 0.70 mV on any other device, so the pair gives 73% of the variance and the latch nfets 26%. The nominal offsets lie within two steps of the bisection (0.073 mV) of zero, because the schematic is symmetric.
 
-The resolve time is measured with the input 20 mV past each amplifier's own offset, and is dominated by the NAND latch: at tt OR reaches 50% 242 ps after SE, and DOUT rises 150 ps later and falls through two NAND delays.
+The resolve time is measured with the input 20 mV past each amplifier's own offset, and most of it is spent in the NAND latch. At tt, OR or OF reaches 50% 213 to 214 ps after SE, DOUT rises 183 ps later, and it falls 308 ps later, because a falling DOUT waits for DOUTB to rise first.
 
 ## Sign-off
 
