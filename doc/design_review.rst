@@ -19,7 +19,7 @@ First review
      - A faulted cell that never flips, a butterfly that loses a lobe or a bisection past its bracket leaves a measure empty, so the run is void and sign-off counts no catch.
      - serious
      - The butterfly post script prints an SNM of zero or less for a lost lobe, and only a missing or garbled curve file is an error. The write testbench prints its window for a cell that never flips. The offset testbench tries both ends of its 150 mV bracket before it bisects, and prints the end that the decision never crossed.
-     - tests/test_snm.py (one-lobe butterfly, truncated and garbled files). tests/test_column_benches.py (a write that never flips). tests/test_offset_bench.py (ideal comparators at +200 and -200 mV print the bracket). The read_ports_as_pass_transistors, strong_feedback_inverter and minimum_input_pair fault entries fail their rows with printed figures.
+     - tests/test_snm.py (one-lobe butterfly, truncated and garbled files). tests/test_column_benches.py (a write that never flips). tests/test_offset_bench.py (ideal comparators at -151, +200 and -200 mV print the bracket, and one at +149 mV is found within a step). The read_ports_as_pass_transistors, strong_feedback_inverter and minimum_input_pair fault entries fail their rows with printed figures.
    * - 2
      - Read ports load Q with gates only, so snm_loss is noise of either sign, and a small positive value trips the unit-prefix test of sign-off.
      - serious

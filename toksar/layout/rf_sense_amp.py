@@ -338,12 +338,10 @@ def draw(plan):
     draw_gates(drawing)
 
     # rails and the VSS straps that join them
-    rails = {"VSS": [box(0, 0, width, RAIL), box(0, height - RAIL, width, height)]}
-    for rail in rails["VSS"]:
-        canvas.add("met1", rail)
-    canvas.add("met1", box(0, 0, STRAP, height))
-    canvas.add("met1", box(width - STRAP, 0, width, height))
-    canvas.label("met1", "VSS", width // 2, height - RAIL // 2, rails["VSS"][1])
+    bottom, top = box(0, 0, width, RAIL), box(0, height - RAIL, width, height)
+    for metal in (bottom, top, box(0, 0, STRAP, height), box(width - STRAP, 0, width, height)):
+        canvas.add("met1", metal)
+    canvas.label("met1", "VSS", width // 2, height - RAIL // 2, top)
 
     # VSS: tail and NAND sources to their rails, and substrate taps
     for column in drawing.contacts_of("VSS", ["tail"]):
@@ -363,7 +361,7 @@ def draw(plan):
         drawing.bus(xs, levels["drain_bus"])
 
     # OR and OF between the latch rows, crossing to the other side's gate column
-    for net, own, other in (("OR", "or_link", "of_link"), ("OF", "of_link", "or_link")):
+    for net, own in (("OR", "or_link"), ("OF", "of_link")):
         side = "left" if net == "OR" else "right"
         columns = drawing.contacts_of(net, [f"n1_{side}", f"p1_{side}"])
         x = snap(sum(column.center().x for column in columns) // len(columns))
@@ -378,22 +376,19 @@ def draw(plan):
 
     # VDD line between the pfet rows, with the n-well tap
     vdd = levels["vdd"]
-    xs = [drawing.li_to(column, vdd) for column in drawing.contacts_of("VDD", ["p3"])]
+    for column in drawing.contacts_of("VDD", ["p3"]):
+        drawing.li_to(column, vdd)
     for column in drawing.contacts_of("VDD", ["p1_left", "p1_right"]):
         x = column.center().x
         cut = dev.square(x, column.bottom + dev.LICON // 2, dev.MCON // 2)
         canvas.add("mcon", cut)
         canvas.add("met1", box(x - MCON_HALF, vdd - dev.MCON // 2 - dev.MET1_ENCLOSES_MCON,
                                x + MCON_HALF, cut.top + dev.MET1_ENCLOSES_MCON))
-        xs.append(x)
-    tap_x = STRAP + dev.MET_SPACE + 190
-    ntap = dev.tap(canvas, "n", tap_x, vdd)
-    xs.append(tap_x)
+    ntap = dev.tap(canvas, "n", STRAP + dev.MET_SPACE + 190, vdd)
     vdd_line = box(STRAP + dev.MET_SPACE + 30, vdd - dev.MCON // 2 - dev.MET1_ENCLOSES_MCON,
                    width - STRAP - dev.MET_SPACE - 30, vdd + dev.MCON // 2 + dev.MET1_ENCLOSES_MCON)
     canvas.add("met1", vdd_line)
     canvas.label("met1", "VDD", width // 2, vdd, vdd_line)
-    canvas.add("mcon", dev.square(tap_x, vdd, dev.MCON // 2))
 
     # SE: the tail's contact, the riser, the reset bus and the met3 track
     se_x = centre

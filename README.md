@@ -29,9 +29,9 @@ rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. Whil
 | DOUT | out | high when RBL was above REF at the last rising SE |
 | VDD, VSS | supply | 1.2 V and ground |
 
-Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair and of the latch's nfets, which contribute about equally. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
+Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair, which gives about three quarters of its variance, and of the latch's nfets, which give most of the rest. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
 
-The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers can stack under each bit of a tile. VSS runs along the top and bottom edges and VDD across the middle, so amplifiers abut each other and the cell's VSS rail without flipping. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
+The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers can stack under each bit of a tile. VSS runs along the top and bottom edges and VDD across the middle, so that amplifiers can abut each other and the cell's VSS rail without flipping. No abutted array has been drawn or checked yet. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
 
 ## The sizing tool
 
