@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from toksar import benches, corners, spice
+from toksar import benches, corners, netlist, spice
 from toksar.studies import leakage
 
 TT = corners.by_name("tt")
@@ -101,7 +101,7 @@ def test_committed_decks_are_the_rendered_ones(tmp_path):
 
 def test_devices_alone_group_the_read_stacks():
     cell = benches.netlist.render_cell(benches.sizes.load())
-    found = leakage.parse_devices(cell)
+    found = netlist.kit_devices(cell)
     grouped = leakage.groups(found, leakage.levels(True))
     names = {frozenset(found[index][0] for index in members) for members in grouped}
     print(sorted(sorted(members) for members in names))
@@ -110,9 +110,9 @@ def test_devices_alone_group_the_read_stacks():
     assert len(names - stacks) == 8 and all(len(members) == 1 for members in names - stacks)
 
 
-def test_devices_alone_refuse_a_netlist_without_devices():
-    with pytest.raises(leakage.LeakageError, match="no kit device"):
-        leakage.parse_devices(".subckt empty A B\nR1 A B 1k\n.ends\n")
+def test_kit_devices_refuse_a_netlist_without_devices():
+    with pytest.raises(netlist.NetlistError, match="no kit device"):
+        netlist.kit_devices(".subckt empty A B\nR1 A B 1k\n.ends\n")
 
 
 def test_leakage_bench_agrees_with_the_devices_alone(tmp_path):

@@ -1,5 +1,6 @@
 """Schematic netlists rendered from the sizes file."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,11 @@ from toksar import design as sizes
 from toksar.layout import rf_cell, rf_sense_amp
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
+DEVICE = re.compile(r"(?im)^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+.*)$")
+
+
+class NetlistError(ValueError):
+    pass
 
 
 def template(name):
@@ -16,6 +22,14 @@ def template(name):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     return environment.get_template(name)
+
+
+def kit_devices(text):
+    """[(name, (drain, gate, source, bulk), model and parameters)] of the kit devices in a netlist"""
+    found = [(match[1], (match[2], match[3], match[4], match[5]), match[6].strip()) for match in DEVICE.finditer(text)]
+    if not found:
+        raise NetlistError("the netlist holds no kit device")
+    return found
 
 
 def kit_device(size, area):

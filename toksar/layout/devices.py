@@ -244,13 +244,20 @@ class Strip:
             region.insert(self.gate_box(placed))
         return region.merged()
 
-    def contact_column(self, index, x=None):
-        """licon boxes of terminal index, in one column centred on x (default: the terminal's middle)"""
+    def contact_column(self, index, x=None, narrow=False):
+        """licon boxes of terminal index, in one column centred on x (default: the terminal's middle).
+
+        With narrow, the column covers only the height of the narrower gate beside it, which every point of the
+        terminal has; otherwise it covers the tallest piece of diffusion under the column.
+        """
         placed = self.terminals[index]
         x = snap((placed.x1 + placed.x2) // 2) if x is None else x
         span = box(x - LICON // 2, self.y, x + LICON // 2, self.y + 1)
-        height = max(piece.bbox().height() for piece in self.terminal_region(index).each()
-                     if piece.bbox().left <= span.left and piece.bbox().right >= span.right)
+        if narrow:
+            height = min(self.neighbours(index))
+        else:
+            height = max(piece.bbox().height() for piece in self.terminal_region(index).each()
+                         if piece.bbox().left <= span.left and piece.bbox().right >= span.right)
         count = (height - 2 * DIFF_ENCLOSES_LICON - LICON) // (LICON + LICON_SPACE) + 1
         used = count * LICON + (count - 1) * LICON_SPACE
         bottom = self.y + DIFF_ENCLOSES_LICON + snap((height - 2 * DIFF_ENCLOSES_LICON - used) // 2)
@@ -276,12 +283,19 @@ def draw_strip(canvas, strip):
     canvas.add(implant + "_wanted", strip.diffusion().bbox().enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
 
 
-def draw_contact(canvas, licons):
-    """Diffusion or tap contacts with their li, which reaches past the end licons sideways"""
+def draw_contact(canvas, licons, li_at_ends=False):
+    """Diffusion or tap contacts with their li, which reaches past the end licons sideways.
+
+    With li_at_ends, the li reaches past the column's ends instead and is no wider than the licons, for
+    terminals too close together for li that reaches sideways.
+    """
     column = db.Region(licons).bbox()
     for licon in licons:
         canvas.add("licon", licon)
-    canvas.add("li", box(column.left - LI_ENCLOSES_LICON_END, column.bottom, column.right + LI_ENCLOSES_LICON_END, column.top))
+    if li_at_ends:
+        canvas.add("li", box(column.left, column.bottom - LI_ENCLOSES_LICON_END, column.right, column.top + LI_ENCLOSES_LICON_END))
+    else:
+        canvas.add("li", box(column.left - LI_ENCLOSES_LICON_END, column.bottom, column.right + LI_ENCLOSES_LICON_END, column.top))
     return column
 
 
@@ -364,3 +378,28 @@ def close_npc(canvas):
     """npc with gaps and slivers under its minimum width closed"""
     npc = canvas.region("npc").merged()
     canvas.put("npc", npc.sized(NPC_MIN // 2).sized(-(NPC_MIN // 2)).merged())
+
+
+def drawn_junctions(strips, drain_of, expected, error=ValueError):
+    """Drain and source areas (um2) and perimeters (um) of each device of strips, as drawn.
+
+    drain_of gives a device's drain net from its name, and every name of expected must be drawn.
+    """
+    found = {}
+    for strip in strips:
+        measured = strip.junctions()
+        for index, placed in enumerate(strip.gates):
+            name = placed.item.name
+            left_net, right_net = strip.placed[2 * index].item.net, strip.placed[2 * index + 2].item.net
+            left, right = measured[(name, "left")], measured[(name, "right")]
+            if drain_of(name) == left_net:
+                drain, source = left, right
+            elif drain_of(name) == right_net:
+                drain, source = right, left
+            else:
+                raise error(f"{name} has no terminal on its drain {drain_of(name)}")
+            found[name] = {"ad": drain[0] / 1e6, "pd": drain[1] / 1e3, "as": source[0] / 1e6, "ps": source[1] / 1e3}
+    missing = sorted(set(expected) - set(found))
+    if missing:
+        raise error(f"no device drawn for {', '.join(missing)}")
+    return found

@@ -208,25 +208,7 @@ def place(design, extra_width=0, extra_height=0):
 
 def junctions(design):
     """Drain and source areas (um2) and perimeters (um) of each device, as drawn"""
-    plan = place(design)
-    found = {}
-    for strip in plan.strips.values():
-        measured = strip.junctions()
-        for index, placed in enumerate(strip.placed[1::2]):
-            name = placed.item.name
-            left_net, right_net = strip.placed[2 * index].item.net, strip.placed[2 * index + 2].item.net
-            left, right = measured[(name, "left")], measured[(name, "right")]
-            if DRAINS[name] == left_net:
-                drain, source = left, right
-            elif DRAINS[name] == right_net:
-                drain, source = right, left
-            else:
-                raise LayoutError(f"{name} has no terminal on its drain {DRAINS[name]}")
-            found[name] = {"ad": drain[0] / 1e6, "pd": drain[1] / 1e3, "as": source[0] / 1e6, "ps": source[1] / 1e3}
-    missing = sorted(set(ROLES) - set(found))
-    if missing:
-        raise LayoutError(f"no device drawn for {', '.join(missing)}")
-    return found
+    return dev.drawn_junctions(place(design).strips.values(), DRAINS.get, ROLES, LayoutError)
 
 
 # Bitline columns

@@ -209,50 +209,10 @@ def place(design):
 
 def junctions(design):
     """Drain and source areas (um2) and perimeters (um) of each device, as drawn"""
-    found = {}
-    for strip in place(design).strips.values():
-        measured = strip.junctions()
-        for index, placed in enumerate(strip.gates):
-            name = placed.item.name
-            left_net, right_net = strip.placed[2 * index].item.net, strip.placed[2 * index + 2].item.net
-            left, right = measured[(name, "left")], measured[(name, "right")]
-            if drain(name) == left_net:
-                near, far = left, right
-            elif drain(name) == right_net:
-                near, far = right, left
-            else:
-                raise AmplifierError(f"{name} has no terminal on its drain {drain(name)}")
-            found[name] = {"ad": near[0] / 1e6, "pd": near[1] / 1e3, "as": far[0] / 1e6, "ps": far[1] / 1e3}
-    missing = sorted(set(names(design)) - set(found))
-    if missing:
-        raise AmplifierError(f"no device drawn for {', '.join(missing)}")
-    return found
+    return dev.drawn_junctions(place(design).strips.values(), drain, names(design), AmplifierError)
 
 
 # Drawing
-
-def contact(canvas, strip, index, x=None):
-    """licons of a terminal over the height of its narrower side, with li no wider than the licons.
-
-    Terminals 430 nm apart leave no room for li that reaches past the licons sideways, so the li reaches
-    past them at the ends of the column instead.
-    """
-    placed = strip.terminals[index]
-    x = snap((placed.x1 + placed.x2) // 2) if x is None else x
-    height = min(strip.neighbours(index))
-    count = (height - 2 * dev.DIFF_ENCLOSES_LICON - dev.LICON) // (dev.LICON + dev.LICON_SPACE) + 1
-    if count < 1:
-        raise AmplifierError(f"a terminal of {height} nm has no room for a contact")
-    used = count * dev.LICON + (count - 1) * dev.LICON_SPACE
-    bottom = strip.y + dev.DIFF_ENCLOSES_LICON + snap((height - 2 * dev.DIFF_ENCLOSES_LICON - used) // 2)
-    licons = [box(x - dev.LICON // 2, bottom + step * (dev.LICON + dev.LICON_SPACE), x + dev.LICON // 2,
-                  bottom + step * (dev.LICON + dev.LICON_SPACE) + dev.LICON) for step in range(count)]
-    for licon in licons:
-        canvas.add("licon", licon)
-    column = db.Region(licons).bbox()
-    canvas.add("li", box(column.left, column.bottom - dev.LI_ENCLOSES_LICON_END, column.right, column.top + dev.LI_ENCLOSES_LICON_END))
-    return column
-
 
 class Drawing:
     """The canvas with the routing helpers of one amplifier"""
@@ -273,7 +233,7 @@ class Drawing:
                 if name == net and (keys is None or strip in keys)]
 
     def li_to(self, column, y):
-        """li from a contact column to level y, with an mcon and its met1 pad there"""
+        """li from a contact column or a poly contact to level y, with an mcon and its met1 pad there"""
         x = column.center().x
         self.add("li", box(x - LI_HALF, min(column.bottom, y - dev.MCON // 2), x + LI_HALF, max(column.top, y + dev.MCON // 2)))
         self.mcon(x, y)
@@ -293,12 +253,6 @@ class Drawing:
         """A poly landing and contact at (x, y), with its li"""
         self.add("poly", dev.poly_landing(x, y))
         return dev.poly_contact(self.canvas, x, y)
-
-    def li_from_contact(self, licon, y):
-        """li from a poly contact to level y, with an mcon and its met1 pad there"""
-        x = licon.center().x
-        self.add("li", box(x - LI_HALF, min(licon.bottom, y - dev.MCON // 2), x + LI_HALF, max(licon.top, y + dev.MCON // 2)))
-        self.mcon(x, y)
 
     def bus(self, xs, y):
         """A met1 line at y through every x of xs, long enough for met1's least area"""
@@ -333,7 +287,9 @@ def draw(plan):
             if key == "n3" and index in (0, len(strip.terminals) - 1):
                 outer = placed.x1 if index == 0 else placed.x2
                 x = outer + (1 if index == 0 else -1) * (dev.DIFF_ENCLOSES_LICON + dev.LICON // 2)
-            drawing.contacts[(key, index, placed.item.net)] = contact(canvas, strip, index, x)
+            # terminals 430 nm apart leave no room for li that reaches past the licons sideways
+            licons = strip.contact_column(index, x, narrow=True)
+            drawing.contacts[(key, index, placed.item.net)] = dev.draw_contact(canvas, licons, li_at_ends=True)
 
     draw_gates(drawing)
 
@@ -484,7 +440,7 @@ def draw_gates(drawing):
         drawing.poly_contact(x, y)
         net = n_gate.item.net
         level = levels["or_link" if net == "OR" else "of_link"]
-        drawing.li_from_contact(dev.square(x, y, dev.LICON // 2), level)
+        drawing.li_to(dev.square(x, y, dev.LICON // 2), level)
         drawing.column_contact[net] = x
 
         # resets: gates down to a bar with one contact under SOR or SOF
@@ -497,7 +453,7 @@ def draw_gates(drawing):
         reset = next(placed for placed in resets if placed.item.name in ("SOR", "SOF"))
         x = snap((reset.x1 + reset.x2) // 2)
         drawing.poly_contact(x, bar_y)
-        drawing.li_from_contact(dev.square(x, bar_y, dev.LICON // 2), levels["se_bus"])
+        drawing.li_to(dev.square(x, bar_y, dev.LICON // 2), levels["se_bus"])
         drawing.reset_contacts.append(x)
 
     # NAND: four gate columns from the pfet row down to the nfet row, each with a contact between
@@ -512,7 +468,7 @@ def draw_gates(drawing):
         drawing.poly_contact(x, y)
         net = n_gate.item.net
         level = {"OR": "or_pad", "DOUTB": "doutb", "DOUT": "dout", "OF": "or_pad"}[net]
-        drawing.li_from_contact(dev.square(x, y, dev.LICON // 2), levels[level])
+        drawing.li_to(dev.square(x, y, dev.LICON // 2), levels[level])
         drawing.nand_column[net] = x
 
 

@@ -1,26 +1,16 @@
 """Leakage of the storage cell, device by device"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 from toksar import benches, corners, design as sizes, netlist, spice
 
-DEVICE = re.compile(r"(?im)^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+.*)$")
 BENCH = sizes.ROOT / "benches" / "leakage.sp"
 
 
 class LeakageError(ValueError):
     pass
-
-
-def parse_devices(text):
-    """[(name, (drain, gate, source, bulk), model and parameters)] of the kit devices in a cell netlist"""
-    found = [(match[1], (match[2], match[3], match[4], match[5]), match[6].strip()) for match in DEVICE.finditer(text)]
-    if not found:
-        raise LeakageError("the cell netlist holds no kit device")
-    return found
 
 
 def levels(s_high):
@@ -61,7 +51,7 @@ def groups(found, known):
 
 def alone_deck(text, s_high):
     """A deck with each device, or each stack joined by a free net, biased alone at the rail levels of its nets"""
-    found = parse_devices(text)
+    found = netlist.kit_devices(text)
     known = levels(s_high)
     lines = []
     sources = []

@@ -110,22 +110,23 @@ def budget(text, corner, folder, shift_mv=SHIFT_MV):
     change of offset over the shift is that device's sensitivity. Its contribution is the sensitivity times its
     threshold sigma, and the contributions add in quadrature.
     """
-    devices = [line.split() for line in text.split("\n") if re.match(r"X\S+ ", line)]
+    devices = netlist.kit_devices(text)
     copies = [benches.renamed(text, "unshifted")]
-    copies += [benches.renamed(shifted(text, words[0], shift_mv / 1000), f"shift{number}")
-               for number, words in enumerate(devices)]
+    copies += [benches.renamed(shifted(text, name, shift_mv / 1000), f"shift{number}")
+               for number, (name, _, _) in enumerate(devices)]
     results = spice.evaluate_one(benches.Offset(1), copies, corner, Path(folder), workers=1)
     failed = [result.reason for result in results if not result.feasible]
     if failed:
         raise StudyError(f"offset budget at {corner}: {failed[0]}")
     base = results[0].figures["offset_mean"]
     rows = []
-    for words, result in zip(devices, results[1:]):
-        sizes_of = dict(word.split("=", 1) for word in words[6:])
-        flavour = words[5].removeprefix("sky130_fd_pr__")
+    for (name, _, model), result in zip(devices, results[1:]):
+        model, *fields = model.split()
+        sizes_of = dict(field.split("=", 1) for field in fields)
+        flavour = model.removeprefix("sky130_fd_pr__")
         sensitivity = (result.figures["offset_mean"] - base) / shift_mv
         sigma = threshold_sigma(flavour, float(sizes_of["w"]), float(sizes_of["l"]))
-        rows.append((words[0], flavour, sensitivity, sigma, sensitivity * sigma))
+        rows.append((name, flavour, sensitivity, sigma, sensitivity * sigma))
     return rows, math.sqrt(sum(row[4] ** 2 for row in rows))
 
 

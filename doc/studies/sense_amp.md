@@ -30,7 +30,7 @@ Each NAND of the output latch has its input device (gate OR or OF) next to VSS. 
 
 ## Estimates
 
-The kit models local mismatch as a threshold shift of each device, drawn once for each instance. For nfet_01v8 its standard deviation is the matching constant sw_mm_vth0 (3.356 mV um) times three geometry factors of the device's delvto expression, over the square root of W L. At 2.5/0.15 um this is 9.49 mV a finger. `python -m toksar.studies.sense_amp` reads both from the kit's model files, and tests/test_offset_bench.py checks the figure against the formula worked by hand.
+The kit models local mismatch as a threshold shift of each device, drawn once for each instance. For nfet_01v8 its standard deviation is the matching constant sw_mm_vth0 (3.356 mV um) times three geometry factors of the device's delvto expression, over the square root of W L. At 2.5/0.15 um this is 9.49 mV a finger. `python -m toksar.studies.sense_amp` reads both from the kit's model files, and tests/test_offset_bench.py checks the figure at 2.0/0.15 um against the same formula written out in the test with the kit's constants.
 
 The Pelgrom estimate of the amplifier's offset is the input pair alone: the threshold difference of its two sides, each the mean of its fingers, which is the square root of 2 times 9.49 mV over the square root of 4, or 6.71 mV. The latch's nfets add their own share, so the simulated sigma is expected to lie somewhat above it. The study and a CI test hold the ratio between 0.9 and 1.5, which catches an estimate or a bench that is off by a factor of 2 either way.
 
