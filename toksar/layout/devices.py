@@ -8,7 +8,7 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44),
 }
 LABEL_PURPOSE, PIN_PURPOSE = 5, 16
 
@@ -47,6 +47,13 @@ MET2_ENCLOSES_VIA2_END = 85
 MET3_ENCLOSES_VIA2 = 65
 MET3_WIDTH = VIA2 + 2 * MET3_ENCLOSES_VIA2
 MET3_SPACE = 300
+VIA3 = 200
+MET3_ENCLOSES_VIA3 = 60
+MET4_ENCLOSES_VIA3 = 65
+MET4_WIDTH = VIA3 + 2 * MET4_ENCLOSES_VIA3
+MET4_SPACE = 300
+MET3_PAD_LONG = 220  # a met3 pad of a via3 alone reaches met3's least area of 0.24 um2
+MET3_PAD_SHORT = 90
 NWELL_ENCLOSES_PDIFF = 180
 NWELL_TO_NDIFF = 340
 IMPLANT_ENCLOSURE = 125
@@ -112,13 +119,29 @@ class Canvas:
     def write(self, name):
         layout = db.Layout()
         layout.dbu = 0.001
+        return layout, self.into(layout, name)
+
+    def into(self, layout, name):
+        """A new cell of layout holding the canvas"""
         cell = layout.create_cell(name)
         for key, region in self.regions.items():
             layer = LAYERS[key] if isinstance(key, str) else key
             cell.shapes(layout.layer(*layer)).insert(region.merged())
         for layer, text, x, y in self.texts:
             cell.shapes(layout.layer(*layer)).insert(db.Text(text, x, y))
-        return layout, cell
+        return cell
+
+
+def top_labels(layout):
+    """[(text, (layer, datatype), point)] of every label in the top cell of a layout"""
+    top = layout.top_cell()
+    found = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found.append((shape.text.string, (info.layer, info.datatype), shape.text.position()))
+    return found
 
 
 # Flavours
@@ -337,6 +360,35 @@ def via_pads(x, y):
 def via2_pads(x, y):
     cut = square(x, y, VIA2 // 2)
     return cut, cut.enlarged(MET2_ENCLOSES_VIA2, MET2_ENCLOSES_VIA2_END), cut.enlarged(MET3_ENCLOSES_VIA2, MET3_ENCLOSES_VIA2)
+
+
+def via_stack(canvas, x, y, low, high, on_track=False):
+    """Vias from metal low up to metal high at (x, y), with their pads.
+
+    A via3 on_track lands on a met3 track, and its pad reaches further only upwards, where the channels leave room.
+    """
+    metals = ["met1", "met2", "met3", "met4"]
+    for lower in metals[metals.index(low):metals.index(high)]:
+        if lower == "met1":
+            cut, pad = via_pads(x, y)
+            canvas.add("via", cut)
+            canvas.add("met1", pad)
+            canvas.add("met2", pad)
+        elif lower == "met2":
+            cut, pad2, pad3 = via2_pads(x, y)
+            canvas.add("via2", cut)
+            canvas.add("met2", pad2)
+            canvas.add("met3", pad3)
+        else:
+            # a met3 pad of its own must reach met3's least area
+            cut = square(x, y, VIA3 // 2)
+            canvas.add("via3", cut)
+            if on_track:
+                canvas.add("met3", box(cut.left - MET3_PAD_SHORT, cut.bottom - MET3_ENCLOSES_VIA3,
+                                       cut.right + MET3_PAD_SHORT, cut.top + MET3_PAD_SHORT))
+            else:
+                canvas.add("met3", cut.enlarged(MET3_PAD_LONG, MET3_PAD_SHORT))
+            canvas.add("met4", square(x, y, MET4_WIDTH // 2))
 
 
 def tap(canvas, kind, x, y, mcon=True):

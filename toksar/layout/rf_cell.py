@@ -17,10 +17,12 @@ DRAINS = {"FN": "Q", "FP": "Q", "BN": "S", "BP": "S"} | {f"W{port}{kind}": f"WBL
 DRAINS |= {f"R{port}S": f"RBL{port}" for port in range(4)} | {f"R{port}D": f"R{port}" for port in range(4)}
 
 MARGIN = 135
-RAIL = 260
+RAIL = 320
+RAIL_CONTACT = 180  # nm from the cell edge to the mcons on a rail, so that a mirrored neighbour's keep their spacing
+PTAP_Y = 270  # nm from the cell edge, so that a mirrored neighbour's tap keeps the tap spacing
 BITLINE_PITCH = 400
 RISER_TO_BITLINE = 410
-RISER_EDGE = 210
+RISER_EDGE = 230  # keeps the riser pads of neighbouring cells one met1 space apart
 RISER_PITCH = 420
 TRACK_PITCH = dev.MET3_WIDTH + dev.MET3_SPACE
 TRACK_EDGE = dev.MET3_WIDTH // 2 + dev.MET3_SPACE // 2
@@ -37,6 +39,9 @@ TRACK_STEP = 10
 TRACK_STEPS = 1000  # the bounded track search takes one step per track and one more when the tracks fit
 EXTRA_HEIGHTS = range(0, 2000, 50)
 EXTRA_WIDTHS = range(0, 3000, 50)
+LINE_HALF = 70
+VIA_PAD_HALF = dev.VIA // 2 + dev.VIA_ENCLOSURE
+SHIELD_PITCH = LINE_HALF + dev.MET_SPACE + VIA_PAD_HALF
 
 
 class LayoutError(ValueError):
@@ -139,7 +144,7 @@ def place(design, extra_width=0, extra_height=0):
 
     # x of the latch, the write gates and the read rows; the latch's p strip keeps the n-well's enclosure from the cell edge
     left = max(MARGIN, dev.NWELL_ENCLOSES_PDIFF)
-    for _ in range(2):
+    for _ in range(3):
         xb = left + dev.END_LENGTH
         xf = xb + max(bn.l + dev.gate_gap(bn, fn, True), bp.l + dev.gate_gap(bp, fp, True))
         latch_n = [Terminal("S", dev.END_LENGTH), bn, Terminal("VSS", xf - xb - bn.l), fn, Terminal("Q", dev.END_LENGTH)]
@@ -153,9 +158,21 @@ def place(design, extra_width=0, extra_height=0):
         q_end = xf + fn.l + dev.LICON_TO_GATE + dev.LICON // 2
         middle = q_end - Q_OFFSET
         row = read_row(design, (0, 1), middle, 0)
-        if row.x1 >= MARGIN:
+        tracks = read_tracks(middle_shield(Strip(left, 0, latch_n), Strip(left, 0, latch_p)))
+        short = max(MARGIN - row.x1, RISER_EDGE + RISER_HALF + dev.MET_SPACE - tracks[0][1])
+        if short <= 0:
             break
-        left += MARGIN - row.x1
+        left += short + (-short) % dev.GRID
+
+    # move the write gates right until the middle riser clears the read bitlines and their shields, and
+    # WBL0's jog from its contact passes under no read bitline
+    probe_n = Strip(write_middle - middle_n, 0, write_n)
+    riser = middle_riser(probe_n, Strip(write_middle - middle_p, 0, write_p))
+    contact = snap((probe_n.terminals[0].x1 + probe_n.terminals[0].x2) // 2)
+    last_bitline = max(x2 for net, x1, x2 in tracks if net.startswith("RBL"))
+    shortfall = max(tracks[-1][2] + dev.MET_SPACE + RISER_HALF - riser, last_bitline + dev.MET_SPACE + MCON_END - contact)
+    if shortfall > 0:
+        write_middle += shortfall + (-shortfall) % dev.GRID
 
     # y of the rows and the gaps between them
     bottom_a = RAIL + dev.MET_SPACE + BAND + dev.LICON // 2 + dev.PC_TO_DIFF
@@ -213,6 +230,39 @@ def junctions(design):
 
 # Bitline columns
 
+def middle_shield(latch_n, latch_p):
+    """x span of the shield over the latch's S gate column, S's met1 stub and Q's li between the latch rows"""
+    forward_n, forward_p = latch_n.gates[1], latch_p.gates[1]
+    stub = forward_p.x2 - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
+    q_li = snap((latch_n.terminals[2].x1 + latch_n.terminals[2].x2) // 2) + dev.LI_WIDTH // 2
+    return min(forward_n.x1, forward_p.x1, stub - MCON_END), max(stub + MCON_END, q_li)
+
+
+def read_tracks(middle):
+    """met2 tracks of the read bitlines and their supply shields, left to right, as (net, x1, x2).
+
+    Every read bitline runs between two supply tracks, and each shield is one via pad's width from its
+    bitlines, so that either can take a via beside the other. The middle shield is as wide as the span given.
+    """
+    left, right = middle
+    tracks = [("VDD", left, right)]
+    x = left - dev.MET_SPACE - VIA_PAD_HALF
+    for net in ("RBL2", "VSS", "RBL0", "VDD"):
+        tracks.insert(0, (net, x - LINE_HALF, x + LINE_HALF))
+        x -= SHIELD_PITCH
+    x = right + dev.MET_SPACE + VIA_PAD_HALF
+    for net in ("RBL1", "VSS", "RBL3", "VSS"):
+        tracks.append((net, x - LINE_HALF, x + LINE_HALF))
+        x += SHIELD_PITCH
+    return tracks
+
+
+def middle_riser(write_n, write_p):
+    """x of the riser of WWL0 and WWLB0, clear of the pads of WWL1 and WWLB1"""
+    pads = [snap((gate.x1 + gate.x2) // 2) for gate in (write_n.gates[1], write_p.gates[1])]
+    return min(pads) - MCON_END - dev.MET_SPACE - VIA_END
+
+
 def bitline_columns(bitlines, allowed, obstacles):
     """Columns for the bitlines, each jogging in met1 from its contact in one of its rows.
 
@@ -221,6 +271,8 @@ def bitline_columns(bitlines, allowed, obstacles):
     """
     names = list(bitlines)
     best, best_cost = None, None
+    if not allowed:
+        return None
     for choice in itertools.product(*(bitlines[name] for name in names)):
         chosen = dict(zip(names, choice))
         for order in itertools.permutations(names):
@@ -381,7 +433,8 @@ def least(extras, fits):
     return extras[fitting]
 
 
-def draw(plan):
+def draw(plan, replica=None):
+    """The cell's shapes; with replica "on" or "off", only its read rows, with the data gates tied to VDD or VSS"""
     canvas = dev.Canvas()
     design, strips, width, height = plan.design, plan.strips, plan.width, plan.height
     row_a, row_b = strips["A"], strips["B"]
@@ -393,13 +446,15 @@ def draw(plan):
     middle = plan.middle
     li_half = dev.LI_WIDTH // 2
 
+    drawn = {key: strip for key, strip in strips.items() if not replica or key in ("A", "B")}
+
     # diffusion
-    for strip in strips.values():
+    for strip in drawn.values():
         dev.draw_strip(canvas, strip)
 
     # contacts in the rows
     contacts = {}
-    for key, strip in strips.items():
+    for key, strip in drawn.items():
         for index, placed in enumerate(strip.terminals):
             if placed.item.contacted:
                 contacts[(key, index)] = dev.draw_contact(canvas, strip.contact_column(index))
@@ -432,6 +487,8 @@ def draw(plan):
     canvas.add("poly", box(data.x1, top_b, data.x2, q_pad_y))
     canvas.add("poly", dev.poly_landing(q_x, q_pad_y))
     dev.poly_contact(canvas, q_x, q_pad_y)
+    if replica:
+        return draw_replica(canvas, plan, replica, routes, contacts, (q_x, q_pad_y))
 
     # latch gates: one column for BN and BP, one for FN and FP
     for gate_n, gate_p in ((latch_n.gates[0], latch_p.gates[0]), (latch_n.gates[1], latch_p.gates[1])):
@@ -456,36 +513,35 @@ def draw(plan):
     dev.poly_contact(canvas, s_pad_x, s_pad_y)
 
     # write gates with their pads below row N and above row P
-    pad_n_y = bottom_n - dev.PC_TO_DIFF - dev.LICON // 2
-    pad_p_y = top_p + dev.PC_TO_PDIFF + dev.LICON // 2
-    for column, net in zip(write_n.gates, ("WWL0", "WWL1")):
-        x = snap((column.x1 + column.x2) // 2)
-        canvas.add("poly", dev.poly_pad(x, pad_n_y, box(column.x1, pad_n_y, column.x2, write_n.y + column.item.w + dev.POLY_ENDCAP)))
-        dev.poly_contact(canvas, x, pad_n_y)
-        routes[net] = Route(net, (x, pad_n_y), pad_n_y)
-    for column, net in zip(write_p.gates, ("WWLB0", "WWLB1")):
-        x = snap((column.x1 + column.x2) // 2)
-        canvas.add("poly", dev.poly_pad(x, pad_p_y, box(column.x1, write_p.y - dev.POLY_ENDCAP, column.x2, pad_p_y)))
-        dev.poly_contact(canvas, x, pad_p_y)
-        routes[net] = Route(net, (x, pad_p_y), pad_p_y)
+    for net, route in write_routes(plan).items():
+        column = dict(zip(("WWL0", "WWL1", "WWLB0", "WWLB1"), write_n.gates + write_p.gates))[net]
+        x, pad_y = route.pad
+        if net.startswith("WWLB"):
+            reach = box(column.x1, write_p.y - dev.POLY_ENDCAP, column.x2, pad_y)
+        else:
+            reach = box(column.x1, pad_y, column.x2, write_n.y + column.item.w + dev.POLY_ENDCAP)
+        canvas.add("poly", dev.poly_pad(x, pad_y, reach))
+        dev.poly_contact(canvas, x, pad_y)
+        routes[net] = route
 
     # VSS: row N's source down to the read rows' shared source, then to the substrate tap
     vss_n = contact("latch_n", 1)
     jog_y = snap((top_b + bottom_n) // 2)
     canvas.add("li", box(vss_n.center().x - li_half, jog_y - li_half, vss_n.center().x + li_half, vss_n.top))
     canvas.add("li", box(vss_n.center().x - li_half, jog_y - li_half, middle + li_half, jog_y + li_half))
-    canvas.add("li", box(middle - li_half, RAIL // 2 - dev.LICON // 2, middle + li_half, jog_y + li_half))
-    ptap = dev.tap(canvas, "p", middle, RAIL // 2)
+    canvas.add("li", box(middle - li_half, RAIL_CONTACT - dev.MCON // 2, middle + li_half, jog_y + li_half))
+    canvas.add("mcon", dev.square(middle, RAIL_CONTACT, dev.MCON // 2))
+    ptap = dev.tap(canvas, "p", middle, PTAP_Y, mcon=False)
 
     # VDD: row P's source up to the rail, and the n-well tap
     vdd_p = contact("latch_p", 1)
-    canvas.add("li", box(vdd_p.center().x - li_half, vdd_p.bottom, vdd_p.center().x + li_half, height - RAIL // 2 + dev.MCON // 2))
-    canvas.add("mcon", dev.square(vdd_p.center().x, height - RAIL // 2, dev.MCON // 2))
+    canvas.add("li", box(vdd_p.center().x - li_half, vdd_p.bottom, vdd_p.center().x + li_half, height - RAIL_CONTACT + dev.MCON // 2))
+    canvas.add("mcon", dev.square(vdd_p.center().x, height - RAIL_CONTACT, dev.MCON // 2))
     ntap_x = MARGIN + dev.NWELL_ENCLOSES_PDIFF + dev.LICON // 2 + dev.TAP_ENCLOSES_LICON_END
     ntap_y = height - dev.NWELL_ENCLOSES_PDIFF - dev.TAP_ENCLOSES_LICON - dev.LICON // 2
     ntap = dev.tap(canvas, "n", ntap_x, ntap_y, mcon=False)
-    canvas.add("li", box(ntap_x - li_half, ntap_y, ntap_x + li_half, height - RAIL // 2 + dev.MCON // 2))
-    canvas.add("mcon", dev.square(ntap_x, height - RAIL // 2, dev.MCON // 2))
+    canvas.add("li", box(ntap_x - li_half, ntap_y, ntap_x + li_half, height - RAIL_CONTACT + dev.MCON // 2))
+    canvas.add("mcon", dev.square(ntap_x, height - RAIL_CONTACT, dev.MCON // 2))
 
     # Q: the latch's drains, the BN/BP contact and the read rows' Q contact
     q_n, q_p = contact("latch_n", 2), contact("latch_p", 2)
@@ -521,55 +577,28 @@ def draw(plan):
         canvas.label("met1", net, width // 2, rail.center().y, rail)
 
     # wordline risers and tracks
-    riser_left, riser_right = RISER_EDGE, width - RISER_EDGE
-    riser_middle = min(routes["WWL1"].pad[0], routes["WWLB1"].pad[0]) - MCON_END - dev.MET_SPACE - VIA_END
-    riser_middle = min(riser_middle, riser_right - RISER_PITCH)
-    for net, x in (("RWL0", riser_left), ("RWL2", riser_left), ("WWL0", riser_middle), ("WWLB0", riser_middle),
-                   ("RWL1", riser_right), ("RWL3", riser_right), ("WWL1", riser_right), ("WWLB1", riser_right)):
-        routes[net].riser = x
-    place_tracks([routes[net] for net in WORDLINES], height)
+    riser_left, riser_middle, riser_right = place_risers(plan, routes)
     for net in WORDLINES:
-        route = routes[net]
-        pad_x, pad_y = route.pad
-        dev.mcon_pad(canvas, pad_x, pad_y)
-        canvas.add("met1", box(min(pad_x - MCON_END, route.riser - VIA_END), pad_y - BAND,
-                               max(pad_x + MCON_END, route.riser + VIA_END), pad_y + BAND))
-        cut, _ = dev.via_pads(route.riser, pad_y)
-        canvas.add("via", cut)
-        cut2, _, _ = dev.via2_pads(route.riser, route.track)
-        canvas.add("via2", cut2)
-        canvas.add("met2", box(route.riser - RISER_HALF, min(pad_y - VIA_END, route.track - RISER_VIA2_END),
-                               route.riser + RISER_HALF, max(pad_y + VIA_END, route.track + RISER_VIA2_END)))
-        track = box(0, route.track - dev.MET3_WIDTH // 2, width, route.track + dev.MET3_WIDTH // 2)
-        canvas.add("met3", track)
-        canvas.label("met3", net, width // 2, route.track, track)
+        draw_wordline(canvas, routes[net], width)
 
-    # bitline columns, each jogging in met1 from a contact in one of its rows
-    homes = {}
-    for port, (key, index) in enumerate((("A", 0), ("A", 4), ("B", 0), ("B", 4))):
-        column = contact(key, index)
-        homes[f"RBL{port}"] = [(key, *centre(column))]
-    for index, net in ((0, "WBL0"), (2, "WBL1")):
-        homes[net] = [(key, *centre(contact(key, index))) for key in ("write_n", "write_p")]
+    # read bitlines between their supply shields
+    tracks = read_tracks(middle_shield(latch_n, latch_p))
+    draw_read_bitlines(canvas, tracks, contacts, rails, height)
+
+    # write bitlines right of the shields, each jogging in met1 from a contact in one of its rows
+    homes = {net: [(key, *centre(contact(key, index))) for key in ("write_n", "write_p")]
+             for index, net in ((0, "WBL0"), (2, "WBL1"))}
     risers = sorted({riser_left, riser_middle, riser_right})
-    allowed, start = [], riser_left + RISER_TO_BITLINE
+    allowed, start = [], max(riser_left + RISER_TO_BITLINE, tracks[-1][2] + dev.MET_SPACE + VIA_PAD_HALF)
     for riser in risers[1:]:
         if riser - RISER_TO_BITLINE > start:
             allowed.append((start, riser - RISER_TO_BITLINE))
         start = max(start, riser + RISER_TO_BITLINE)
-    columns = bitline_columns({net: [(row, x, y) for row, x, y in spots] for net, spots in homes.items()},
-                              allowed, {"write_p": [(stub.left, stub.right)]})
+    columns = bitline_columns(homes, allowed, {"write_p": [(stub.left, stub.right)]})
     if columns is None:
-        raise BitlineError("the bitline columns do not fit")
+        raise BitlineError("the write bitline columns do not fit")
     for net, (x, row, home, y) in columns.items():
-        canvas.add("mcon", dev.square(home, y, dev.MCON // 2))
-        canvas.add("met1", box(min(x - VIA_END, home - MCON_END), y - BAND, max(x + VIA_END, home + MCON_END), y + BAND))
-        cut, pad = dev.via_pads(x, y)
-        canvas.add("via", cut)
-        canvas.add("met2", pad)
-        line = box(x - 70, 0, x + 70, height)
-        canvas.add("met2", line)
-        canvas.label("met2", net, x, height // 2, line)
+        bitline(canvas, net, x, home, y, height)
 
     # Q on met1: a pad on an mcon at the foot of row N's Q contact column, drawn after every other met1
     q_cut = dev.square(q_n.center().x, q_n.bottom + dev.MCON // 2 + Q_PAD_RISE, dev.MCON // 2)
@@ -587,13 +616,156 @@ def draw(plan):
     cell_box = box(0, 0, width, height)
     n_rows = box(0, bottom_a - dev.IMPLANT_ENCLOSURE, width, top_n + dev.IMPLANT_ENCLOSURE)
     p_row = box(0, bottom_p - dev.IMPLANT_ENCLOSURE, width, top_p + dev.IMPLANT_ENCLOSURE)
-    canvas.put("nsdm", (db.Region(n_rows) + canvas.region("nsdm_wanted").interacting(db.Region(ntap))) & db.Region(cell_box))
-    canvas.put("psdm", (db.Region(p_row) + canvas.region("psdm_wanted").interacting(db.Region(ptap))) & db.Region(cell_box))
+    # the taps' implants reach the rail's edge, where they merge with a mirrored neighbour's
+    ntap_implant = canvas.region("nsdm_wanted").interacting(db.Region(ntap)).bbox()
+    ptap_implant = canvas.region("psdm_wanted").interacting(db.Region(ptap)).bbox()
+    ntap_implant = box(ntap_implant.left, ntap_implant.bottom, ntap_implant.right, height)
+    ptap_implant = box(ptap_implant.left, 0, ptap_implant.right, ptap_implant.top)
+    canvas.put("nsdm", (db.Region(n_rows) + db.Region(ntap_implant)) & db.Region(cell_box))
+    canvas.put("psdm", (db.Region(p_row) + db.Region(ptap_implant)) & db.Region(cell_box))
     del canvas.regions["nsdm_wanted"], canvas.regions["psdm_wanted"]
     canvas.add("nwell", box(0, bottom_p - dev.NWELL_ENCLOSES_PDIFF, width, height))
     dev.draw_threshold_layers(canvas, strips.values(), cell_box, LayoutError)
     dev.close_npc(canvas)
     return canvas
+
+
+def write_routes(plan):
+    """Routes of the write wordlines from their pads below row N and above row P"""
+    write_n, write_p = plan.strips["write_n"], plan.strips["write_p"]
+    pad_n_y = plan.rows["N"][0] - dev.PC_TO_DIFF - dev.LICON // 2
+    pad_p_y = plan.rows["P"][1] + dev.PC_TO_PDIFF + dev.LICON // 2
+    routes = {}
+    for strip, pad_y, nets in ((write_n, pad_n_y, ("WWL0", "WWL1")), (write_p, pad_p_y, ("WWLB0", "WWLB1"))):
+        for column, net in zip(strip.gates, nets):
+            routes[net] = Route(net, (snap((column.x1 + column.x2) // 2), pad_y), pad_y)
+    return routes
+
+
+def place_risers(plan, routes):
+    """Riser columns of every wordline and the y of its track; returns the left, middle and right columns"""
+    left, right = RISER_EDGE, plan.width - RISER_EDGE
+    middle = min(middle_riser(plan.strips["write_n"], plan.strips["write_p"]), right - RISER_PITCH)
+    for net, x in (("RWL0", left), ("RWL2", left), ("WWL0", middle), ("WWLB0", middle),
+                   ("RWL1", right), ("RWL3", right), ("WWL1", right), ("WWLB1", right)):
+        routes[net].riser = x
+    place_tracks([routes[net] for net in WORDLINES], plan.height)
+    return left, middle, right
+
+
+def draw_wordline(canvas, route, width, riser=True):
+    """A wordline's met3 track across the cell and, with riser, its way up from its pad"""
+    track = box(0, route.track - dev.MET3_WIDTH // 2, width, route.track + dev.MET3_WIDTH // 2)
+    canvas.add("met3", track)
+    if not riser:
+        return
+    canvas.label("met3", route.net, width // 2, route.track, track)
+    pad_x, pad_y = route.pad
+    half = dev.LI_WIDTH // 2
+    if route.net.startswith("RWL"):
+        # read wordlines reach their risers in li, which lies further below the read bitlines than met1
+        canvas.add("li", box(min(pad_x, route.riser) - half, pad_y - half, max(pad_x, route.riser) + half, pad_y + half))
+        canvas.add("mcon", dev.square(route.riser, pad_y, dev.MCON // 2))
+        canvas.add("met1", box(route.riser - VIA_END, pad_y - BAND, route.riser + VIA_END, pad_y + BAND))
+    else:
+        dev.mcon_pad(canvas, pad_x, pad_y)
+        canvas.add("met1", box(min(pad_x - MCON_END, route.riser - VIA_END), pad_y - BAND,
+                               max(pad_x + MCON_END, route.riser + VIA_END), pad_y + BAND))
+    cut, _ = dev.via_pads(route.riser, pad_y)
+    canvas.add("via", cut)
+    cut2, _, _ = dev.via2_pads(route.riser, route.track)
+    canvas.add("via2", cut2)
+    canvas.add("met2", box(route.riser - RISER_HALF, min(pad_y - VIA_END, route.track - RISER_VIA2_END),
+                           route.riser + RISER_HALF, max(pad_y + VIA_END, route.track + RISER_VIA2_END)))
+
+
+def draw_read_bitlines(canvas, tracks, contacts, rails, height):
+    """The read bitlines, each jogging from its contact in row A or B, and their shields on the rails"""
+    for port, (key, index) in enumerate((("A", 0), ("A", 4), ("B", 0), ("B", 4))):
+        net = f"RBL{port}"
+        _, x1, x2 = next(track for track in tracks if track[0] == net)
+        column = contacts[(key, index)]
+        home, y = column.center().x, column.center().y
+        under = any(other.startswith("RBL") and other != net and min(home, x1) < other_x2 and other_x1 < max(home, x2)
+                    for other, other_x1, other_x2 in tracks)
+        bitline(canvas, net, snap((x1 + x2) // 2), home, y, height, li_jog=under)
+    for net, x1, x2 in tracks:
+        if net in rails:
+            cut, pad = dev.via_pads(snap((x1 + x2) // 2), rails[net].center().y)
+            canvas.add("via", cut)
+            canvas.add("met2", pad)
+            canvas.add("met2", box(x1, 0, x2, height))
+
+
+def draw_replica(canvas, plan, replica, routes, contacts, q_contact):
+    """The rest of a replica cell: its read stacks' data gates tied on or off, wordlines, bitlines, rails and implants"""
+    width, height, middle = plan.width, plan.height, plan.middle
+    bottom_a, top_b = plan.rows["A"][0], plan.rows["B"][1]
+    half = dev.LI_WIDTH // 2
+    q_x, q_y = q_contact
+
+    # VSS: the read rows' shared source down to the substrate tap
+    vss_top = contacts[("B", 2)].top if replica == "on" else q_y + half
+    canvas.add("li", box(middle - half, RAIL_CONTACT - dev.MCON // 2, middle + half, vss_top))
+    canvas.add("mcon", dev.square(middle, RAIL_CONTACT, dev.MCON // 2))
+    ptap = dev.tap(canvas, "p", middle, PTAP_Y, mcon=False)
+
+    # data gates on VDD or VSS
+    if replica == "on":
+        canvas.add("li", box(q_x - half, q_y, q_x + half, height - RAIL_CONTACT + dev.MCON // 2))
+        canvas.add("mcon", dev.square(q_x, height - RAIL_CONTACT, dev.MCON // 2))
+    elif replica == "off":
+        canvas.add("li", box(middle - half, q_y - half, q_x + half, q_y + half))
+    else:
+        raise LayoutError(f"a replica is on or off, not {replica!r}")
+
+    # rails
+    rails = {"VSS": box(0, 0, width, RAIL), "VDD": box(0, height - RAIL, width, height)}
+    for net, rail in rails.items():
+        canvas.add("met1", rail)
+        canvas.label("met1", net, width // 2, rail.center().y, rail)
+
+    # read wordlines with their risers, and the write wordlines' tracks passing through
+    routes |= write_routes(plan)
+    place_risers(plan, routes)
+    for net in WORDLINES:
+        draw_wordline(canvas, routes[net], width, riser=net.startswith("RWL"))
+
+    # read bitlines between their supply shields, as in the storage cell
+    tracks = read_tracks(middle_shield(plan.strips["latch_n"], plan.strips["latch_p"]))
+    draw_read_bitlines(canvas, tracks, contacts, rails, height)
+
+    # implants and threshold layers
+    cell_box = box(0, 0, width, height)
+    n_rows = box(0, bottom_a - dev.IMPLANT_ENCLOSURE, width, top_b + dev.IMPLANT_ENCLOSURE)
+    ptap_implant = canvas.region("psdm_wanted").interacting(db.Region(ptap)).bbox()
+    canvas.put("nsdm", db.Region(n_rows) & db.Region(cell_box))
+    canvas.put("psdm", db.Region(box(ptap_implant.left, 0, ptap_implant.right, ptap_implant.top)) & db.Region(cell_box))
+    del canvas.regions["nsdm_wanted"], canvas.regions["psdm_wanted"]
+    dev.draw_threshold_layers(canvas, [plan.strips["A"], plan.strips["B"]], cell_box, LayoutError)
+    dev.close_npc(canvas)
+    return canvas
+
+
+def bitline(canvas, net, x, home, y, height, li_jog=False):
+    """A met2 bitline at x over the whole height, reached in met1 from its contact at (home, y).
+
+    With li_jog, the jog is drawn in li up to the bitline, because it passes under another read bitline.
+    """
+    if li_jog:
+        half = dev.LI_WIDTH // 2
+        canvas.add("li", box(min(x, home) - half, y - half, max(x, home) + half, y + half))
+        canvas.add("mcon", dev.square(x, y, dev.MCON // 2))
+        canvas.add("met1", box(x - VIA_END, y - BAND, x + VIA_END, y + BAND))
+    else:
+        canvas.add("mcon", dev.square(home, y, dev.MCON // 2))
+        canvas.add("met1", box(min(x - VIA_END, home - MCON_END), y - BAND, max(x + VIA_END, home + MCON_END), y + BAND))
+    cut, pad = dev.via_pads(x, y)
+    canvas.add("via", cut)
+    canvas.add("met2", pad)
+    line = box(x - LINE_HALF, 0, x + LINE_HALF, height)
+    canvas.add("met2", line)
+    canvas.label("met2", net, x, height // 2, line)
 
 
 def strap(canvas, lower, upper, y):
@@ -605,9 +777,23 @@ def strap(canvas, lower, upper, y):
     canvas.add("li", box(x2 - half, y - half, x2 + half, upper.top))
 
 
+REPLICAS = {"on": "rf_replica_on", "off": "rf_replica_off"}
+
+
 def write(folder, design):
     canvas, plan = build(design)
     layout, _ = canvas.write(design["cell"]["name"])
     path = folder / f"{design['cell']['name']}.gds"
     layout.write(str(path))
     return path, plan
+
+
+def write_replicas(folder, design):
+    """GDS of the two replica cells, on the storage cell's outline; returns their paths"""
+    _, plan = build(design)
+    paths = []
+    for kind, name in REPLICAS.items():
+        layout, _ = draw(plan, kind).write(name)
+        paths.append(folder / f"{name}.gds")
+        layout.write(str(paths[-1]))
+    return paths

@@ -8,7 +8,7 @@ from toksar.layout import devices as dev, rf_cell
 from toksar.layout.devices import Gate, Strip, Terminal, box, snap
 
 WIDTH = 5290
-RAIL = rf_cell.RAIL
+RAIL = 260
 STRAP = 170
 LEVEL = 450  # nm between met1 levels of one channel, which clears two via pads
 NAND_TERMINAL = 500
