@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the register-file column was reviewed before design work began, a second set of cases was later found by reading the plan and the specification, and a third set was found once the storage cell had signed off its SNM rows. This table holds each finding with its severity, the fix that the design carries or the reason it has none, and the test or run that covers it. A row whose part is not built yet says which part it waits for, and its case stands in signoff/pending until then.
+The plan of the register-file column was reviewed before design work began, a second set of cases was later found by reading the plan and the specification, a third set was found once the storage cell had signed off its SNM rows, and a fourth once the cell and the amplifier had signed off their rows and the tile was planned. This table holds each finding with its severity, the fix that the design carries or the reason it has none, and the test or run that covers it. A row whose part is not built yet says which part it waits for, and its case stands in signoff/pending until then.
 
 First review
 ------------
@@ -28,12 +28,12 @@ First review
    * - 3
      - A half-width replica read stack has no model, and an L-doubled one carries the wrong current, so REF leaves the midpoint.
      - serious
-     - Replicas are whole read stacks and the reference capacitance is scaled. Waits for the tile.
+     - Replicas are whole read stacks and the reference capacitance is scaled. The tile's reference column has two replica stacks held on in each word for each port, on four tracks with the neighbours of a read bitline, and each REF carries 3.98 to 4.28 times the wiring of its port's mean bitline (doc/studies/tile.md). The drop ratio waits for the read testbench.
      - The read testbench's REF-to-bitline drop ratio, with the tile.
    * - 4
      - One reference line drives four amplifiers while each RBL drives one, so kickback turns a read-1 margin into a wrong bit at ss_cold.
      - serious
-     - Four bitlines of capacitance and two replicas on each reference line, and every read and pattern testbench attaches all 16 amplifiers. Waits for the amplifier and the tile.
+     - Four bitlines of capacitance and two replicas on each reference line, and every read and pattern testbench attaches all 16 amplifiers. The tile places the 16 amplifiers, and each REF reaches its port's four. Waits for the read testbench.
      - The read testbench's margin at SE and 100 ps later, and the pattern testbench, with the tile.
    * - 5
      - Prediction against sign-off within 10% fails on sampling alone for a 30-sample sigma and mean.
@@ -154,7 +154,7 @@ These cases were found once the storage cell had signed off its SNM rows, by rea
      - The committed write time comes from an ideal bitline and 20 ps wordline edges. A real bitline driver and the load of 15 more cells slow the write at sf_cold, and the margin to 600 ps may vanish after extraction.
      - serious
      - benches/write.sp writes both values through both ports of the extracted cell on a 16-word write bitline, driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 2 x 3.0/0.35 um, with 50 ps wordline edges. The case was real. The cell as first signed off wrote in 419 ps at sf_cold on the schematic but in 614 ps after extraction, because S and Q carry 2.7 and 2.2 fF of wiring. The write-gate pfet was widened from 1.68 to 2.5 um and the forward inverter from 0.84 to 1.26 um, and the layout was redrawn (5.295 x 8.8 um). A driver with a pfet_01v8 at L = 0.15 um was tried first and dropped, because at 1.2 V its bitline reached 90% only after 2.3 ns at sf_cold.
-     - Sign-off's write_time (483.3 ps worst, sf_cold) and write_time_mismatch (348.6 ps worst of 30 samples at tt). The runs cell-sizing loaded (the resizing candidates with the storage nodes' wiring) and cell-sizing check (the schematic figure for the same load) in doc/studies/cell_sizing.md. tests/test_column_benches.py (switched cells whose write time and energy are known by hand, in both port orders, and a write that never flips).
+     - Sign-off's write_time and write_time_mismatch. On the cell as first resized they were 483.3 ps at sf_cold and 348.6 ps worst of 30 samples at tt. On the shielded cell of the tile step they are 504.0 ps at sf_cold and 362.6 ps (the sign-off run of that step). The runs cell-sizing loaded (the resizing candidates with the storage nodes' wiring) and cell-sizing check (the schematic figure for the same load) in doc/studies/cell_sizing.md. tests/test_column_benches.py (switched cells whose write time and energy are known by hand, in both port orders, and a write that never flips).
    * - 18
      - pfet_01v8_hvt at 0.42/0.5 um fails the kit's model check at ss, so a search that moves the feedback pfet's length can propose a device that does not simulate.
      - serious
@@ -183,10 +183,63 @@ These cases were found once the storage cell had signed off its SNM rows, by rea
    * - 23
      - The locked corners select only the kit's resistor and capacitor parameter files, so a bitline swing or write dominated by wiring is judged at ss with nominal wire capacitance.
      - serious
-     - The read and write testbenches of the tile and the crossings run will carry a stated wiring factor on the extracted bitline capacitance. Waits for the tile and the crossings run.
+     - The read and write testbenches of the tile and the crossings run will carry a stated wiring factor on the extracted bitline capacitance. The tile is built, and the factor waits for its read testbench and the crossings run.
      - Pending rows toksar:crossings and regfile_2w4r:spec:sense_swing.
    * - 24
      - At the sizes of that review (forward inverter 0.84 um), four 0.42 um pass ports take the Q-low lobe from 374.9 to 88.7 mV at tt, so a fit over 1 to 8 ports mixes a lost lobe's missing margin with SNM and shows a trend that is an artefact.
      - serious
      - The trend is fitted on a study cell whose forward nfet (3.5/0.35 um) has 35.7 times the W/L of one pass device (0.42/1.5 um), which keeps both lobes at eight ports at every corner. The committed-ratio pass cell is reported beside it only up to the port count where its lobe is lost (eight ports at sf_hot and none at the other corners, with 60.6 mV left at eight ports at tt and 2.2 mV at ff_hot), and a lost lobe ends every fit and comparison.
      - The port-count study in doc/studies/snm_port_trend.md, which names the ratio and the range of each fit. tests/test_snm_port_trend.py (a series with a lost lobe in the middle, a zero as a lost lobe).
+
+Review of the read path
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 25
+     - RBL0 ran 0.14 um from RBL2 and RBL3 0.14 um from RBL1 and WBL1 on met2, so over 16 words a third of a bitline's wire coupled to a neighbour. A neighbouring read halved a read-0 margin, and a write-bitline edge during a read turned both margins negative.
+     - serious
+     - The cell's met2 is nine tracks, with every read bitline between two supply tracks and a wide VDD shield over S's gate column, S's stub and Q's li (5.78 x 8.92 um, 10.6% more area). The replica cells have the same tracks, so every reference line has the neighbours of a read bitline. On the extracted cell every bitline couples 0.46 to 1.13% to the other bitlines, against 36 to 48% before. The 2% bound is not met for every signal net: each bitline couples 2.7 to 3.2% to its own read wordline, and RBL2 2.24% to S and 2.17% to Q. The write-bitline rule and the harmful neighbours wait for the read testbench.
+     - tests/test_coupling.py (synthetic netlists just inside and just past 2%, both orders, garbled and missing input, the extracted cell's bitline-to-bitline coupling, and the every-signal case listed as an expected failure with its figures). The cell and tile tables in doc/studies/tile.md. The read testbench (pending row regfile_2w4r:spec:sense_swing).
+   * - 26
+     - Joining the four SE pins inside the tile for shared_sense_enable shorts the testbench's four SE sources, and the run stops with "Timestep too small", which sign-off counts as no catch.
+     - serious
+     - The tile has four SE pins, each a met3 track to its port's four amplifiers, so the fault can give every amplifier SE0 and leave SE1 to SE3 unconnected inside the tile. Waits for the pattern testbench.
+     - The shared_sense_enable fault entry with the pattern testbench (pending row regfile_2w4r:spec:pattern_errors).
+   * - 27
+     - A schematic tile took 1.9 s of one core a ns and 1.1 GB, so a pattern of 32 to 48 cycles, a read testbench and the faults that rerun them pass 60 minutes on two cores.
+     - serious
+     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. The read and pattern testbenches are budgeted from these figures.
+     - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). CI's printed time per part.
+   * - 28
+     - A reference ratio taken as drops below VDD fails a correct reference, because releasing precharge and raising RWL lift both lines above VDD before SE.
+     - serious
+     - The balance is the read-0 margin over the sum of both margins. Waits for the read testbench. The extracted tile already gives each REF 3.98 to 4.28 times the wiring of its port's mean bitline.
+     - The read testbench's balance at nine corners and a unit test with unequal margins in both orders (pending row regfile_2w4r:spec:sense_swing).
+   * - 29
+     - The SE delay is set by ss_hot, where a schematic probe left a window of about 0.52 to 0.58 ns, and a bitline that passes over three amplifiers can close it.
+     - minor
+     - The bitlines of ports 1 to 3 pass over the amplifiers on met4 between VSS shields, and carry 46.7, 51.2 and 54.3 fF of wiring against 39.7 fF for port 0. Read stacks, output stage and SE delay are sized against the window with the read testbench.
+     - The read testbench's access_time and sense_swing at nine corners (pending rows regfile_2w4r:spec:access_time and sense_swing).
+   * - 30
+     - A prediction that lumps wire capacitance to ground misses the loss of a margin to a neighbouring read.
+     - minor
+     - The prediction keeps each coupling capacitor between its two nets. Waits for the prediction.
+     - The prediction comparison on sense_swing (pending row toksar:prediction_agreement).
+   * - 31
+     - DOUT is undefined until its port's first SE, so a pattern that judges an idle port from power-up counts a false error.
+     - minor
+     - An idle port is judged only after its first read, and the Verilog model returns X before it. Waits for the pattern testbench and the Verilog model.
+     - The pattern testbench and the Verilog check (pending rows regfile_2w4r:spec:pattern_errors and views:verilog).
+   * - 32
+     - A read data device at standard threshold and an input pair cut to a quarter of its fingers pass every signed row, and so do narrower reset pfets and a standard-threshold forward nfet.
+     - minor
+     - The read rows and the sense-margin goal of the tile judge the first two. Nothing is weakened to catch them. Waits for the read testbench.
+     - The next review's draw, after the read testbench (pending rows regfile_2w4r:spec:sense_swing and goals:sense_margin_sigmas).

@@ -28,13 +28,9 @@ def written(tmp_path_factory):
 
 
 def labels(layout):
-    top = layout.top_cell()
     found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.setdefault(shape.text.string, set()).add(METAL_LABELS.get((info.layer, info.datatype), str(info)))
+    for text, layer, _ in dev.top_labels(layout):
+        found.setdefault(text, set()).add(METAL_LABELS.get(layer, str(layer)))
     return found
 
 

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from toksar import design as sizes, netlist
-from toksar.layout import rf_cell, rf_sense_amp
+from toksar.layout import devices as dev, rf_cell, rf_sense_amp
 
 METAL = {(67, 5): "li", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
 PINS = {(68, 16): "met1", (69, 16): "met2", (70, 16): "met3"}
@@ -25,14 +25,9 @@ def written(tmp_path_factory):
 
 def labels(layout):
     """{text: [(metal, x, y)]} of the labels in the top cell"""
-    top = layout.top_cell()
     found = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found.setdefault(shape.text.string, []).append((METAL.get((info.layer, info.datatype), str(info)),
-                                                                shape.text.x, shape.text.y))
+    for text, layer, point in dev.top_labels(layout):
+        found.setdefault(text, []).append((METAL.get(layer, str(layer)), point.x, point.y))
     return found
 
 

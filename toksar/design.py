@@ -37,6 +37,14 @@ def load(path=SIZES):
             fingers = device.get("fingers")
             if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
                 raise DesignError(f"{path.name}: amplifier {role} has fingers = {fingers!r}, not a whole number of 1 or more")
+    tile = design.get("tile")
+    if tile is not None:
+        if not tile.get("name") or not tile.get("device"):
+            raise DesignError(f"{path}: [tile] needs a name and [tile.device.*] tables")
+        for key in ("words", "bits"):
+            if not isinstance(tile.get(key), int) or isinstance(tile.get(key), bool) or tile[key] < 1:
+                raise DesignError(f"{path.name}: tile {key} = {tile.get(key)!r}, not a whole number of 1 or more")
+        check_fields(tile["device"], AMPLIFIER_MIN_LENGTH, path.name, "tile ")
     check_devices(design, path.name)
     return design
 
@@ -56,6 +64,8 @@ def check_devices(design, source="the design"):
     groups = [("", design["device"])]
     if "amplifier" in design:
         groups.append(("amplifier ", design["amplifier"]["device"]))
+    if "tile" in design:
+        groups.append(("tile ", design["tile"]["device"]))
     for group, devices in groups:
         for role, device in devices.items():
             try:

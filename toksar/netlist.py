@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from toksar import design as sizes
-from toksar.layout import rf_cell, rf_sense_amp
+from toksar.layout import rf_cell, rf_precharge, rf_sense_amp, rf_tile
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 DEVICE = re.compile(r"(?im)^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+.*)$")
@@ -61,13 +61,46 @@ def render_amplifier(design):
                                                     fingers=lambda role: devices[role]["fingers"])
 
 
+def tile_ports(design):
+    """Pins of the tile in the order of its subcircuit"""
+    tile = design["tile"]
+    words, bits = range(tile["words"]), range(tile["bits"])
+    ports = [f"WBL{port}_{bit}" for port in range(2) for bit in bits]
+    ports += [f"{net}_{word}" for net in ("WWL0", "WWL1", "WWLB0", "WWLB1") for word in words]
+    ports += [f"RWL{port}_{word}" for port in range(4) for word in words]
+    ports += [f"PCHB{port}" for port in range(4)] + [f"SE{port}" for port in range(4)]
+    ports += [f"DOUT{port}_{bit}" for port in range(4) for bit in bits]
+    return ports + ["VDD", "VSS"]
+
+
+def render_tile(design):
+    """The SPICE text of the tile with the subcircuits of its cells"""
+    tile = design["tile"]
+    cell_junctions = rf_cell.junctions(design)
+    precharge_junctions = rf_precharge.junctions(design)
+    devices = design["device"]
+
+    def device(name, role):
+        return kit_device(devices[role], cell_junctions[name])
+
+    def precharge(name):
+        return kit_device(tile["device"]["precharge"], precharge_junctions[name])
+
+    return template("rf_tile_16x4.spice.j2").render(
+        name=tile["name"], words=tile["words"], bits=tile["bits"], ports=tile_ports(design),
+        cell=render_cell(design), amplifier=render_amplifier(design), cell_name=design["cell"]["name"],
+        amplifier_name=design["amplifier"]["name"], replicas=rf_cell.REPLICAS, columns=rf_tile.REPLICA_COLUMNS,
+        precharge_name=rf_precharge.NAME, device=device, precharge=precharge)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else sizes.ROOT / "build" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
     design = sizes.load()
     for name, text in ((design["cell"]["name"], render_cell(design)),
-                       (design["amplifier"]["name"], render_amplifier(design))):
+                       (design["amplifier"]["name"], render_amplifier(design)),
+                       (design["tile"]["name"], render_tile(design))):
         path = folder / f"{name}.spice"
         path.write_text(text)
         print(f"wrote {path}")

@@ -1,0 +1,103 @@
+"""Run time of one transient of the extracted tile"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from toksar import design as sizes, netlist, spice
+
+EXTRACTED = sizes.ROOT / "build" / "extracted" / "rf_tile_16x4.spice"
+SOLVERS = {"sparse": ".options sparse", "klu": ".options klu"}
+STOP_NS = 5.0
+STEP_PS = 10
+ELAPSED = re.compile(r"(?m)^\s*Total elapsed time \(seconds\)\s*=\s*(\d+(?:\.\d+)?)\s*$")
+ANALYSIS = re.compile(r"(?m)^\s*Total analysis time \(seconds\)\s*=\s*(\d+(?:\.\d+)?)\s*$")
+TRANSIENT = re.compile(r"(?m)^\s*Transient analysis time\s*=\s*(\d+(?:\.\d+)?)\s*$")
+PROGRAM = re.compile(r"(?m)^\s*Maximum ngspice program size\s*=\s*(\d+(?:\.\d+)?)\s*([kMG]?B)\.?\s*$")
+STEPS = re.compile(r"(?m)^\s*Accepted timepoints\s*=\s*(\d+)\s*$")
+UNITS = {"B": 1 / 2 ** 20, "kB": 1 / 2 ** 10, "MB": 1.0, "GB": 2 ** 10}
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+def deck(design, extracted, solver):
+    """A read of word 0 on every port after precharge: PCHB rises at 1 ns, RWL at 1.1 ns and SE at 1.7 ns"""
+    ports = netlist.tile_ports(design)
+    tile = design["tile"]
+    levels = {f"WWLB{port}_{word}": "{vdd}" for port in range(2) for word in range(tile["words"])}
+    pulses = {f"PCHB{port}": "pulse(0 {vdd} 1n 50p 50p 10n 20n)" for port in range(4)}
+    pulses |= {f"RWL{port}_0": "pulse(0 {vdd} 1.1n 50p 50p 10n 20n)" for port in range(4)}
+    pulses |= {f"SE{port}": "pulse(0 {vdd} 1.7n 50p 50p 10n 20n)" for port in range(4)}
+    lines = [SOLVERS[solver], f".include \"{extracted}\"", "vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
+
+    # drive every input pin, leave the read data open
+    for pin in ports:
+        if pin in ("VDD", "VSS") or pin.startswith("DOUT"):
+            continue
+        source = pulses.get(pin, "dc " + levels.get(pin, "0"))
+        lines.append(f"v_{pin.lower()} {pin} 0 {source}")
+    lines.append(f"xtile {' '.join(ports)} {tile['name']}")
+    lines += [".control", f"tran {STEP_PS}p {STOP_NS}n", "rusage all",
+              "print dout0_0[length(dout0_0)-1] dout3_3[length(dout3_3)-1]", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def run(design, extracted, solver, folder):
+    """The figures of read() for one run, and its wall-clock seconds"""
+    corner = spice.resolve("tt")
+    folder = Path(folder) / solver
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "run.sp").write_text(f"* tile timing with {solver}\n{spice.header(corner)}{deck(design, extracted, solver)}.end\n")
+
+    # time the run, then read the simulator's own clock and memory
+    started = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    wall = time.monotonic() - started
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    figures = read(log, done.returncode, solver)
+    figures["wall"] = wall
+    return figures
+
+
+def read(log, status, solver):
+    """Set-up, operating-point and transient seconds, peak memory in MB and accepted time points from a run's log"""
+    found = [pattern.search(log) for pattern in (ELAPSED, ANALYSIS, TRANSIENT, STEPS, PROGRAM)]
+    problem = next((line.strip() for line in log.splitlines() if spice.PROBLEM.search(line)), "")
+    if status or problem or not all(found):
+        missing = [name for name, match in zip(("elapsed", "analysis", "transient", "time points", "memory"), found)
+                   if not match]
+        reason = problem or (f"exit status {status}" if status else f"no {', '.join(missing)} in its log")
+        raise TimingError(f"the {solver} run did not finish cleanly: {reason}")
+    elapsed, analysis, transient, steps, program = found
+    return {"setup": float(elapsed[1]) - float(analysis[1]), "operating": float(analysis[1]) - float(transient[1]),
+            "transient": float(transient[1]), "memory": float(program[1]) * UNITS[program[2]], "steps": int(steps[1])}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    parser.add_argument("--folder", type=Path, default=sizes.ROOT / "build" / "studies" / "tile_timing")
+    options = parser.parse_args(argv)
+    if not options.extracted.is_file():
+        sys.exit(f"{options.extracted} is missing; run `signoff extract signoff/regfile_2w4r.toml rf_tile_16x4` first")
+    design = sizes.load()
+    print(f"| Solver | Set-up (s) | Operating point (s) | Transient of {STOP_NS:g} ns (s) | Wall (s) | Peak memory (MB) | Time points |")
+    print("|---|---|---|---|---|---|---|")
+    for solver in SOLVERS:
+        print(f"tile timing: running {solver}", file=sys.stderr, flush=True)
+        figures = run(design, options.extracted.resolve(), solver, options.folder)
+        print(f"| {solver} | {figures['setup']:.1f} | {figures['operating']:.1f} | {figures['transient']:.1f} | {figures['wall']:.1f} | "
+              f"{figures['memory']:.0f} | {figures['steps']} |", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -15,7 +15,7 @@ rf_cell_2w4r is an asymmetric latch. A strong forward inverter drives the output
 | RBL0 to RBL3 | inout | read bitlines, precharged high |
 | VDD, VSS | supply | 1.2 V and ground |
 
-The sizes and device flavours are held in design/regfile_2w4r.toml, together with the runs that chose them. The schematic netlist (build/cells/rf_cell_2w4r.spice) is rendered from that file by a jinja2 template, and the layout (build/gds/rf_cell_2w4r.gds) is drawn from the same file by a klayout.db generator. Bitlines run vertically on met2 and wordlines horizontally on met3, so cells abut into a tile.
+The sizes and device flavours are held in design/regfile_2w4r.toml, together with the runs that chose them. The schematic netlist (build/cells/rf_cell_2w4r.spice) is rendered from that file by a jinja2 template, and the layout (build/gds/rf_cell_2w4r.gds) is drawn from the same file by a klayout.db generator. Bitlines run vertically on met2 and wordlines horizontally on met3, so cells abut into a tile, and a cell abuts a mirrored copy of itself above or below. Every read bitline runs between two supply tracks of met2, so it couples under 2% of its capacitance to any other bitline.
 
 ## The sense amplifier
 
@@ -31,7 +31,23 @@ rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. Whil
 
 Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair, which gives about three quarters of its variance, and of the latch's nfets, which give most of the rest. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
 
-The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers can stack under each bit of a tile. VSS runs along the top and bottom edges and VDD across the middle, so that amplifiers can abut each other and the cell's VSS rail without flipping. No abutted array has been drawn or checked yet. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
+The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers stack under each bit of the tile. VSS runs along the top and bottom edges and VDD across the middle. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
+
+## The tile
+
+rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit group, a precharge pfet on every read bitline and reference track, and 16 amplifiers, four under each bit (46.24 x 224.53 um). The reference column is four columns of replica cells, which carry the storage cell's read rows and met2 tracks. In each word, two replica stacks of each port are held on and two off, so each port's reference line has four bitlines of capacitance and is discharged at half a bitline's rate. The bitlines of ports 1 to 3 pass over the amplifiers of the ports above theirs on met4, between VSS shields. doc/studies/tile.md gives the floorplan, the coupling of the extracted cell and tile, and the run time of a transient of the extracted tile.
+
+| Pins | Function |
+|---|---|
+| WBL0_b, WBL1_b | write bitlines of bit b |
+| WWL0_w, WWL1_w, WWLB0_w, WWLB1_w | write wordlines of word w and their complements |
+| RWL0_w to RWL3_w | read wordlines of word w |
+| PCHB0 to PCHB3 | precharge of each port's bitlines and reference line, active low |
+| SE0 to SE3 | sense enable of each port |
+| DOUT0_b to DOUT3_b | read data of each port and bit |
+| VDD, VSS | 1.2 V and ground |
+
+The tile is signed off for DRC, LVS and extraction. Its read and pattern testbenches are not built yet.
 
 ## The sizing tool
 
@@ -50,6 +66,8 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.studies.sense_amp` | estimates the amplifier's offset sigma from the kit's mismatch parameters of the input pair, budgets it device by device, and samples it 300 times at tt, ss_cold and ff_hot |
 | `python -m toksar.studies.snm_port_trend` | compares the SNM against the number of read ports with the analytic model |
 | `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
+| `python -m toksar.coupling NETLIST NET ...` | prints each net's extracted capacitance and its largest couplings to signal nets, and fails when one reaches 2% |
+| `python -m toksar.studies.tile_timing` | times one transient of the extracted tile with ngspice's default solver and with KLU |
 
 The studies and their results are in doc/studies.
 
