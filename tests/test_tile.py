@@ -155,6 +155,13 @@ def test_amplifier_vdd_tap_close_to_other_met1_fails(monkeypatch):
         rf_tile.build(sizes.load())
 
 
+def test_jog_across_another_bitline_fails(monkeypatch):
+    # RBL3 jogging left to 1.5 um would cross RBL1 and RBL2
+    monkeypatch.setattr(rf_tile, "PASSING", rf_tile.PASSING | {3: 1500})
+    with pytest.raises(rf_tile.TileError, match="RBL3 .* crosses RBL1, RBL2|RBL3 .* crosses RBL2, RBL1"):
+        rf_tile.build(sizes.load())
+
+
 def test_replicas_draw_the_storage_cells_read_rows():
     design = sizes.load()
     canvas, plan = rf_cell.build(design)

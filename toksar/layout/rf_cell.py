@@ -436,7 +436,7 @@ def least(extras, fits):
 def draw(plan, replica=None):
     """The cell's shapes; with replica "on" or "off", only its read rows, with the data gates tied to VDD or VSS"""
     canvas = dev.Canvas()
-    design, strips, width, height = plan.design, plan.strips, plan.width, plan.height
+    strips, width, height = plan.strips, plan.width, plan.height
     row_a, row_b = strips["A"], strips["B"]
     latch_n, latch_p, write_n, write_p = strips["latch_n"], strips["latch_p"], strips["write_n"], strips["write_p"]
     bottom_a, top_a = plan.rows["A"]

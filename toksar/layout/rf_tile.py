@@ -117,6 +117,14 @@ def draw(plan, cells):
     well = cells["amplifier"].region("nwell").bbox()
     vdd_y = amplifier["VDD"][1]
 
+    # check that no jog of channel 0 crosses another bitline, which still runs down to the jogs
+    targets = {0: rbl_pin} | PASSING
+    for port, target in targets.items():
+        start = columns[f"RBL{port}"]
+        crossed = [net for net, x in columns.items() if net != f"RBL{port}" and min(start, target) - LINE < x < max(start, target) + LINE]
+        if crossed:
+            raise TileError(f"the jog of RBL{port} from {start} to {target} nm crosses {', '.join(crossed)}")
+
     # check the amplifier's VDD tap against its own met1
     tap_pad = box(VDD_TAP - VIA_END, vdd_y - VIA_HALF, VDD_TAP + VIA_END, vdd_y + VIA_HALF)
     vdd_line = cells["amplifier"].region("met1").merged().interacting(db.Region(dev.square(*amplifier["VDD"], 1)))
