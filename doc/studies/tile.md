@@ -4,7 +4,7 @@ rf_tile_16x4 holds 16 words of four storage cells, the reference column of its f
 
 | Part | Size (um) | Count |
 |---|---|---|
-| tile | 46.24 x 224.53 (10,384 um2) | 1 |
+| tile | 46.24 x 224.53 (10,382 um2) | 1 |
 | storage cell rf_cell_2w4r | 5.78 x 8.92 | 64 |
 | replica cells rf_replica_on and rf_replica_off | 5.78 x 8.92 | 32 each |
 | precharge cell rf_precharge | 5.78 x 5.57 | 8 |
@@ -86,4 +86,4 @@ The precharge pfets sit one a port under their bitlines, each on its own level w
 | Sparse 1.3 (ngspice's default) | 11.1 | 5.5 | 26.3 | 43.0 | 975 | 526 |
 | KLU (`.options klu`) | 10.1 | 0.5 | 21.4 | 32.2 | 981 | 526 |
 
-These are one run of each with one thread and little else running. ngspice's own elapsed time agrees with the wall clock taken around each run within 0.4 s (32.0 against 32.2 s with KLU, 42.9 against 43.0 s with Sparse). KLU took 1.23 times less for the transient and 1.34 times less for the whole run, so a tile bench costs about 10 s to set up and 4.3 s of one core for each ns of transient. A read bench at nine corners and its fault's rerun, or a pattern of 20 cycles of 3 ns at nine corners and its fault's rerun, can be budgeted from these figures.
+These are one run of each with one thread and little else running. ngspice's own elapsed time agrees with the wall clock taken around each run within 0.4 s (32.0 against 32.2 s with KLU, 42.9 against 43.0 s with Sparse). With KLU the transient ran 1.23 times as fast and the whole run 1.34 times as fast, mostly because the operating point took 0.5 s instead of 5.5 s. A tile testbench therefore costs about 10 s to set up and 4.3 s of one core for each ns of transient. A read bench at nine corners and its fault's rerun, or a pattern of 20 cycles of 3 ns at nine corners and its fault's rerun, can be budgeted from these figures.
