@@ -12,7 +12,6 @@ from toksar import coupling
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/regfile_2w4r.toml"
-EXTRACTED = ROOT / "build" / "extracted" / "rf_cell_2w4r.spice"
 READ_BITLINES = ("RBL0", "RBL1", "RBL2", "RBL3")
 BITLINES = (*READ_BITLINES, "WBL0", "WBL1")
 
@@ -164,21 +163,31 @@ def test_spice_suffixes(field, expected):
 
 # Extracted cell
 
-@pytest.fixture(scope="module")
-def extracted():
+def extract(cell):
+    """Capacitors of a cell's netlist as signoff extracts it"""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on the PATH, so the cell cannot be extracted")
 
     # extract the cell and check the netlist is fresh
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
     start = time.time()
-    done = subprocess.run(["signoff", "extract", CONFIG, "rf_cell_2w4r"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=300)
-    print(f"signoff extract exits {done.returncode} after {time.time() - start:.1f} s")
+    done = subprocess.run(["signoff", "extract", CONFIG, cell], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(f"signoff extract of {cell} exits {done.returncode} after {time.time() - start:.1f} s")
     if done.returncode != 0:
         pytest.fail(f"signoff extract exits {done.returncode}:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    if not EXTRACTED.is_file() or EXTRACTED.stat().st_mtime < start - 1:
-        pytest.fail(f"signoff extract did not write {EXTRACTED.relative_to(ROOT)}")
-    return coupling.capacitors(EXTRACTED.read_text())
+    if not path.is_file() or path.stat().st_mtime < start - 1:
+        pytest.fail(f"signoff extract did not write {path.relative_to(ROOT)}")
+    return coupling.capacitors(path.read_text())
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    return extract("rf_cell_2w4r")
+
+
+@pytest.fixture(scope="module")
+def extracted_tile():
+    return extract("rf_tile_16x4")
 
 
 def test_read_bitlines_couple_under_two_percent_to_other_bitlines(extracted):
@@ -200,3 +209,25 @@ def test_read_bitlines_couple_under_two_percent_to_every_signal(extracted):
     for net, other, fraction in found:
         print(f"{net}: worst {other} {100 * fraction:.2f} %")
     assert failing == []
+
+
+# Extracted tile, where each word's wordlines are nets of their own
+
+TILE_LINES = [f"rbl{port}_{bit}" for port in range(4) for bit in range(4)] + [f"ref{port}" for port in range(4)]
+
+
+def test_tile_lines_couple_under_two_percent_to_every_signal(extracted_tile):
+    found, failing = coupling.worst(extracted_tile, TILE_LINES)
+    for net, other, fraction in found[:6]:
+        print(f"{net}: worst {other} {100 * fraction:.2f} %")
+    assert len(found) == len(TILE_LINES)
+    assert failing == []
+
+
+def test_each_reference_line_carries_about_four_bitlines_of_wiring(extracted_tile):
+    for port in range(4):
+        bitlines = [coupling.couplings(extracted_tile, f"rbl{port}_{bit}")[0] for bit in range(4)]
+        reference = coupling.couplings(extracted_tile, f"ref{port}")[0]
+        ratio = reference / (sum(bitlines) / len(bitlines))
+        print(f"port {port}: REF {reference * 1e15:.1f} fF, {ratio:.2f} times the mean bitline")
+        assert 3.5 < ratio < 4.5
