@@ -62,7 +62,7 @@ In the tile, each word's wordline is its own net, so a bitline's coupling to any
 | 2 | 51.2 to 51.4 | RBL0 of the bit, 0.47% | 207.8 | 4.05 | REF0, 0.45% |
 | 3 | 54.3 to 54.5 | RBL1 of the bit, 0.90% | 216.8 | 3.98 | REF1, 0.86% |
 
-These totals are wiring only. The bitlines of ports 1 to 3 carry more wire because they pass over the amplifiers above theirs.
+These totals are wiring only. The bitlines of ports 1 to 3 carry more wire because they pass over the amplifiers above theirs. tests/test_coupling.py extracts the tile and holds every bitline and reference line under 2% to every signal net, and each reference line between 3.5 and 4.5 times the wiring of its port's mean bitline.
 
 ## Reference column
 
