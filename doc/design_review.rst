@@ -216,7 +216,7 @@ Review of the read path
    * - 27
      - A schematic tile took 1.9 s of one core a ns and 1.1 GB, so a pattern of 32 to 48 cycles, a read testbench and the faults that rerun them pass 60 minutes on two cores.
      - serious
-     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. The read and pattern testbenches are budgeted from these figures.
+     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. A second pair of runs gave 14.9 s with KLU and 24.7 s with Sparse for the transient, so the budget allows for that spread. The read and pattern testbenches are budgeted from these figures.
      - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). CI's printed time per part.
    * - 28
      - A reference ratio taken as drops below VDD fails a correct reference, because releasing precharge and raising RWL lift both lines above VDD before SE.

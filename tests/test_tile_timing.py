@@ -11,7 +11,7 @@ LOG = Path(__file__).resolve().parent / "cases" / "tile_timing_klu.log"
 
 
 def test_reads_the_recorded_run():
-    figures = tile_timing.read(LOG.read_text(), 0, "klu")
+    figures = tile_timing.read(LOG.read_text(), [], "klu")
     print(figures)
 
     # elapsed 32.008 s, analysis 21.9053 s, transient 21.4056 s in the log
@@ -26,8 +26,8 @@ def test_reads_the_recorded_run():
 @pytest.mark.parametrize("unit, megabytes", [("kB", 981.148 / 1024), ("GB", 981.148 * 1024), ("MB", 981.148)])
 def test_memory_units(unit, megabytes):
     text = LOG.read_text().replace("Maximum ngspice program size =  981.148 MB.", f"Maximum ngspice program size =  981.148 {unit}.")
-    print(unit, tile_timing.read(text, 0, "klu")["memory"])
-    assert tile_timing.read(text, 0, "klu")["memory"] == pytest.approx(megabytes)
+    print(unit, tile_timing.read(text, [], "klu")["memory"])
+    assert tile_timing.read(text, [], "klu")["memory"] == pytest.approx(megabytes)
 
 
 @pytest.mark.parametrize("line", ["Transient analysis time = 21.4056", "Total elapsed time (seconds) = 32.008",
@@ -36,22 +36,22 @@ def test_missing_figure_fails(line):
     text = LOG.read_text()
     assert line in text
     with pytest.raises(tile_timing.TimingError, match="no ") as raised:
-        tile_timing.read(text.replace(line, ""), 0, "klu")
+        tile_timing.read(text.replace(line, ""), [], "klu")
     print(raised.value)
 
 
 def test_garbled_figure_fails():
     text = LOG.read_text().replace("Transient analysis time = 21.4056", "Transient analysis time = 21.4x56")
     with pytest.raises(tile_timing.TimingError, match="transient") as raised:
-        tile_timing.read(text, 0, "klu")
+        tile_timing.read(text, [], "klu")
     print(raised.value)
 
 
 def test_failed_run_fails():
-    with pytest.raises(tile_timing.TimingError, match="exit status 1"):
-        tile_timing.read(LOG.read_text(), 1, "klu")
+    with pytest.raises(tile_timing.TimingError, match="exited with status 1"):
+        tile_timing.read(LOG.read_text(), ["ngspice exited with status 1"], "klu")
     with pytest.raises(tile_timing.TimingError, match="Timestep too small") as raised:
-        tile_timing.read(LOG.read_text() + "\ndoAnalyses: TRAN:  Timestep too small\n", 0, "klu")
+        tile_timing.read(LOG.read_text() + "\ndoAnalyses: TRAN:  Timestep too small\n", [], "klu")
     print(raised.value)
 
 

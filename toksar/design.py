@@ -34,19 +34,23 @@ def load(path=SIZES):
             raise DesignError(f"{path}: [amplifier] needs a name and [amplifier.device.*] tables")
         check_fields(amplifier["device"], AMPLIFIER_MIN_LENGTH, path.name, "amplifier ")
         for role, device in amplifier["device"].items():
-            fingers = device.get("fingers")
-            if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
-                raise DesignError(f"{path.name}: amplifier {role} has fingers = {fingers!r}, not a whole number of 1 or more")
+            if not is_count(device.get("fingers")):
+                raise DesignError(f"{path.name}: amplifier {role} has fingers = {device.get('fingers')!r}, not a whole number of 1 or more")
     tile = design.get("tile")
     if tile is not None:
         if not tile.get("name") or not tile.get("device"):
             raise DesignError(f"{path}: [tile] needs a name and [tile.device.*] tables")
         for key in ("words", "bits"):
-            if not isinstance(tile.get(key), int) or isinstance(tile.get(key), bool) or tile[key] < 1:
+            if not is_count(tile.get(key)):
                 raise DesignError(f"{path.name}: tile {key} = {tile.get(key)!r}, not a whole number of 1 or more")
         check_fields(tile["device"], AMPLIFIER_MIN_LENGTH, path.name, "tile ")
     check_devices(design, path.name)
     return design
+
+
+def is_count(value):
+    """Whether value is a whole number of 1 or more, which TOML's true is not"""
+    return isinstance(value, int) and not isinstance(value, bool) and value >= 1
 
 
 def check_fields(devices, least_length, source, group=""):

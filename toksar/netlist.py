@@ -38,15 +38,15 @@ def kit_device(size, area):
             f"ad={area['ad']:.4g} as={area['as']:.4g} pd={area['pd']:.4g} ps={area['ps']:.4g}")
 
 
+def cell_device(design):
+    """The kit-device text of a storage-cell device from its name and role, with the junctions that the layout draws"""
+    junctions = rf_cell.junctions(design)
+    return lambda name, role: kit_device(design["device"][role], junctions[name])
+
+
 def render_cell(design):
     """The SPICE text of rf_cell_2w4r, with the junctions that the layout draws."""
-    junctions = rf_cell.junctions(design)
-    devices = design["device"]
-
-    def device(name, role):
-        return kit_device(devices[role], junctions[name])
-
-    return template("rf_cell_2w4r.spice.j2").render(name=design["cell"]["name"], device=device)
+    return template("rf_cell_2w4r.spice.j2").render(name=design["cell"]["name"], device=cell_device(design))
 
 
 def render_amplifier(design):
@@ -76,12 +76,7 @@ def tile_ports(design):
 def render_tile(design):
     """The SPICE text of the tile with the subcircuits of its cells"""
     tile = design["tile"]
-    cell_junctions = rf_cell.junctions(design)
     precharge_junctions = rf_precharge.junctions(design)
-    devices = design["device"]
-
-    def device(name, role):
-        return kit_device(devices[role], cell_junctions[name])
 
     def precharge(name):
         return kit_device(tile["device"]["precharge"], precharge_junctions[name])
@@ -90,7 +85,7 @@ def render_tile(design):
         name=tile["name"], words=tile["words"], bits=tile["bits"], ports=tile_ports(design),
         cell=render_cell(design), amplifier=render_amplifier(design), cell_name=design["cell"]["name"],
         amplifier_name=design["amplifier"]["name"], replicas=rf_cell.REPLICAS, columns=rf_tile.REPLICA_COLUMNS,
-        precharge_name=rf_precharge.NAME, device=device, precharge=precharge)
+        precharge_name=rf_precharge.NAME, device=cell_device(design), precharge=precharge)
 
 
 def main(argv=None):

@@ -435,6 +435,8 @@ def least(extras, fits):
 
 def draw(plan, replica=None):
     """The cell's shapes; with replica "on" or "off", only its read rows, with the data gates tied to VDD or VSS"""
+    if replica not in (None, "on", "off"):
+        raise LayoutError(f"a replica is on or off, not {replica!r}")
     canvas = dev.Canvas()
     strips, width, height = plan.strips, plan.width, plan.height
     row_a, row_b = strips["A"], strips["B"]
@@ -570,11 +572,7 @@ def draw(plan, replica=None):
     for index in (0, 2):
         strap(canvas, contact("write_n", index), contact("write_p", index), s_y)
 
-    # rails
-    rails = {"VSS": box(0, 0, width, RAIL), "VDD": box(0, height - RAIL, width, height)}
-    for net, rail in rails.items():
-        canvas.add("met1", rail)
-        canvas.label("met1", net, width // 2, rail.center().y, rail)
+    rails = draw_rails(canvas, width, height)
 
     # wordline risers and tracks
     riser_left, riser_middle, riser_right = place_risers(plan, routes)
@@ -616,13 +614,8 @@ def draw(plan, replica=None):
     cell_box = box(0, 0, width, height)
     n_rows = box(0, bottom_a - dev.IMPLANT_ENCLOSURE, width, top_n + dev.IMPLANT_ENCLOSURE)
     p_row = box(0, bottom_p - dev.IMPLANT_ENCLOSURE, width, top_p + dev.IMPLANT_ENCLOSURE)
-    # the taps' implants reach the rail's edge, where they merge with a mirrored neighbour's
-    ntap_implant = canvas.region("nsdm_wanted").interacting(db.Region(ntap)).bbox()
-    ptap_implant = canvas.region("psdm_wanted").interacting(db.Region(ptap)).bbox()
-    ntap_implant = box(ntap_implant.left, ntap_implant.bottom, ntap_implant.right, height)
-    ptap_implant = box(ptap_implant.left, 0, ptap_implant.right, ptap_implant.top)
-    canvas.put("nsdm", (db.Region(n_rows) + db.Region(ntap_implant)) & db.Region(cell_box))
-    canvas.put("psdm", (db.Region(p_row) + db.Region(ptap_implant)) & db.Region(cell_box))
+    canvas.put("nsdm", (db.Region(n_rows) + tap_implant(canvas, "nsdm", ntap, height)) & db.Region(cell_box))
+    canvas.put("psdm", (db.Region(p_row) + tap_implant(canvas, "psdm", ptap, 0)) & db.Region(cell_box))
     del canvas.regions["nsdm_wanted"], canvas.regions["psdm_wanted"]
     canvas.add("nwell", box(0, bottom_p - dev.NWELL_ENCLOSES_PDIFF, width, height))
     dev.draw_threshold_layers(canvas, strips.values(), cell_box, LayoutError)
@@ -714,16 +707,10 @@ def draw_replica(canvas, plan, replica, routes, contacts, q_contact):
     if replica == "on":
         canvas.add("li", box(q_x - half, q_y, q_x + half, height - RAIL_CONTACT + dev.MCON // 2))
         canvas.add("mcon", dev.square(q_x, height - RAIL_CONTACT, dev.MCON // 2))
-    elif replica == "off":
-        canvas.add("li", box(middle - half, q_y - half, q_x + half, q_y + half))
     else:
-        raise LayoutError(f"a replica is on or off, not {replica!r}")
+        canvas.add("li", box(middle - half, q_y - half, q_x + half, q_y + half))
 
-    # rails
-    rails = {"VSS": box(0, 0, width, RAIL), "VDD": box(0, height - RAIL, width, height)}
-    for net, rail in rails.items():
-        canvas.add("met1", rail)
-        canvas.label("met1", net, width // 2, rail.center().y, rail)
+    rails = draw_rails(canvas, width, height)
 
     # read wordlines with their risers, and the write wordlines' tracks passing through
     routes |= write_routes(plan)
@@ -738,13 +725,27 @@ def draw_replica(canvas, plan, replica, routes, contacts, q_contact):
     # implants and threshold layers
     cell_box = box(0, 0, width, height)
     n_rows = box(0, bottom_a - dev.IMPLANT_ENCLOSURE, width, top_b + dev.IMPLANT_ENCLOSURE)
-    ptap_implant = canvas.region("psdm_wanted").interacting(db.Region(ptap)).bbox()
     canvas.put("nsdm", db.Region(n_rows) & db.Region(cell_box))
-    canvas.put("psdm", db.Region(box(ptap_implant.left, 0, ptap_implant.right, ptap_implant.top)) & db.Region(cell_box))
+    canvas.put("psdm", tap_implant(canvas, "psdm", ptap, 0) & db.Region(cell_box))
     del canvas.regions["nsdm_wanted"], canvas.regions["psdm_wanted"]
     dev.draw_threshold_layers(canvas, [plan.strips["A"], plan.strips["B"]], cell_box, LayoutError)
     dev.close_npc(canvas)
     return canvas
+
+
+def draw_rails(canvas, width, height):
+    """VSS and VDD rails along the bottom and top edges, labelled; returns them by net"""
+    rails = {"VSS": box(0, 0, width, RAIL), "VDD": box(0, height - RAIL, width, height)}
+    for net, rail in rails.items():
+        canvas.add("met1", rail)
+        canvas.label("met1", net, width // 2, rail.center().y, rail)
+    return rails
+
+
+def tap_implant(canvas, implant, tap, edge_y):
+    """The implant that a tap wants, reaching the cell edge at edge_y, where it merges with a mirrored neighbour's"""
+    wanted = canvas.region(implant + "_wanted").interacting(db.Region(tap)).bbox()
+    return db.Region(box(wanted.left, min(wanted.bottom, edge_y), wanted.right, max(wanted.top, edge_y)))
 
 
 def bitline(canvas, net, x, home, y, height, li_jog=False):

@@ -59,9 +59,12 @@ class Plan:
     levels: list = field(default_factory=list)
 
 
-def place(design):
-    """One pfet a port under its bitline, each on a level of its own with a gate line across the cell"""
-    _, cell = rf_cell.build(design)
+def place(design, cell=None):
+    """One pfet a port under its bitline, each on a level of its own with a gate line across the cell.
+
+    cell is the storage cell's plan, whose width and bitline tracks the precharge cell takes; it is built when not given.
+    """
+    cell = cell or rf_cell.build(design)[1]
     size = design["tile"]["device"]["precharge"]
     w, l = dev.nanometres(size["w"]), dev.nanometres(size["l"])
     plan = Plan(design, width=cell.width)
@@ -78,13 +81,10 @@ def place(design):
 
 
 def junctions(design):
-    """Drain and source areas (um2) and perimeters (um) of each pfet, as drawn"""
-    plan = place(design)
-    found = {}
-    for level in plan.levels:
-        area, perimeter = level.w * dev.END_LENGTH / 1e6, 2 * (level.w + dev.END_LENGTH) / 1e3
-        found[f"P{level.port}"] = {"ad": area, "pd": perimeter, "as": area, "ps": perimeter}
-    return found
+    """Drain and source areas (um2) and perimeters (um) of each pfet, as drawn: its width by one contacted end"""
+    w = dev.nanometres(design["tile"]["device"]["precharge"]["w"])
+    area, perimeter = w * dev.END_LENGTH / 1e6, 2 * (w + dev.END_LENGTH) / 1e3
+    return {f"P{port}": {"ad": area, "pd": perimeter, "as": area, "ps": perimeter} for port in range(PORTS)}
 
 
 def contact_row(canvas, x, y, w):

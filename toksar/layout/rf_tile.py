@@ -60,14 +60,14 @@ class Plan:
     array_y: int = 0
 
 
-def place(design):
+def place(design, cell=None):
     """Outlines of every block: amplifiers from port 3 at the bottom up to port 0, each under its channel,
-    then the precharge row and the array of words above it"""
+    then the precharge row and the array of words above it. cell is the storage cell's plan, built when not given."""
     tile = design["tile"]
     plan = Plan(design, tile["name"], tile["words"], tile["bits"])
-    _, plan.cell = rf_cell.build(design)
+    plan.cell = cell or rf_cell.build(design)[1]
     plan.amplifier = rf_sense_amp.place(design)
-    plan.precharge = rf_precharge.place(design)
+    plan.precharge = rf_precharge.place(design, plan.cell)
     columns = plan.bits + len(REPLICA_COLUMNS)
     plan.width = columns * plan.cell.width
     y = 0
@@ -268,9 +268,8 @@ def draw(plan, cells):
 
 def build(design):
     """The tile's layout with its sub-cells, and its plan"""
-    plan = place(design)
-    canvas, _ = rf_cell.build(design)
-    _, cell_plan = rf_cell.build(design)
+    canvas, cell_plan = rf_cell.build(design)
+    plan = place(design, cell_plan)
     cells = {"cell": canvas, "amplifier": rf_sense_amp.build(design)[0],
              "precharge": rf_precharge.draw(plan.precharge)}
     cells |= {f"replica_{kind}": rf_cell.draw(cell_plan, kind) for kind in ("on", "off")}

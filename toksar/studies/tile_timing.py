@@ -1,9 +1,7 @@
 """Run time of one transient of the extracted tile"""
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -49,33 +47,26 @@ def deck(design, extracted, solver):
 
 
 def run(design, extracted, solver, folder):
-    """The figures of read() for one run, and its wall-clock seconds"""
-    corner = spice.resolve("tt")
-    folder = Path(folder) / solver
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "run.sp").write_text(f"* tile timing with {solver}\n{spice.header(corner)}{deck(design, extracted, solver)}.end\n")
-
-    # time the run, then read the simulator's own clock and memory
+    """The figures of read() for one run through the project's driver, and its wall-clock seconds"""
     started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    wall = time.monotonic() - started
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    figures = read(log, done.returncode, solver)
-    figures["wall"] = wall
+    outcome = spice.simulate(deck(design, extracted, solver), Path(folder) / solver, spice.resolve("tt"),
+                             f"tile timing with {solver}")
+    figures = read(outcome.log, outcome.problems, solver)
+    figures["wall"] = time.monotonic() - started
     return figures
 
 
-def read(log, status, solver):
-    """Set-up, operating-point and transient seconds, peak memory in MB and accepted time points from a run's log"""
+def read(log, problems, solver):
+    """Set-up, operating-point and transient seconds, peak memory in MB and accepted time points from a run's log.
+
+    problems are those that the driver found in the run, such as its exit status.
+    """
     found = [pattern.search(log) for pattern in (ELAPSED, ANALYSIS, TRANSIENT, STEPS, PROGRAM)]
     problem = next((line.strip() for line in log.splitlines() if spice.PROBLEM.search(line)), "")
-    if status or problem or not all(found):
+    if problems or problem or not all(found):
         missing = [name for name, match in zip(("elapsed", "analysis", "transient", "time points", "memory"), found)
                    if not match]
-        reason = problem or (f"exit status {status}" if status else f"no {', '.join(missing)} in its log")
+        reason = problem or (problems[0] if problems else f"no {', '.join(missing)} in its log")
         raise TimingError(f"the {solver} run did not finish cleanly: {reason}")
     elapsed, analysis, transient, steps, program = found
     return {"setup": float(elapsed[1]) - float(analysis[1]), "operating": float(analysis[1]) - float(transient[1]),

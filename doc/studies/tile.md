@@ -83,7 +83,9 @@ The precharge pfets sit one a port under their bitlines, each on its own level w
 
 | Solver | Set-up (s) | Operating point (s) | Transient of 5 ns (s) | Wall (s) | Peak memory (MB) | Time points |
 |---|---|---|---|---|---|---|
-| Sparse 1.3 (ngspice's default) | 11.1 | 5.5 | 26.3 | 43.0 | 975 | 526 |
-| KLU (`.options klu`) | 10.1 | 0.5 | 21.4 | 32.2 | 981 | 526 |
+| Sparse 1.3 (ngspice's default), first run | 11.1 | 5.5 | 26.3 | 43.0 | 975 | 526 |
+| KLU (`.options klu`), first run | 10.1 | 0.5 | 21.4 | 32.2 | 981 | 526 |
+| Sparse 1.3, second run | 12.5 | 4.1 | 24.7 | 41.4 | 975 | 526 |
+| KLU, second run | 8.4 | 0.4 | 14.9 | 23.7 | 981 | 526 |
 
-These are one run of each with one thread and little else running. ngspice's own elapsed time agrees with the wall clock taken around each run within 0.4 s (32.0 against 32.2 s with KLU, 42.9 against 43.0 s with Sparse). With KLU the transient ran 1.23 times as fast and the whole run 1.34 times as fast, mostly because the operating point took 0.5 s instead of 5.5 s. A tile testbench therefore costs about 10 s to set up and 4.3 s of one core for each ns of transient. A read bench at nine corners and its fault's rerun, or a pattern of 20 cycles of 3 ns at nine corners and its fault's rerun, can be budgeted from these figures.
+Each run used one thread with little else running. The second pair ran after the study was moved onto the project's ngspice driver, and the KLU transient took 30% less time than in the first pair, so budgets should allow for that spread between runs. ngspice's own elapsed time agrees with the wall clock taken around each run within 0.4 s (32.0 against 32.2 s with KLU, 42.9 against 43.0 s with Sparse). With KLU the transient ran 1.23 and 1.66 times as fast as with Sparse, and the operating point took 0.4 to 0.5 s instead of 4.1 to 5.5 s. A tile testbench therefore costs about 10 s to set up and 3 to 4.3 s of one core for each ns of transient. A read bench at nine corners and its fault's rerun, or a pattern of 20 cycles of 3 ns at nine corners and its fault's rerun, can be budgeted from these figures.
