@@ -206,8 +206,8 @@ Review of the read path
    * - 25
      - RBL0 ran 0.14 um from RBL2 and RBL3 0.14 um from RBL1 and WBL1 on met2, so over 16 words a third of a bitline's wire coupled to a neighbour. A neighbouring read halved a read-0 margin, and a write-bitline edge during a read turned both margins negative.
      - serious
-     - The cell's met2 is nine tracks, with every read bitline between two supply tracks and a wide VDD shield over S's gate column, S's stub and Q's li (5.78 x 8.92 um, 10.6% more area). The replica cells have the same tracks, so every reference line has the neighbours of a read bitline. On the extracted cell every bitline couples 0.46 to 1.13% to the other bitlines, against 36 to 48% before. The 2% bound is not met for every signal net: each bitline couples 2.7 to 3.2% to its own read wordline, and RBL2 2.24% to S and 2.17% to Q. The write-bitline rule and the harmful neighbours wait for the read testbench.
-     - tests/test_coupling.py (synthetic netlists just inside and just past 2%, both orders, garbled and missing input, the extracted cell's bitline-to-bitline coupling, and the every-signal case listed as an expected failure with its figures). The cell and tile tables in doc/studies/tile.md. The read testbench (pending row regfile_2w4r:spec:sense_swing).
+     - The cell's met2 is nine tracks, with every read bitline between two supply tracks and a wide VDD shield over S's gate column, S's stub and Q's li (5.78 x 8.92 um, 10.6% more area, and 5.78 x 9.76 um once the read stacks were widened to 0.84 um). The replica cells have the same tracks, so every reference line has the neighbours of a read bitline. On the extracted cell every bitline couples 0.46 to 1.13% to the other bitlines, against 36 to 48% before. The 2% bound is not met for every signal net: on the cell with 0.84 um read stacks each bitline couples 2.7 to 3.3% to its own read wordline, and RBL2 2.05% to S and 2.44% to Q. The read testbench keeps the write-bitline rule, switches both write bitlines of each bit in the harmful direction at the end of every precharge, and has the neighbouring bitline read the harmful value. With those, the smallest margin at nine corners is 79.5 mV (ss_hot) on the extracted tile.
+     - tests/test_coupling.py (synthetic netlists just inside and just past 2%, both orders, garbled and missing input, the extracted cell's bitline-to-bitline coupling, and the every-signal case listed as an expected failure with its figures). The cell and tile tables in doc/studies/tile.md. The read testbench at nine corners, attempt 9 of doc/studies/read_path.md and the spec:sense_swing row of `signoff run`.
    * - 26
      - Joining the four SE pins inside the tile for shared_sense_enable shorts the testbench's four SE sources, and the run stops with "Timestep too small", which sign-off counts as no catch.
      - serious
@@ -221,13 +221,13 @@ Review of the read path
    * - 28
      - A reference ratio taken as drops below VDD fails a correct reference, because releasing precharge and raising RWL lift both lines above VDD before SE.
      - serious
-     - The balance is the read-0 margin over the sum of both margins. Waits for the read testbench. The extracted tile already gives each REF 3.98 to 4.28 times the wiring of its port's mean bitline.
-     - The read testbench's balance at nine corners and a unit test with unequal margins in both orders (pending row regfile_2w4r:spec:sense_swing).
+     - The balance is the read-0 margin over the sum of both margins, printed for each port. The project's own row reference_balance holds it between 0.45 and 0.55, and the extracted tile gives 0.474 to 0.502 at nine corners. Each REF carries 3.98 to 4.26 times the wiring of its port's mean bitline.
+     - The reference_balance row of `signoff run` and attempt 9 of doc/studies/read_path.md. tests/test_tile_bench.py (balances just past 0.45 and 0.55, unequal margins in both orders, a sum that is not positive).
    * - 29
      - The SE delay is set by ss_hot, where a schematic probe left a window of about 0.52 to 0.58 ns, and a bitline that passes over three amplifiers can close it.
      - minor
-     - The bitlines of ports 1 to 3 pass over the amplifiers on met4 between VSS shields, and carry 46.7, 51.2 and 54.3 fF of wiring against 39.7 fF for port 0. Read stacks, output stage and SE delay are sized against the window with the read testbench.
-     - The read testbench's access_time and sense_swing at nine corners (pending rows regfile_2w4r:spec:access_time and sense_swing).
+     - The window is bounded at both ends. At ss_hot port 3's bitline needs the delay, and at ff_cold and sf_cold a longer delay leaves both amplifier inputs so low that DOUT took up to 1.76 ns. Ten attempts on the extracted tile chose read stacks of 0.84 um, a 1.5 um precharge pfet with a 1.5 ns precharge, 1.2 um output pfets and an SE delay of 0.45 ns at the drivers' inputs (0.50 to 0.53 ns at the pins), with the high and low wiring factors 1.267 and 0.970. access_time is 1.407 ns and sense_swing 79.5 mV at ss_hot, the worst corner of both.
+     - The access_time and sense_swing rows of `signoff run` at nine corners. The attempts table of doc/studies/read_path.md.
    * - 30
      - A prediction that lumps wire capacitance to ground misses the loss of a margin to a neighbouring read.
      - minor
@@ -241,5 +241,5 @@ Review of the read path
    * - 32
      - A read data device at standard threshold and an input pair cut to a quarter of its fingers pass every signed row, and so do narrower reset pfets and a standard-threshold forward nfet.
      - minor
-     - The read rows and the sense-margin goal of the tile judge the first two. Nothing is weakened to catch them. Waits for the read testbench.
-     - The next review's draw, after the read testbench (pending rows regfile_2w4r:spec:sense_swing and goals:sense_margin_sigmas).
+     - The read rows and the sense-margin goal of the tile now run on every design. The goal is 8.25 at the chosen sizes ((79.5 - 1.51) / 9.45). The two draws themselves were not rerun against the read rows. Nothing is weakened to catch them.
+     - The spec:access_time, spec:sense_swing and goals rows of `signoff run`. The next review's draw.

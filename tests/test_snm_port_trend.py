@@ -74,8 +74,10 @@ def test_unknown_style_refused(study):
 def test_illegal_study_point_refused(monkeypatch):
     # nfet_01v8_lvt at 0.42/1.0 fails the model check at ff_cold, while 0.42/1.5 is legal
     monkeypatch.setattr(trend, "STUDY_PASS_LENGTH", 1.0)
+    design = sizes.load()
+    design["device"]["read_select"]["w"] = 0.42
     with pytest.raises(sizes.DesignError, match="read_pass") as error:
-        trend.cells(sizes.load())
+        trend.cells(design)
     print(error.value)
 
 

@@ -25,8 +25,10 @@ def test_every_pin_is_labelled_on_metal_of_the_top_cell(built):
     top = layout.top_cell()
     found = {text: (layer, point) for text, layer, point in dev.top_labels(layout)}
     ports = netlist.tile_ports(design)
-    print(f"{len(found)} labels in {top.name}, {len(ports)} pins")
-    assert set(found) == set(ports)
+    tile = design["tile"]
+    probes = {f"RBL{port}_{bit}" for port in range(4) for bit in range(tile["bits"])} | {f"REF{port}" for port in range(4)}
+    print(f"{len(found)} labels in {top.name}, {len(ports)} pins and {len(probes)} probe names")
+    assert set(found) == set(ports) | probes
     for text, (layer, point) in found.items():
         metal = top.shapes(layout.layer(*LABEL_METALS[layer]))
         assert any(shape.bbox().contains(point) for shape in metal.each()), f"{text} is not on metal of the top cell"
@@ -124,15 +126,15 @@ def test_every_bitline_and_reference_line_has_one_precharge_pfet_a_line():
 
 
 def test_precharge_junctions_against_hand_calculation():
-    # 1.0 um wide, with 0.285 um of diffusion from the gate to each end (contact, its enclosure and gate space)
+    # 1.5 um wide, with 0.285 um of diffusion from the gate to each end (contact, its enclosure and gate space)
     found = rf_precharge.junctions(sizes.load())
     print(found["P0"])
-    assert found["P0"]["ad"] == pytest.approx(1.0 * 0.285)
-    assert found["P0"]["pd"] == pytest.approx(2 * (1.0 + 0.285))
+    assert found["P0"]["ad"] == pytest.approx(1.5 * 0.285)
+    assert found["P0"]["pd"] == pytest.approx(2 * (1.5 + 0.285))
 
 
 def test_precharge_pfet_outside_the_legality_table_fails(tmp_path):
-    text = sizes.SIZES.read_text().replace('[tile.device.precharge]\nflavour = "pfet_01v8_lvt"\nw = 1.0',
+    text = sizes.SIZES.read_text().replace('[tile.device.precharge]\nflavour = "pfet_01v8_lvt"\nw = 1.5',
                                            '[tile.device.precharge]\nflavour = "pfet_01v8_lvt"\nw = 0.41')
     path = tmp_path / "sizes.toml"
     path.write_text(text)

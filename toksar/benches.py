@@ -268,6 +268,20 @@ class Leakage(CellBench):
         return found
 
 
+# Temperature of each corner at which the offset rows run, which picks its reference level in the deck
+LEVEL_CORNERS = {"ss_cold": -40, "tt": 25, "ff_hot": 85}
+
+
+def reference_levels(design=None):
+    """[(corner, temperature, volts)] of the REF level that the read testbench shows at SE, from the sizes file"""
+    design = design or sizes.load()
+    found = design["tile"]["read"].get("reference_level", {})
+    missing = [corner for corner in LEVEL_CORNERS if corner not in found]
+    if missing:
+        raise ValueError(f"the sizes file has no [tile.read] reference_level at {', '.join(missing)}")
+    return [(corner, temperature, float(found[corner])) for corner, temperature in LEVEL_CORNERS.items()]
+
+
 class Offset(CellBench):
     """Input-referred offset of each candidate amplifier by bisection, over samples instances of each.
 
@@ -277,7 +291,6 @@ class Offset(CellBench):
     """
 
     title = "offset"
-    ref_drop_mv = 100
     bracket_mv = 150
     steps = 12
     overdrive_mv = 20
@@ -288,8 +301,9 @@ class Offset(CellBench):
     decision_step_ps = 10
     step_ps = 2
 
-    def __init__(self, samples=1):
+    def __init__(self, samples=1, levels=None):
         self.samples = samples
+        self.levels = levels or reference_levels()
 
     def render(self, cells, title):
         context, keys, suffixes = [], [], []
@@ -305,7 +319,7 @@ class Offset(CellBench):
             context.append({"name": name, "subckt": text, "samples": samples})
         period = 4000
         return netlist.template("offset_bench.sp.j2").render(
-            title=title, cells=context, keys=keys, suffixes=suffixes, count=len(keys), ref_drop_mv=self.ref_drop_mv,
+            title=title, cells=context, keys=keys, suffixes=suffixes, count=len(keys), levels=self.levels,
             bracket_mv=self.bracket_mv, steps=self.steps, resolution_mv=2 * self.bracket_mv / 2 ** self.steps,
             overdrive_mv=self.overdrive_mv, edge_ps=self.edge_ps, se_rise_ps=self.se_rise_ps,
             se_high_ps=self.se_high_ps, se_period_ps=period, window_ps=self.window_ps, step_ps=self.step_ps,
@@ -326,22 +340,28 @@ class Offset(CellBench):
 
 
 def signoff_decks(folder):
-    """Write the sign-off decks of rf_cell_2w4r and rf_sense_amp into folder"""
+    """Write the sign-off decks of rf_cell_2w4r, rf_sense_amp and rf_tile_16x4 into folder"""
     design = sizes.load()
     cell = ports_of(netlist.render_cell(design))
     amplifier = ports_of(netlist.render_amplifier(design))
     folder = Path(folder)
     written = []
     for bench, file, (name, ports) in ((ColumnWrite(), "write.sp", cell), (Leakage(), "leakage.sp", cell),
-                                       (Offset(), "offset.sp", amplifier)):
+                                       (Offset(levels=reference_levels(design)), "offset.sp", amplifier)):
         path = folder / file
         path.write_text(bench.render([(name, ports, "", "")], name))
         written.append(path)
+
+    # the read testbench of the tile, which toksar.tile_bench runs
+    from toksar import tile_bench
+    path = folder / "read.sp"
+    path.write_text(tile_bench.render(design))
+    written.append(path)
     return written
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Render the sign-off decks of the storage cell and the sense amplifier")
+    parser = argparse.ArgumentParser(description="Render the sign-off decks of the storage cell, the sense amplifier and the tile")
     parser.add_argument("folder", nargs="?", default=str(sizes.ROOT / "benches"))
     options = parser.parse_args(argv)
     for path in signoff_decks(options.folder):

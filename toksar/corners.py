@@ -13,12 +13,15 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = ""
+    cap: str = ""
 
 
 def load(path=LIMITS):
     """Every [[corner]] of the limits file, in its order."""
     table = tomllib.loads(Path(path).read_text())
-    corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in table.get("corner", [])]
+    corners = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                      entry.get("res", ""), entry.get("cap", "")) for entry in table.get("corner", [])]
     if not corners:
         raise ValueError(f"{path} has no [[corner]]")
     return corners

@@ -198,6 +198,11 @@ def draw(plan, cells):
             if bit + 1 < plan.bits:
                 canvas.add("nwell", box(left + plan.amplifier.width, base + well.bottom, left + cell_width, base + well.top))
 
+            # name the bitline and reference line at the amplifier, so that a bench can probe them under any fault
+            canvas.label("met2", f"RBL{port}_{bit}", left + rbl_pin, channel_top - CHANNEL + LINE)
+            if bit == 0:
+                canvas.label("met2", f"REF{port}", x, channel_top - CHANNEL + LINE)
+
             # read data pin on the amplifier's DOUT stub
             x, y = amplifier["DOUT"]
             pin(canvas, "met2", f"DOUT{port}_{bit}", left + x, base + y, True)

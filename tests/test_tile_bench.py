@@ -1,0 +1,469 @@
+"""Measurement of the read testbench"""
+
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from toksar import corners, coupling, design as sizes, spice, tile_bench
+
+FIGURES = Path(__file__).resolve().parent / "cases" / "read_tt.txt"
+VDD = corners.by_name("tt").vdd
+REFERENCE_DROP = 0.25
+MARGIN_MV = 150.0
+ACCESS_NS = 1.0
+BALANCE = (0.45, 0.55)
+EPSILON_0 = 8.8541878128e-12
+NET = "rbl3_2"
+
+DESIGN = sizes.load()
+BITS = range(DESIGN["tile"]["bits"])
+SCHEDULE = tile_bench.Schedule(se_delay_ps=round(DESIGN["tile"]["read"]["se_delay"] * 1000))
+NAMES = tile_bench.vectors(DESIGN)
+
+
+def spec_limit(name, bound):
+    specs = tomllib.loads(corners.LIMITS.read_text())["spec"]
+    return next(spec[bound] for spec in specs if spec["name"] == name)
+
+
+def timed_cycle(port):
+    return next(cycle for timed, cycle in tile_bench.timed_reads(SCHEDULE) if timed == port)
+
+
+def wordline_50(cycle):
+    return SCHEDULE.wordline(cycle) + SCHEDULE.slew_ps / 2
+
+
+def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), draw=25e-6):
+    """{name: array} of a run in which every timed read gives DOUT 50% access ns after RWL 50% and margin mV at SE 50%.
+
+    Unplaced reads get ACCESS_NS and MARGIN_MV, and SE 50% comes sense_at ps after RWL 50% or else the schedule's SE
+    delay. Each RBL and REF falls linearly from VDD at RWL 50% to its level at SE 50% and then holds. DOUTs in silent
+    never switch, and the pins in flat stay low. The tile draws draw amperes in the last cycle and three times as much
+    before it.
+    """
+    access, margins, sense_at = access or {}, margins or {}, sense_at or {}
+    slew = SCHEDULE.slew_ps
+    points = {name: [(0, 0.0)] for name in NAMES}
+    for port in range(4):
+        points[f"v(pchb{port})"] = [(0, VDD)]
+        points[f"v(xtile.ref{port})"] = [(0, VDD)]
+        for bit in BITS:
+            points[f"v(xtile.rbl{port}_{bit})"] = [(0, VDD)]
+            points[f"v(dout{port}_{bit})"] = [(0, 0.0 if tile_bench.reads_zero(bit) else VDD)]
+
+    # place the edges and levels of each timed read
+    for port, cycle in tile_bench.timed_reads(SCHEDULE):
+        start, end = SCHEDULE.start(cycle), SCHEDULE.end(cycle)
+        rise, wordline = SCHEDULE.wordline(cycle), wordline_50(cycle)
+        sense = wordline + sense_at.get(port, SCHEDULE.se_delay_ps)
+        fall = sense + SCHEDULE.wordline_hold_ps
+        release = end - SCHEDULE.release_ps
+        if f"v(rwl{port}_0)" not in flat:
+            points[f"v(rwl{port}_0)"] += [(rise, 0.0), (rise + slew, VDD), (fall, VDD), (fall + slew, 0.0)]
+        if f"v(se{port})" not in flat:
+            points[f"v(se{port})"] += [(sense - slew / 2, 0.0), (sense + slew / 2, VDD), (release, VDD), (release + slew, 0.0)]
+        reference = VDD - REFERENCE_DROP
+        points[f"v(xtile.ref{port})"] += [(wordline, VDD), (sense, reference), (end, reference)]
+        for bit in BITS:
+            zero = tile_bench.reads_zero(bit)
+            margin = margins.get((port, bit), MARGIN_MV) / 1e3
+            level = reference + margin if zero else reference - margin
+            points[f"v(xtile.rbl{port}_{bit})"] += [(wordline, VDD), (sense, level), (end, level)]
+            before, after = (0.0, VDD) if zero else (VDD, 0.0)
+            if (port, bit) in silent:
+                points[f"v(dout{port}_{bit})"] += [(start, before), (end, before)]
+            else:
+                middle = wordline + access.get((port, bit), ACCESS_NS) * 1e3
+                points[f"v(dout{port}_{bit})"] += [(start, before), (middle - 10, before), (middle + 10, after), (end, after)]
+
+    # draw more before the last cycle so that the energy window shows
+    last = SCHEDULE.start(SCHEDULE.cycles - 1)
+    points["i(vtile)"] = [(0, -3 * draw), (last - 1, -3 * draw), (last, -draw)]
+
+    # sample on the schedule's step and on every breakpoint, so that linear interpolation is exact
+    stop = SCHEDULE.stop_ps
+    breaks = [time for track in points.values() for time, _ in track]
+    grid = np.union1d(np.arange(0, stop, SCHEDULE.step_ps), [*breaks, stop])
+    waves = {"time": grid * 1e-12}
+    for name, track in points.items():
+        times, values = zip(*track)
+        assert np.all(np.diff(times) > 0), f"{name} has breakpoints out of order"
+        waves[name] = np.interp(grid, times, values)
+    return waves
+
+
+def write_wrdata(path, waves):
+    """A wrdata file with one scale and vector names. Seventeen digits keep every sample exact."""
+    columns = ["time", *NAMES]
+    lines = [" " + "".join(f"{name:<16}" for name in columns)]
+    lines += ["".join(f" {value: .16e}" for value in row) for row in np.column_stack([waves[name] for name in columns])]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def measured(folder, waves):
+    path = write_wrdata(folder / tile_bench.WAVEFORMS, waves)
+    return tile_bench.measure(tile_bench.read_waveforms(path, NAMES), DESIGN, SCHEDULE, VDD)
+
+
+def read_margins(port, read_zero, read_one):
+    return {(port, bit): read_zero if tile_bench.reads_zero(bit) else read_one for bit in BITS}
+
+
+# Values on each side of a limit
+
+@pytest.mark.parametrize("placed", [1.49, 1.51])
+def test_access_time_next_to_its_limit(tmp_path, placed):
+    limit = spec_limit("access_time", "max")
+    figures = measured(tmp_path, synthetic(access={(2, 3): placed}))
+    print(f"placed {placed} ns, measured {figures['access_time']:.6f} ns, limit {limit} ns")
+    assert figures["access_time"] == pytest.approx(placed, abs=1e-6)
+    assert (figures["access_time"] <= limit) == (placed < limit)
+
+
+@pytest.mark.parametrize("placed", [74.9, 75.1])
+def test_sense_swing_next_to_its_limit(tmp_path, placed):
+    limit = spec_limit("sense_swing", "min")
+    figures = measured(tmp_path, synthetic(margins={(1, 2): placed}))
+    print(f"placed {placed} mV, measured {figures['sense_swing']:.6f} mV, limit {limit} mV")
+    assert figures["sense_swing"] == pytest.approx(placed, abs=1e-6)
+    assert (figures["sense_swing"] >= limit) == (placed > limit)
+
+
+@pytest.mark.parametrize("placed", [0.449, 0.451, 0.549, 0.551])
+def test_balance_next_to_its_limits(tmp_path, placed):
+    port, total = 3, 200.0
+    figures = measured(tmp_path, synthetic(margins=read_margins(port, placed * total, (1 - placed) * total)))
+    found = figures["balance"][port]
+    print(f"placed {placed}, measured {found:.6f}, limits {BALANCE}")
+    assert found == pytest.approx(placed, abs=1e-9)
+    assert figures[f"balance_p{port}"] == found
+    assert (BALANCE[0] <= found <= BALANCE[1]) == (BALANCE[0] < placed < BALANCE[1])
+
+
+@pytest.mark.parametrize("delay_ps", [450, 700])
+def test_margin_is_read_at_the_se_edge(tmp_path, delay_ps):
+    figures = measured(tmp_path, synthetic(margins={(2, 0): 90.0}, sense_at={2: delay_ps}))
+    print(f"SE {delay_ps} ps after RWL: se_delay_p2 {figures['se_delay_p2']:.6f} ns, sense_swing {figures['sense_swing']:.6f} mV")
+    assert figures["se_delay_p2"] == pytest.approx(delay_ps / 1e3, abs=1e-6)
+    assert figures["sense_swing"] == pytest.approx(90.0, abs=1e-6)
+
+
+def test_reference_on_the_wrong_side_gives_a_negative_swing(tmp_path):
+    figures = measured(tmp_path, synthetic(margins={(0, 1): -20.0}))
+    print(f"REF 20 mV above a read-0 RBL: sense_swing {figures['sense_swing']:.6f} mV")
+    assert figures["sense_swing"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["read0_margin_p0"] == pytest.approx(-20.0, abs=1e-6)
+
+
+# Worst, least and greatest in either order
+
+PAIRS = [((0, 0), (0, 2)), ((0, 2), (0, 0)), ((1, 1), (3, 1)), ((3, 1), (1, 1)), ((2, 3), (0, 0)), ((0, 0), (2, 3))]
+
+
+@pytest.mark.parametrize("slow, fast", PAIRS)
+def test_slower_dout_sets_access_time(tmp_path, slow, fast):
+    figures = measured(tmp_path, synthetic(access={slow: 1.4, fast: 1.2}))
+    data = 0 if tile_bench.reads_zero(slow[1]) else 1
+    print(f"1.4 ns at {slow}, 1.2 ns at {fast}: access_time {figures['access_time']:.6f} ns")
+    assert figures["access_time"] == pytest.approx(1.4, abs=1e-6)
+    assert figures[f"access_p{slow[0]}d{data}"] == pytest.approx(1.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("small, large", PAIRS)
+def test_smaller_margin_sets_sense_swing(tmp_path, small, large):
+    figures = measured(tmp_path, synthetic(margins={small: 80.0, large: 120.0}))
+    print(f"80 mV at {small}, 120 mV at {large}: sense_swing {figures['sense_swing']:.6f} mV")
+    assert figures["sense_swing"] == pytest.approx(80.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("small, large", [((0, 0), (0, 1)), ((0, 1), (0, 0)), ((2, 2), (2, 3)), ((2, 3), (2, 2))])
+def test_smaller_margin_of_each_data_value_is_kept(tmp_path, small, large):
+    port, bit = small
+    data = 0 if tile_bench.reads_zero(bit) else 1
+    figures = measured(tmp_path, synthetic(margins={small: 90.0, large: 110.0}))
+    print(f"90 mV at {small}, 110 mV at {large}: read{data}_margin_p{port} {figures[f'read{data}_margin_p{port}']:.6f} mV")
+    assert figures[f"read{data}_margin_p{port}"] == pytest.approx(90.0, abs=1e-6)
+    assert figures[f"settled_margin_p{port}d{data}"] == pytest.approx(90.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("slow, fast", [(2, 3), (3, 2)])
+def test_slower_read_one_bitline_sets_the_slope(tmp_path, slow, fast):
+    port = 1
+    figures = measured(tmp_path, synthetic(margins={(port, slow): 100.0, (port, fast): 200.0}))
+    drop = REFERENCE_DROP * 1e3 + 100.0
+    expected = drop / (SCHEDULE.se_delay_ps / 1e3)
+    print(f"bit {slow} falls {drop:.0f} mV by SE: slope_p{port} {figures[f'slope_p{port}']:.3f} mV/ns, expected {expected:.3f}")
+    assert figures[f"slope_p{port}"] == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("read_zero, read_one, expected", [(60.0, 40.0, 0.6), (40.0, 60.0, 0.4)])
+def test_balance_follows_the_larger_margin(tmp_path, read_zero, read_one, expected):
+    figures = measured(tmp_path, synthetic(margins=read_margins(1, read_zero, read_one)))
+    print(f"read 0 {read_zero} mV, read 1 {read_one} mV: balance {figures['balance']}")
+    assert figures["balance"][1] == pytest.approx(expected, abs=1e-9)
+    assert figures["balance"][0] == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("read_zero, read_one, expected", [(-30.0, 10.0, 0.0), (10.0, -30.0, 1.0), (-20.0, 20.0, 0.0),
+                                                           (20.0, -20.0, 1.0)])
+def test_balance_without_a_positive_sum(read_zero, read_one, expected):
+    print(f"balance({read_zero}, {read_one}) = {tile_bench.balance(read_zero, read_one)}")
+    assert tile_bench.balance(read_zero, read_one) == expected
+
+
+def test_dout_that_never_switches_gives_the_window(tmp_path):
+    port, bit = 2, 0
+    cycle = timed_cycle(port)
+    window = (SCHEDULE.end(cycle) - wordline_50(cycle)) / 1e3
+    figures = measured(tmp_path, synthetic(silent={(port, bit)}))
+    print(f"silent DOUT{port}_{bit}: access_time {figures['access_time']:.6f} ns, window {window} ns")
+    assert figures["access_time"] == pytest.approx(window, abs=1e-6)
+    assert figures["access_time"] > spec_limit("access_time", "max")
+
+
+def test_energy_of_a_constant_current(tmp_path):
+    draw = 25e-6
+    figures = measured(tmp_path, synthetic(draw=draw))
+    expected = VDD * draw * SCHEDULE.period_ps * 1e-12 / (4 * len(BITS)) * 1e15
+    print(f"{draw * 1e6} uA in the last cycle: read_energy {figures['read_energy']:.6f} fJ, expected {expected:.6f} fJ")
+    assert figures["read_energy"] == pytest.approx(expected, rel=1e-9)
+
+
+# Refused input
+
+def good_lines(folder):
+    return write_wrdata(folder / "good.txt", synthetic()).read_text().splitlines()
+
+
+def replace_field(line, index, text):
+    fields = line.split()
+    fields[index] = text
+    return " ".join(fields)
+
+
+GARBLED = {
+    "empty": lambda lines: [],
+    "a renamed vector": lambda lines: [lines[0].replace("v(se3)", "v(se4)"), *lines[1:]],
+    "a missing vector": lambda lines: [lines[0].replace("i(vtile)", ""), *lines[1:]],
+    "a non-numeric field": lambda lines: [*lines[:5], replace_field(lines[5], 3, "1.2x0"), *lines[6:]],
+    "a short row": lambda lines: [*lines[:5], " ".join(lines[5].split()[:-1]), *lines[6:]],
+    "a long row": lambda lines: [*lines[:5], lines[5] + " 0.0", *lines[6:]],
+    "a time that does not rise": lambda lines: [*lines[:5], replace_field(lines[5], 0, lines[4].split()[0]), *lines[6:]],
+    "a header alone": lambda lines: lines[:1],
+}
+
+
+@pytest.mark.parametrize("reason", GARBLED)
+def test_garbled_file_is_refused(tmp_path, reason):
+    path = tmp_path / tile_bench.WAVEFORMS
+    path.write_text("\n".join(GARBLED[reason](good_lines(tmp_path))))
+    with pytest.raises(tile_bench.ReadError) as error:
+        tile_bench.read_waveforms(path, NAMES)
+    print(f"{reason}: {error.value}")
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(tile_bench.ReadError) as error:
+        tile_bench.read_waveforms(tmp_path / tile_bench.WAVEFORMS, NAMES)
+    print(error.value)
+
+
+@pytest.mark.parametrize("pin", ["v(rwl3_0)", "v(se0)"])
+def test_missing_edge_is_refused(tmp_path, pin):
+    with pytest.raises(tile_bench.ReadError) as error:
+        measured(tmp_path, synthetic(flat={pin}))
+    print(f"{pin} held low: {error.value}")
+
+
+# Wiring factor
+
+def test_scaled_multiplies_only_read_line_capacitors():
+    text = "\n".join([
+        "* rbl0_0 in a comment",
+        "C1 rbl0_1 VSS 1e-15",
+        "C2 VSS RBL3_2 2f",
+        "c3 Ref2 net_7 0.5f",
+        "C4 rbl1_0 ref1 3e-16",
+        "C5 WBL0_1 VSS 1e-15",
+        "C6 rbl0 VSS 1e-15",
+        "C7 xrbl0_1 rbl0_1x 1e-15",
+        "C8 net_1 net_2 1e-15",
+        "X1 rbl0_1 RWL0_0 net_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35",
+        "R1 ref0 net_4 10",
+    ])
+    result, count = tile_bench.scaled(text, 1.25)
+    print(result)
+    before, after = text.splitlines(), result.splitlines()
+    assert count == 4 and len(after) == len(before)
+    changed = {line.split()[0]: line for line in after if line not in before}
+    assert sorted(changed) == ["C1", "C2", "C4", "c3"]
+    for name, farads in (("C1", 1e-15), ("C2", 2e-15), ("c3", 0.5e-15), ("C4", 3e-16)):
+        assert coupling.value(changed[name].split()[3]) == pytest.approx(farads * 1.25, rel=1e-12)
+        original = next(line for line in before if line.split()[0] == name)
+        assert changed[name].split()[:3] == original.split()[:3]
+
+
+def test_scaled_refuses_a_fifth_field():
+    with pytest.raises(tile_bench.ReadError) as error:
+        tile_bench.scaled("C1 rbl2_3 VSS 1e-15 m=2\n", 1.2)
+    print(error.value)
+
+
+@pytest.mark.parametrize("cap, expected", [("high", 1.31), ("low", 0.86), ("", 1.0), ("nom", 1.0), ("typical", 1.0)])
+def test_factor_of_cap_setting(cap, expected):
+    table = {"high": 1.31, "low": 0.86}
+    print(f"{cap or 'no cap'}: {tile_bench.factor_of(cap, table)}")
+    assert tile_bench.factor_of(cap, table) == expected
+
+
+# Printing
+
+def test_printed_lists_one_line_per_item():
+    lines = tile_bench.printed({"access_time": 1.25, "balance": [0.46, 0.5, 0.51, 0.48], "sense_swing": 80.5})
+    print("\n".join(lines))
+    assert lines == ["access_time = 1.25", "balance = 0.46", "balance = 0.5", "balance = 0.51", "balance = 0.48",
+                     "sense_swing = 80.5"]
+
+
+# Hand calculation of the bitline slope
+
+def read_figures(path):
+    """{name: value} of a figures file, with a repeated name as a list"""
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        assert match, f"{path.name}: cannot read {line!r}"
+        found.setdefault(match[1], []).append(float(match[2]))
+    return {name: values[0] if len(values) == 1 else values for name, values in found.items()}
+
+
+def model_bin(process, flavour, width, length):
+    """{parameter: expression} of the kit's model bin that holds a device of width and length in um"""
+    library = spice.library()
+    section = re.search(rf"(?ms)^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl", library.read_text(errors="replace"))
+    assert section, f"{library.name} has no section {process}"
+    for name in re.findall(r'(?m)^\.include\s+"?([^"\s]+)', section[1]):
+        found = re.search(rf"(?ms)^\.subckt\s+sky130_fd_pr__{flavour}\s.*?^\.ends", (library.parent / name).read_text(errors="replace"))
+        if found:
+            break
+    else:
+        pytest.fail(f"section {process} of {library.name} defines no {flavour}")
+
+    # pick the bin by its limits, which the kit gives in metres
+    for _, line in coupling.lines(found[0]):
+        if not line.lower().startswith(".model"):
+            continue
+        fields = {key.lower(): value.strip("{}") for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", line)}
+        edges = {key: round(float(fields[key]) * 1e6, 6) for key in ("lmin", "lmax", "wmin", "wmax")}
+        if edges["lmin"] <= length < edges["lmax"] and edges["wmin"] <= width < edges["wmax"]:
+            return fields
+    pytest.fail(f"no bin of {flavour} holds w = {width} l = {length}")
+
+
+def terminals_on(text, net):
+    """[(instance, flavour, w, l, area, perimeter)] of every drain or source on net, and the count of gates on it.
+
+    Widths and lengths stay in um as the kit's scale reads them, and areas and perimeters are given in m2 and m.
+    """
+    found, gates = [], 0
+    for _, line in coupling.lines(text):
+        fields = line.split()
+        if line[0] not in "Xx" or len(fields) < 6 or not fields[5].startswith("sky130_fd_pr__"):
+            continue
+        drain, gate, source = (node.lower() for node in fields[1:4])
+        values = {key.lower(): coupling.value(value) for key, value in (field.split("=", 1) for field in fields[6:] if "=" in field)}
+        flavour = fields[5].removeprefix("sky130_fd_pr__")
+        gates += gate == net
+        for node, side in ((drain, "d"), (source, "s")):
+            if node == net:
+                found.append((fields[0], flavour, values["w"], values["l"], values[f"a{side}"] * 1e-12, values[f"p{side}"] * 1e-6))
+    return found, gates
+
+
+def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    corner = spice.resolve("tt")
+    assert corner.cap in ("", "nom"), "the tt corner must run unscaled wiring"
+    figures = read_figures(FIGURES)
+    assert figures["wiring_factor"] == 1.0
+    slope = figures["slope_p3"]
+    print(f"measured slope_p3 {slope:.1f} mV/ns from {FIGURES.name}")
+
+    # extract the tile into the test's folder
+    tile = DESIGN["tile"]["name"]
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    print(f"extracting {tile}")
+    done = subprocess.run(["signoff", "extract", "signoff/regfile_2w4r.toml", tile, "--to", str(folder)],
+                          cwd=sizes.ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, f"extraction failed: {done.stdout}{done.stderr}"
+    text = (folder / f"{tile}.spice").read_text()
+
+    # sum the wiring and find the junctions on the bitline
+    wiring, _ = coupling.couplings(coupling.capacitors(text), NET)
+    junctions, gates = terminals_on(text, NET)
+    assert junctions, f"no drain or source on {NET}"
+    print(f"{NET}: wiring {wiring * 1e15:.2f} fF, {len(junctions)} drains or sources, {gates} gates")
+
+    # gather the model terms that ngspice evaluates at tt
+    pair = DESIGN["amplifier"]["device"]["input"]
+    oxide = model_bin(corner.process, pair["flavour"], pair["w"], pair["l"])
+    terms = {"toxe": oxide["toxe"], "epsrox": oxide["epsrox"]}
+    kinds = sorted({(flavour, width, length) for _, flavour, width, length, _, _ in junctions})
+    for index, (flavour, width, length) in enumerate(kinds):
+        model = model_bin(corner.process, flavour, width, length)
+        # BSIM4 gives a drain the source's junction unless cjd and cjswd are set, and the kit sets neither
+        terms[f"cj_{index}"] = model.get("cjd", model["cjs"])
+        terms[f"cjsw_{index}"] = model.get("cjswd", model["cjsws"])
+
+    # run the read stack at DC with both gates on
+    select, data = DESIGN["device"]["read_select"], DESIGN["device"]["read_data"]
+    drain = 1.15
+    body = "\n".join([
+        f"xselect rbl word middle 0 sky130_fd_pr__{select['flavour']} w={select['w']} l={select['l']}",
+        f"xdata middle bit 0 0 sky130_fd_pr__{data['flavour']} w={data['w']} l={data['l']}",
+        f"vrbl rbl 0 {drain}",
+        f"vword word 0 {corner.vdd}",
+        f"vbit bit 0 {corner.vdd}",
+        f".dc vrbl {drain - 0.05:.3f} {drain + 0.05:.3f} 0.01",
+        f".meas dc stack_current find i(vrbl) at={drain}",
+        *[f".meas dc {name} param='{expression}'" for name, expression in terms.items()],
+    ])
+    print("running the read stack at DC")
+    run = spice.simulate(body, tmp_path / "stack", corner, "read stack")
+    assert not run.failed, f"DC run failed: {run.problems}"
+    missing = [name for name in ["stack_current", *terms] if name not in run.values]
+    assert not missing, f"DC run printed no {', '.join(missing)}"
+    current = -run.values["stack_current"]
+    assert current > 0
+
+    # add the pair's gate and the junctions to the wiring
+    # Junctions are taken at zero bias as cj x area + cjsw x perimeter. This leaves out the gate-edge sidewall (cjswg)
+    # and the fall of each junction under reverse bias, which pull the estimate in opposite directions.
+    cox = run.values["epsrox"] * EPSILON_0 / run.values["toxe"]
+    gate = pair["fingers"] * pair["w"] * pair["l"] * 1e-12 * cox
+    junction = 0.0
+    for index, kind in enumerate(kinds):
+        cj, cjsw = run.values[f"cj_{index}"], run.values[f"cjsw_{index}"]
+        on = [(area, perimeter) for _, flavour, width, length, area, perimeter in junctions if (flavour, width, length) == kind]
+        share = sum(area * cj + perimeter * cjsw for area, perimeter in on)
+        print(f"{len(on)} x {kind[0]} w={kind[1]:g} l={kind[2]:g}: cj {cj:.5g} F/m2, cjsw {cjsw:.5g} F/m, "
+              f"{share * 1e15:.3f} fF")
+        junction += share
+    total = wiring + gate + junction
+    estimate = current / total * 1e-6
+
+    print(f"stack current {current * 1e6:.3f} uA at {drain} V")
+    print(f"toxe {run.values['toxe']:.5g} m, epsrox {run.values['epsrox']:g}, cox {cox * 1e3:.4f} fF/um2")
+    print(f"gate {pair['fingers']} x {pair['w']} x {pair['l']} um: {gate * 1e15:.3f} fF")
+    print(f"wiring {wiring * 1e15:.3f} fF, junctions {junction * 1e15:.3f} fF, total {total * 1e15:.3f} fF")
+    print(f"I/C {estimate:.1f} mV/ns, measured {slope:.1f} mV/ns, ratio {slope / estimate:.3f}")
+    assert abs(slope / estimate - 1) <= 0.3

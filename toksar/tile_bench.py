@@ -1,0 +1,422 @@
+"""Read testbench of the extracted tile"""
+
+import argparse
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from toksar import benches, coupling, design as sizes, netlist, spice
+from toksar.studies import wiring_factor
+
+DECK = sizes.ROOT / "benches" / "read.sp"
+WAVEFORMS = "read.txt"
+LINE = re.compile(r"(?i)^(rbl\d+_\d+|ref\d+)$")
+READ_ZERO_BITS = (0, 1)
+SETTLE_PS = 100
+SLOPE_FROM_MV, SLOPE_TO_MV = 25, 125
+
+# Drivers of the tile's control pins and the load on every DOUT
+DRIVERS = {
+    "pchb": benches.Driver(n_fingers=2, n_width=1.0, p_fingers=2, p_width=2.0),
+    "rwl": benches.Driver(n_fingers=2, n_width=1.0, p_fingers=2, p_width=3.0),
+    "se": benches.Driver(n_fingers=2, n_width=1.0, p_fingers=2, p_width=3.0),
+    "load": benches.Driver(n_fingers=1, n_width=1.0, p_fingers=1, p_width=1.0),
+}
+
+
+class ReadError(RuntimeError):
+    """A run whose waveforms cannot be measured: missing, garbled or without an edge that the schedule drives."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Schedule:
+    """Times of the read testbench in ps"""
+
+    se_delay_ps: int
+    slew_ps: int = 50
+    write_start_ps: int = 100
+    write_end_ps: int = 1100
+    first_cycle_ps: int = 1300
+    period_ps: int = 3500
+    precharge_ps: int = 1500
+    wordline_gap_ps: int = 100
+    release_ps: int = 200
+    wordline_hold_ps: int = 200
+    cycles: int = 3
+    step_ps: int = 10
+
+    def start(self, cycle):
+        return self.first_cycle_ps + cycle * self.period_ps
+
+    def precharge_end(self, cycle):
+        return self.start(cycle) + self.precharge_ps
+
+    def wordline(self, cycle):
+        return self.precharge_end(cycle) + self.wordline_gap_ps
+
+    def end(self, cycle):
+        return self.start(cycle + 1)
+
+    @property
+    def stop_ps(self):
+        return self.start(self.cycles)
+
+
+def word_read(port, cycle):
+    """The word that a port reads in a cycle: ports 0 and 1 read word 0 in even cycles, ports 2 and 3 in odd ones"""
+    return (cycle + port // 2) % 2
+
+
+def timed_reads(schedule):
+    """[(port, cycle)] of every read of word 0 that follows a read of word 1 on its port"""
+    return [(port, cycle) for cycle in range(1, schedule.cycles) for port in range(4) if word_read(port, cycle) == 0]
+
+
+def reads_zero(bit):
+    """Whether a read of word 0 reads 0 (RBL stays high) in this bit"""
+    return bit in READ_ZERO_BITS
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time_ps}p {level}" for time_ps, level in points) + ")"
+
+
+def pulse_train(schedule, low_at, high_at, idle="{vdd}"):
+    """A PWL input that idles at idle and moves to the other level between each (low_at, high_at) pair"""
+    other = "0" if idle == "{vdd}" else "{vdd}"
+    points = [(0, idle)]
+    for start, stop in zip(low_at, high_at):
+        points += [(start, idle), (start + schedule.slew_ps, other), (stop, other), (stop + schedule.slew_ps, idle)]
+    return pwl(points)
+
+
+def write_sources(design, schedule):
+    """Sources of the write bitlines and write wordlines"""
+    tile = design["tile"]
+    high, low = "{vdd}", "0"
+    slew = schedule.slew_ps
+    lines = []
+
+    # write the pattern, then give both write bitlines the harmful edge in every precharge
+    for bit in range(tile["bits"]):
+        zero = reads_zero(bit)
+        before, after = (high, low) if zero else (low, high)
+        for port in range(2):
+            # S is the complement of Q, so a word that must hold Q = 0 is written with a high bitline
+            word_zero = port == 0
+            written = high if zero == word_zero else low
+            points = [(0, written), (schedule.write_end_ps + slew, written)]
+            for cycle in range(schedule.cycles):
+                start, edge = schedule.start(cycle), schedule.precharge_end(cycle) - slew
+                points += [(start, points[-1][1]), (start + slew, before), (edge, before), (edge + slew, after)]
+            lines.append(f"vwbl{port}_{bit} WBL{port}_{bit} 0 {pwl(points)}")
+
+    # pulse WWL0 of word 0 and WWL1 of every other word
+    window = [(schedule.write_start_ps, low), (schedule.write_start_ps + slew, high), (schedule.write_end_ps, high),
+              (schedule.write_end_ps + slew, low)]
+    for word in range(tile["words"]):
+        for port in range(2):
+            on = (port == 0) == (word == 0)
+            if on:
+                lines.append(f"vwwl{port}_{word} WWL{port}_{word} 0 {pwl(window)}")
+                lines.append(f"vwwlb{port}_{word} WWLB{port}_{word} 0 {pwl([(time_ps, low if level == high else high) for time_ps, level in window])}")
+            else:
+                lines.append(f"vwwl{port}_{word} WWL{port}_{word} 0 0")
+                lines.append(f"vwwlb{port}_{word} WWLB{port}_{word} 0 {{vdd}}")
+    return lines
+
+
+def pin_drivers(design, schedule):
+    """[{pin, role, input}] of the inverters that drive PCHB, RWL and SE, each from an inverted input"""
+    tile = design["tile"]
+    cycles = range(schedule.cycles)
+    drivers = []
+
+    # precharge while the input is high, from power-up to the end of each precharge phase
+    for port in range(4):
+        rises = [schedule.precharge_end(cycle) for cycle in cycles]
+        falls = [schedule.end(cycle) - schedule.slew_ps for cycle in cycles]
+        points = [(0, "{vdd}")]
+        for rise, fall in zip(rises, falls):
+            points += [(rise, "{vdd}"), (rise + schedule.slew_ps, "0"), (fall, "0"), (fall + schedule.slew_ps, "{vdd}")]
+        drivers.append({"pin": f"PCHB{port}", "role": "pchb", "input": pwl(points)})
+
+    # raise each read wordline in the cycles that read its word, and SE in every cycle
+    for port in range(4):
+        for word in range(tile["words"]):
+            starts = [schedule.wordline(cycle) for cycle in cycles if word_read(port, cycle) == word]
+            stops = [start + schedule.se_delay_ps + schedule.wordline_hold_ps for start in starts]
+            drivers.append({"pin": f"RWL{port}_{word}", "role": "rwl", "input": pulse_train(schedule, starts, stops)})
+    for port in range(4):
+        starts = [schedule.wordline(cycle) + schedule.se_delay_ps for cycle in cycles]
+        stops = [schedule.end(cycle) - schedule.release_ps for cycle in cycles]
+        drivers.append({"pin": f"SE{port}", "role": "se", "input": pulse_train(schedule, starts, stops)})
+    return drivers
+
+
+def vectors(design):
+    """Names of the waveforms that the deck writes, in order"""
+    bits = range(design["tile"]["bits"])
+    names = [f"v(pchb{port})" for port in range(4)]
+    names += [f"v(rwl{port}_{word})" for port in range(4) for word in (0, 1)]
+    names += [f"v(se{port})" for port in range(4)]
+    names += [f"v(dout{port}_{bit})" for port in range(4) for bit in bits]
+    names += [f"v(xtile.rbl{port}_{bit})" for port in range(4) for bit in bits]
+    names += [f"v(xtile.ref{port})" for port in range(4)]
+    return names + ["i(vtile)"]
+
+
+def render(design, schedule=None):
+    """The text of benches/read.sp"""
+    schedule = schedule or Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000))
+    tile = design["tile"]
+    outputs = [f"DOUT{port}_{bit}" for port in range(4) for bit in range(tile["bits"])]
+    drivers = [DRIVERS[role].context() | {"role": role} for role in DRIVERS]
+    return netlist.template("read_bench.sp.j2").render(
+        tile=tile["name"], words=tile["words"], period_ps=schedule.period_ps, precharge_ps=schedule.precharge_ps,
+        slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps, hold_ps=schedule.wordline_hold_ps,
+        release_ps=schedule.release_ps, drivers=drivers,
+        write_sources=write_sources(design, schedule), pins=pin_drivers(design, schedule), outputs=outputs,
+        ports=[{"VDD": "vtile", "VSS": "0"}.get(pin, pin) for pin in netlist.tile_ports(design)], step_ps=schedule.step_ps, stop_ps=schedule.stop_ps, vectors=vectors(design))
+
+
+def scaled(text, factor):
+    """The netlist text with every capacitor on a read bitline or reference line multiplied by factor, and their count"""
+    lines, count = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "Cc" and any(LINE.match(net) for net in fields[1:3]):
+            if len(fields) != 4:
+                raise ReadError(f"capacitor line {line!r} is not a name, two nets and a value")
+            line = f"{fields[0]} {fields[1]} {fields[2]} {coupling.value(fields[3]) * factor!r}"
+            count += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", count
+
+
+def factor_of(cap, table=None):
+    """The wiring factor of a corner's cap setting: the extraction styles' high or low ratio, else 1"""
+    if cap not in ("high", "low"):
+        return 1.0
+    return (table or wiring_factor.factors())[cap]
+
+
+# Measurement
+
+def read_waveforms(path, names):
+    """{name: array} with 'time' from a wrdata file written with one scale and vector names"""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ReadError(f"{path.name} is empty")
+    header = lines[0].split()
+    expected = ["time", *[name.lower() for name in names]]
+    if [name.lower() for name in header] != expected:
+        raise ReadError(f"{path.name} holds {' '.join(header[:6])} ..., not the deck's vectors")
+    try:
+        rows = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise ReadError(f"{path.name}: {error}") from None
+    if rows.ndim != 2 or rows.shape[1] != len(expected) or len(rows) < 2:
+        raise ReadError(f"{path.name} has rows of the wrong width or too few of them")
+    if not np.all(np.isfinite(rows)) or not np.all(np.diff(rows[:, 0]) > 0):
+        raise ReadError(f"{path.name} holds a value that is not finite or a time that does not rise")
+    return {name: rows[:, index] for index, name in enumerate(expected)}
+
+
+def crossing(time, values, level, rising, after, before):
+    """The first time in (after, before) at which values cross level in the given direction, or None"""
+    inside = np.nonzero((time > after) & (time <= before))[0]
+    for index in inside:
+        if index == 0:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            fraction = (level - low) / (high - low)
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    return None
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise ReadError(f"{when * 1e9:.3f} ns is outside the run")
+    return float(np.interp(when, time, values))
+
+
+def edge(waves, name, level, rising, after, before):
+    when = crossing(waves["time"], waves[name], level, rising, after, before)
+    if when is None:
+        raise ReadError(f"{name} has no {'rising' if rising else 'falling'} edge between {after * 1e9:.2f} and {before * 1e9:.2f} ns")
+    return when
+
+
+def balance(read_zero, read_one):
+    """The read-0 margin over the sum of both; where the sum is not positive, 0 or 1 toward the smaller margin"""
+    total = read_zero + read_one
+    if total <= 0:
+        return 0.0 if read_zero <= read_one else 1.0
+    return read_zero / total
+
+
+def measure(waves, design, schedule, vdd):
+    """Figures of the read testbench from its waveforms, in ns, mV, fJ and mV/ns"""
+    bits = range(design["tile"]["bits"])
+    half = vdd / 2
+    ps = 1e-12
+    figures, access, margins, slopes = {}, {}, {}, {}
+    time = waves["time"]
+
+    for port, cycle in timed_reads(schedule):
+        start, end = schedule.start(cycle) * ps, schedule.end(cycle) * ps
+        rwl = edge(waves, f"v(rwl{port}_0)", half, True, start, end)
+        se = edge(waves, f"v(se{port})", half, True, rwl, end)
+        figures[f"se_delay_p{port}"] = (se - rwl) * 1e9
+        ref = waves[f"v(xtile.ref{port})"]
+        figures[f"ref_at_se_p{port}"] = value_at(time, ref, se)
+        for bit in bits:
+            zero = reads_zero(bit)
+            dout = crossing(time, waves[f"v(dout{port}_{bit})"], half, zero, rwl, end)
+            access[port, bit] = (end if dout is None else dout) - rwl
+            rbl = waves[f"v(xtile.rbl{port}_{bit})"]
+            sign = 1 if zero else -1
+            margins[port, bit] = (sign * (value_at(time, rbl, se) - value_at(time, ref, se)) * 1e3,
+                                  sign * (value_at(time, rbl, se + SETTLE_PS * ps) - value_at(time, ref, se + SETTLE_PS * ps)) * 1e3)
+            if not zero:
+                level = value_at(time, rbl, rwl)
+                first = crossing(time, rbl, level - SLOPE_FROM_MV / 1e3, False, rwl, end)
+                last = crossing(time, rbl, level - SLOPE_TO_MV / 1e3, False, rwl, end)
+                if first is not None and last is not None:
+                    slopes[port, bit] = (SLOPE_TO_MV - SLOPE_FROM_MV) / ((last - first) * 1e9)
+
+    # worst of each figure and the balance of each port
+    if not access:
+        raise ReadError("the schedule holds no timed read")
+    for port in range(4):
+        zero = min(margins[port, bit][0] for bit in bits if reads_zero(bit))
+        one = min(margins[port, bit][0] for bit in bits if not reads_zero(bit))
+        figures[f"read0_margin_p{port}"], figures[f"read1_margin_p{port}"] = zero, one
+        figures[f"balance_p{port}"] = balance(zero, one)
+        for data, chosen in ((0, True), (1, False)):
+            picked = [bit for bit in bits if reads_zero(bit) == chosen]
+            figures[f"access_p{port}d{data}"] = max(access[port, bit] for bit in picked) * 1e9
+            figures[f"settled_margin_p{port}d{data}"] = min(margins[port, bit][1] for bit in picked)
+        found = [slopes[port, bit] for bit in bits if (port, bit) in slopes]
+        if found:
+            figures[f"slope_p{port}"] = min(found)
+    figures["access_time"] = max(access.values()) * 1e9
+    figures["sense_swing"] = min(margin for margin, _ in margins.values())
+    figures["balance"] = [figures[f"balance_p{port}"] for port in range(4)]
+
+    # supply energy of the last cycle, shared among its reads
+    last = schedule.cycles - 1
+    inside = (time >= schedule.start(last) * ps) & (time <= schedule.end(last) * ps)
+    if inside.sum() < 2:
+        raise ReadError("the last cycle holds too few time points for its energy")
+    energy = -vdd * np.trapezoid(waves["i(vtile)"][inside], time[inside])
+    figures["read_energy"] = energy / (4 * len(bits)) * 1e15
+    return figures
+
+
+def printed(figures):
+    """The 'name = value' lines of the figures, one line for each value of a list"""
+    lines = []
+    for name, value in figures.items():
+        for item in value if isinstance(value, list) else [value]:
+            lines.append(f"{name} = {item:.6g}")
+    return lines
+
+
+# Runs
+
+def deck_text(header, netlist_path, body):
+    return f"* read testbench\n.include \"{header}\"\n.include \"{netlist_path}\"\n{body}\n.end\n"
+
+
+def run(body, tile_text, factor, folder, header, design, schedule, vdd):
+    """Run the read deck on the tile's netlist with its lines scaled by factor, and measure it"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, count = scaled(tile_text, factor)
+    if factor != 1.0 and count == 0:
+        raise ReadError("the netlist holds no capacitor on a read bitline or reference line to scale")
+    (folder / "tile.spice").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "run.sp").write_text(deck_text(header, folder / "tile.spice", body))
+    (folder / WAVEFORMS).unlink(missing_ok=True)
+
+    # run ngspice on one thread
+    started = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    seconds = time.monotonic() - started
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    problem = next((line.strip() for line in log.splitlines() if spice.PROBLEM.search(line)), "")
+    if done.returncode or problem:
+        raise ReadError(problem or f"ngspice exited with status {done.returncode}")
+    figures = measure(read_waveforms(folder / WAVEFORMS, vectors(design)), design, schedule, vdd)
+    figures |= {"wiring_factor": factor, "scaled_capacitors": count, "simulation_time_s": seconds}
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the read testbench on a tile netlist and print its figures")
+    parser.add_argument("deck", nargs="?", type=Path, help="the rendered deck; default: render it from the sizes file")
+    parser.add_argument("--corner", help="run outside sign-off at this locked corner")
+    parser.add_argument("--netlist", type=Path, help="the tile's netlist outside sign-off")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--se-delay", type=float, help="SE delay in ns in place of the sizes file's")
+    parser.add_argument("--hold", type=int, default=Schedule.wordline_hold_ps, help="ps from SE to the read wordline's fall")
+    parser.add_argument("--precharge-time", type=int, default=Schedule.precharge_ps, help="ps of each precharge phase")
+    parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
+    parser.add_argument("--write", type=Path, help="write the rendered deck here and stop")
+    options = parser.parse_args(argv)
+
+    design = sizes.load(options.sizes)
+    delay = options.se_delay if options.se_delay is not None else design["tile"]["read"]["se_delay"]
+    schedule = Schedule(se_delay_ps=round(delay * 1000), wordline_hold_ps=options.hold,
+                        precharge_ps=options.precharge_time, period_ps=options.precharge_time + Schedule.period_ps - Schedule.precharge_ps)
+    body = options.deck.read_text() if options.deck else render(design, schedule)
+    if options.write:
+        options.write.write_text(body)
+        print(f"wrote {options.write}")
+        return 0
+
+    # take the corner from sign-off or from the options
+    try:
+        if options.corner:
+            corner = spice.resolve(options.corner)
+            folder = (options.folder or sizes.ROOT / "build" / "studies" / "read" / corner.name).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "header.spice"
+            header.write_text(spice.header(corner))
+            tile_path, cap, vdd = options.netlist, corner.cap, corner.vdd
+        else:
+            environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("DIR", "HEADER", "NETLIST", "CAP", "VDD")}
+            missing = [key for key, value in environment.items() if value is None]
+            if missing:
+                raise ReadError(f"SIGNOFF_{missing[0]} is not set; give --corner and --netlist outside sign-off")
+            folder, header, tile_path = Path(environment["DIR"]), environment["HEADER"], Path(environment["NETLIST"])
+            cap, vdd = environment["CAP"], float(environment["VDD"])
+        if tile_path is None or not tile_path.is_file():
+            raise ReadError(f"the tile netlist {tile_path} is missing")
+        print(f"read: running {tile_path.name} in {folder}", file=sys.stderr, flush=True)
+        figures = run(body, tile_path.read_text(), factor_of(cap), folder, header, design, schedule, vdd)
+    except (ReadError, ValueError, OSError, spice.SimulationError) as error:
+        print(f"read: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(printed(figures)), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

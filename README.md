@@ -31,11 +31,13 @@ rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. Whil
 
 Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair, which gives about three quarters of its variance, and of the latch's nfets, which give most of the rest. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
 
+The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 8.93, 8.77 and 9.45 mV and the mean offset -0.96, -1.01 and -1.51 mV, so the sense margin is (79.5 - 1.51) / 9.45 = 8.25 sigmas against a goal of 5 (`signoff run`).
+
 The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers stack under each bit of the tile. VSS runs along the top and bottom edges and VDD across the middle. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
 
 ## The tile
 
-rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit group, a precharge pfet on every read bitline and reference track, and 16 amplifiers, four under each bit (46.24 x 224.53 um). The reference column is four columns of replica cells, which carry the storage cell's read rows and met2 tracks. In each word, two replica stacks of each port are held on and two off, so each port's reference line has four bitlines of capacitance and is discharged at half a bitline's rate. The bitlines of ports 1 to 3 pass over the amplifiers of the ports above theirs on met4, between VSS shields. doc/studies/tile.md gives the floorplan, the coupling of the extracted cell and tile, and the run time of a transient of the extracted tile.
+rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit group, a precharge pfet on every read bitline and reference track, and 16 amplifiers, four under each bit (46.24 x 240.37 um). The reference column is four columns of replica cells, which carry the storage cell's read rows and met2 tracks. In each word, two replica stacks of each port are held on and two off, so each port's reference line has four bitlines of capacitance and is discharged at half a bitline's rate. The bitlines of ports 1 to 3 pass over the amplifiers of the ports above theirs on met4, between VSS shields. doc/studies/tile.md gives the floorplan, the coupling of the extracted cell and tile, and the run time of a transient of the extracted tile.
 
 | Pins | Function |
 |---|---|
@@ -47,7 +49,20 @@ rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit gro
 | DOUT0_b to DOUT3_b | read data of each port and bit |
 | VDD, VSS | 1.2 V and ground |
 
-The tile is signed off for DRC, LVS and extraction. Its read and pattern testbenches are not built yet.
+The tile is signed off for DRC, LVS and extraction, and its read path on the extracted netlist at every corner. Its pattern testbench is not built yet.
+
+### Read timing
+
+A read cycle has a precharge phase, with PCHB of the port low, and an evaluate phase. The read wordline rises after PCHB, and SE must rise 0.45 ns later at the inputs of equal drivers (0.50 to 0.53 ns at the tile's pins in the read testbench). The read wordline may fall 200 ps after SE has risen, and SE stays high until DOUT has settled, which the access time bounds. Write bitlines may change only while the read bitlines precharge, and write wordlines pulse in the evaluate phase. DOUT of a port is undefined until that port's first SE.
+
+| Figure | Limit | Worst of nine corners | Corner |
+|---|---|---|---|
+| access_time, RWL 50% to DOUT 50% | 1.5 ns at most | 1.407 ns | ss_hot |
+| sense_swing, the smaller signed margin at SE 50% | 75 mV at least | 79.5 mV | ss_hot |
+| reference balance | 0.45 to 0.55 | 0.474 to 0.501 | ss_cold, ff_cold and fs_cold |
+| read_energy, one bitline with its amplifier | stretch, no limit | 143.9 fJ | fs_hot |
+
+These are the figures of the read testbench on the extracted tile (attempt 9 of doc/studies/read_path.md). The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.tile_bench`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
 
 ## The sizing tool
 
@@ -62,12 +77,14 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.studies.cell_sizing sweep`, `loaded` or `check` | sweeps the cell's write time from an ideal bitline, compares resizing candidates on the loaded write bitline, or checks the sizes file's column write and butterfly at every corner |
 | `python -m toksar.studies.strong_inverter` | sweeps the forward inverter's width for 1 to 8 read ports and finds the least write power-delay product |
 | `python -m toksar.studies.leakage` | compares the leakage testbench with the sum of the off currents of the cell's devices biased alone |
-| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp, benches/leakage.sp and benches/offset.sp from their templates |
+| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp, benches/leakage.sp, benches/offset.sp and benches/read.sp from their templates |
 | `python -m toksar.studies.sense_amp` | estimates the amplifier's offset sigma from the kit's mismatch parameters of the input pair, budgets it device by device, and samples it 300 times at tt, ss_cold and ff_hot |
 | `python -m toksar.studies.snm_port_trend` | compares the SNM against the number of read ports with the analytic model |
 | `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
 | `python -m toksar.coupling NETLIST NET ...` | prints each net's extracted capacitance and its largest couplings to signal nets, and fails when one reaches 2% |
 | `python -m toksar.studies.tile_timing` | times one transient of the extracted tile with ngspice's default solver and with KLU |
+| `python -m toksar.tile_bench --corner C --netlist N` | runs the read testbench on a tile netlist at one corner and prints its figures, as sign-off does through the bench's command |
+| `python -m toksar.studies.wiring_factor` | extracts the tile with the kit's nominal, hrhc and lrlc Magic styles and writes the wiring factors to design/wiring_factor.csv |
 
 The studies and their results are in doc/studies.
 

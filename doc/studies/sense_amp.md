@@ -63,3 +63,15 @@ The sign-off run of this change simulates the offset bench on the extracted layo
 Both rows are met (at most 15 mV, and within 5 mV of zero). The resolve times come from `signoff sim signoff/regfile_2w4r.toml offset --corner CORNER --samples 0` on the same extracted netlist, and run 22 to 23% slower than the schematic's because of the 18.5 fF of wiring that extraction adds. The means of -2.6 to -3.2 mV come from the same 30 seeded draws at each corner. With a sigma near 10 mV, a 30-sample mean has a standard error of about 1.8 mV, and the 300-sample means above are 0.25 to 0.32 mV.
 
 The 30-sample sigma reads up to 1.21 times the truth at 95% (first review, finding 15), and the extracted figures lie within that of the 300-sample schematic figures above. The systematic offset of the extracted layout with mismatch off (`signoff sim signoff/regfile_2w4r.toml offset --samples 0`) is 0.48 mV at tt and ss_cold and -0.11 mV at ff_hot. Before the two sides were drawn as mirror images, the input pair was interleaved in a common-centroid order whose DR node had three diffusion terminals to DF's two, and the extracted means were 5.1 to 11.0 mV, which failed offset_mean.
+
+## At the read testbench's reference level
+
+The runs above held REF at VDD less 100 mV. The offset testbench now holds REF at the level that the read testbench shows at SE on the extracted tile (doc/studies/read_path.md), and the amplifier has output pfets of 1.2 um. `signoff run` on 2026-12-23 gave these figures over the same 30 seeded samples.
+
+| Corner | REF (V) | Sigma (mV) | Mean (mV) |
+|---|---|---|---|
+| tt | 1.053 | 8.93 | -0.96 |
+| ss_cold | 1.075 | 8.77 | -1.01 |
+| ff_hot | 1.046 | 9.45 | -1.51 |
+
+The 300-sample runs of this study were not repeated at these levels.

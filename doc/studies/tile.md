@@ -4,11 +4,11 @@ rf_tile_16x4 holds 16 words of four storage cells, the reference column of its f
 
 | Part | Size (um) | Count |
 |---|---|---|
-| tile | 46.24 x 224.53 (10,382 um2) | 1 |
-| storage cell rf_cell_2w4r | 5.78 x 8.92 | 64 |
-| replica cells rf_replica_on and rf_replica_off | 5.78 x 8.92 | 32 each |
+| tile | 46.24 x 240.37 (11,115 um2) | 1 |
+| storage cell rf_cell_2w4r | 5.78 x 9.76 | 64 |
+| replica cells rf_replica_on and rf_replica_off | 5.78 x 9.76 | 32 each |
 | precharge cell rf_precharge | 5.78 x 5.57 | 8 |
-| sense amplifier rf_sense_amp | 5.29 x 16.36 | 16 |
+| sense amplifier rf_sense_amp | 5.29 x 16.96 | 16 |
 | channel above each row of amplifiers | 2.70 tall | 4 |
 
 ## Floorplan
@@ -39,45 +39,48 @@ The redraw also changed the rails. They are 0.32 um tall instead of 0.26 um, wit
 |---|---|---|
 | as signed off with the amplifier | 5.295 x 8.8 | 46.6 |
 | shielded | 5.78 x 8.92 | 51.6 |
+| shielded, read stacks 0.84 um (doc/studies/read_path.md) | 5.78 x 9.76 | 56.4 |
 
-The area grew by 10.6%. The seven cell rows still hold on the extracted cell.
+Shielding grew the area by 10.6%, and the wider read stacks by another 9.4%. The seven cell rows still hold on the extracted cell.
 
-Coupling of each read bitline, from `signoff extract` of the cell (`python -m toksar.coupling build/extracted/rf_cell_2w4r.spice RBL0 RBL1 RBL2 RBL3`):
+Coupling of each read bitline, from `signoff extract` of the cell (`python -m toksar.coupling build/extracted/rf_cell_2w4r.spice RBL0 RBL1 RBL2 RBL3`), before shielding and now, with the 0.84 um read stacks:
 
 | Bitline | Total before (fF) | Worst before | Total now (fF) | Worst bitline now | Worst signal now |
 |---|---|---|---|---|---|
-| RBL0 | 1.731 | RBL2, 48.0% | 2.278 | RBL2, 0.49% | RWL0, 2.73% |
-| RBL1 | 2.079 | RBL3, 40.1% | 2.378 | RBL3, 1.08% | RWL1, 3.11% |
-| RBL2 | 1.837 | RBL0, 45.2% | 2.398 | RBL0, 0.46% | RWL2, 3.18% |
-| RBL3 | 2.389 | WBL1, 36.3% | 2.293 | RBL1, 1.13% | RWL3, 2.74% |
+| RBL0 | 1.731 | RBL2, 48.0% | 2.489 | RBL2, 0.65% | RWL0, 2.67% |
+| RBL1 | 2.079 | RBL3, 40.1% | 2.593 | RBL3, 1.06% | RWL1, 3.33% |
+| RBL2 | 1.837 | RBL0, 45.2% | 2.619 | RBL0, 0.62% | RWL2, 3.08% |
+| RBL3 | 2.389 | WBL1, 36.3% | 2.507 | RBL1, 1.10% | RWL3, 2.88% |
 
-Every bitline now couples under 2% to every other bitline, which tests/test_coupling.py holds. The 2% bound is not met for every signal net. Each bitline couples 2.7 to 3.2% to its own port's read wordline, mostly through the select device's drain contact beside its gate and the wordline's pad, which every read stack and replica stack has alike. RBL2 couples 2.24% to S and 2.17% to Q, because it runs over the read rows' Q gates and near the S gate column. That test is listed as an expected failure with these figures.
+Every bitline now couples under 2% to every other bitline, which tests/test_coupling.py holds. The 2% bound is not met for every signal net. Each bitline couples 2.7 to 3.3% to its own port's read wordline, mostly through the select device's drain contact beside its gate and the wordline's pad, which every read stack and replica stack has alike. RBL2 couples 2.05% to S and 2.44% to Q, because it runs over the read rows' Q gates and near the S gate column. That test is listed as an expected failure with these figures.
 
 In the tile, each word's wordline is its own net, so a bitline's coupling to any one signal net is far smaller. From `signoff extract` of the tile:
 
 | Port | RBL total (fF) | Worst signal net of an RBL | REF total (fF) | REF over the mean RBL | Worst signal net of REF |
 |---|---|---|---|---|---|
-| 0 | 39.7 to 39.9 | RBL2 of the bit, 0.61% | 170.4 | 4.28 | REF2, 0.55% |
-| 1 | 46.7 to 46.8 | RBL3 of the bit, 1.05% | 191.1 | 4.09 | REF3, 0.97% |
-| 2 | 51.2 to 51.4 | RBL0 of the bit, 0.47% | 207.8 | 4.05 | REF0, 0.45% |
-| 3 | 54.3 to 54.5 | RBL1 of the bit, 0.90% | 216.8 | 3.98 | REF1, 0.86% |
+| 0 | 43.1 to 43.4 | RBL2 of the bit, 0.77% | 184.3 | 4.26 | REF2, 0.70% |
+| 1 | 50.3 to 50.5 | RBL3 of the bit, 1.04% | 205.6 | 4.08 | REF3, 0.97% |
+| 2 | 55.1 to 55.3 | RBL0 of the bit, 0.60% | 223.6 | 4.04 | REF0, 0.58% |
+| 3 | 58.2 to 58.4 | RBL1 of the bit, 0.90% | 232.2 | 3.98 | REF1, 0.86% |
 
 These totals are wiring only. The bitlines of ports 1 to 3 carry more wire because they pass over the amplifiers above theirs. tests/test_coupling.py extracts the tile and holds every bitline and reference line under 2% to every signal net, and each reference line between 3.5 and 4.5 times the wiring of its port's mean bitline.
 
 ## Reference column
 
-Each replica cell is drawn by the storage cell's generator on the storage cell's outline, with only its read rows, read wordlines, rails and met2 tracks. Its data devices are tied to VDD in rf_replica_on and to VSS in rf_replica_off, so each track of a replica cell carries one read stack, like a read bitline. The replica stacks take the sizes of the read stacks in design/regfile_2w4r.toml (nfet_01v8_lvt 0.42/0.35 um, both devices).
+Each replica cell is drawn by the storage cell's generator on the storage cell's outline, with only its read rows, read wordlines, rails and met2 tracks. Its data devices are tied to VDD in rf_replica_on and to VSS in rf_replica_off, so each track of a replica cell carries one read stack, like a read bitline. The replica stacks take the sizes of the read stacks in design/regfile_2w4r.toml (nfet_01v8_lvt 0.84/0.35 um, both devices).
 
 REF of port k is the four RBLk tracks of the four replica columns, joined on port k's reference track. In each word, two of those stacks are on and gated by that word's RWLk, and two are off, so REF falls at half a bitline's rate. Each of the four tracks has its own precharge pfet and the neighbours of a read bitline, and REF reaches its port's four amplifiers, so it carries about four bitlines' capacitance and takes the kick of four amplifiers.
 
 | Device | Flavour | W/L (um) | Count |
 |---|---|---|---|
-| replica select and data | nfet_01v8_lvt | 0.42/0.35 | 4 of each a replica cell |
-| precharge | pfet_01v8_lvt | 1.0/0.35 | one a read bitline and one a reference track, 32 in all |
+| replica select and data | nfet_01v8_lvt | 0.84/0.35 | 4 of each a replica cell |
+| precharge | pfet_01v8_lvt | 1.5/0.35 | one a read bitline and one a reference track, 32 in all |
 
 The precharge pfets sit one a port under their bitlines, each on its own level with its gate line taken up to its PCHB track.
 
 ## Timing of the extracted tile
+
+The figures of this section were taken on the tile at its first sizes (5.78 x 8.92 um cells), before the read path was sized. The read testbench's own run times are in doc/studies/read_path.md.
 
 `python -m toksar.studies.tile_timing` runs one transient of the extracted tile at tt. Precharge ends at 1 ns, RWL of word 0 rises on all four ports at 1.1 ns and SE rises at 1.7 ns, and the run stops at 5 ns with a 10 ps step. ngspice reports its own times with `rusage all`. The set-up is the elapsed time less the analysis time (reading the 238,982 lines of the expanded deck, loading the models and building the matrix). The extracted netlist holds 1,984 devices and 9,471 capacitors, and the circuit has 11,018 equations.
 
