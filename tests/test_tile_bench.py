@@ -1,5 +1,6 @@
 """Measurement of the read testbench"""
 
+import dataclasses
 import re
 import subprocess
 import tomllib
@@ -15,7 +16,9 @@ VDD = corners.by_name("tt").vdd
 REFERENCE_DROP = 0.25
 MARGIN_MV = 150.0
 ACCESS_NS = 1.0
-BALANCE = (0.45, 0.55)
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "regfile_2w4r.toml"
+BALANCE = next((spec["min"], spec["max"]) for spec in tomllib.loads(CONFIG.read_text())["spec"]
+               if spec["name"] == "reference_balance")
 EPSILON_0 = 8.8541878128e-12
 NET = "rbl3_2"
 
@@ -467,3 +470,14 @@ def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch):
     print(f"wiring {wiring * 1e15:.3f} fF, junctions {junction * 1e15:.3f} fF, total {total * 1e15:.3f} fF")
     print(f"I/C {estimate:.1f} mV/ns, measured {slope:.1f} mV/ns, ratio {slope / estimate:.3f}")
     assert abs(slope / estimate - 1) <= 0.3
+
+
+# Schedules that leave a port untimed
+
+def test_schedule_that_times_no_read_of_a_port_fails():
+    schedule = dataclasses.replace(SCHEDULE, cycles=2)
+    timed = {port for port, _ in tile_bench.timed_reads(schedule)}
+    print(f"two cycles time ports {sorted(timed)}")
+    assert timed != set(range(4))
+    with pytest.raises(tile_bench.ReadError, match="times no read of port"):
+        tile_bench.measure(synthetic(), DESIGN, schedule, VDD)

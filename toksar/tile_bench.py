@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import math
 import os
 import re
 import subprocess
@@ -15,7 +14,6 @@ import numpy as np
 from toksar import benches, coupling, design as sizes, netlist, spice
 from toksar.studies import wiring_factor
 
-DECK = sizes.ROOT / "benches" / "read.sp"
 WAVEFORMS = "read.txt"
 LINE = re.compile(r"(?i)^(rbl\d+_\d+|ref\d+)$")
 READ_ZERO_BITS = (0, 1)
@@ -285,11 +283,12 @@ def measure(waves, design, schedule, vdd):
         for bit in bits:
             zero = reads_zero(bit)
             dout = crossing(time, waves[f"v(dout{port}_{bit})"], half, zero, rwl, end)
-            access[port, bit] = (end if dout is None else dout) - rwl
+            access[port, bit] = max(access.get((port, bit), 0.0), (end if dout is None else dout) - rwl)
             rbl = waves[f"v(xtile.rbl{port}_{bit})"]
             sign = 1 if zero else -1
-            margins[port, bit] = (sign * (value_at(time, rbl, se) - value_at(time, ref, se)) * 1e3,
-                                  sign * (value_at(time, rbl, se + SETTLE_PS * ps) - value_at(time, ref, se + SETTLE_PS * ps)) * 1e3)
+            margin = (sign * (value_at(time, rbl, se) - value_at(time, ref, se)) * 1e3,
+                      sign * (value_at(time, rbl, se + SETTLE_PS * ps) - value_at(time, ref, se + SETTLE_PS * ps)) * 1e3)
+            margins[port, bit] = tuple(map(min, margins.get((port, bit), margin), margin))
             if not zero:
                 level = value_at(time, rbl, rwl)
                 first = crossing(time, rbl, level - SLOPE_FROM_MV / 1e3, False, rwl, end)
@@ -298,8 +297,9 @@ def measure(waves, design, schedule, vdd):
                     slopes[port, bit] = (SLOPE_TO_MV - SLOPE_FROM_MV) / ((last - first) * 1e9)
 
     # worst of each figure and the balance of each port
-    if not access:
-        raise ReadError("the schedule holds no timed read")
+    untimed = [port for port in range(4) if (port, 0) not in access]
+    if untimed:
+        raise ReadError(f"the schedule times no read of port {untimed[0]}")
     for port in range(4):
         zero = min(margins[port, bit][0] for bit in bits if reads_zero(bit))
         one = min(margins[port, bit][0] for bit in bits if not reads_zero(bit))
