@@ -202,8 +202,8 @@ def test_read_bitlines_couple_under_two_percent_to_other_bitlines(extracted):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="each read bitline couples 2.7 to 3.2 % to its own read wordline. RBL2 also couples 2.24 % "
-                          "to s and 2.17 % to q, and RBL1 couples just under 2 % to RWL3 (2.00 %) and s (1.98 %)")
+                   reason="each read bitline couples 2.7 to 3.3 % to its own read wordline. RBL2 also couples 2.44 % "
+                          "to q and 2.05 % to s, and RBL0 and RBL1 couple just under 2 % to RWL2 and RWL3 (1.89 and 1.90 %)")
 def test_read_bitlines_couple_under_two_percent_to_every_signal(extracted):
     found, failing = coupling.worst(extracted, READ_BITLINES)
     for net, other, fraction in found:
