@@ -275,7 +275,7 @@ LEVEL_CORNERS = {"ss_cold": -40, "tt": 25, "ff_hot": 85}
 def reference_levels(design=None):
     """[(corner, temperature, volts)] of the REF level that the read testbench shows at SE, from the sizes file"""
     design = design or sizes.load()
-    found = design["tile"]["read"].get("reference_level", {})
+    found = design.get("tile", {}).get("read", {}).get("reference_level", {})
     missing = [corner for corner in LEVEL_CORNERS if corner not in found]
     if missing:
         raise ValueError(f"the sizes file has no [tile.read] reference_level at {', '.join(missing)}")

@@ -201,7 +201,7 @@ def draw(plan, cells):
             # name the bitline and reference line at the amplifier, so that a bench can probe them under any fault
             canvas.label("met2", f"RBL{port}_{bit}", left + rbl_pin, channel_top - CHANNEL + LINE)
             if bit == 0:
-                canvas.label("met2", f"REF{port}", x, channel_top - CHANNEL + LINE)
+                canvas.label("met2", f"REF{port}", left + ref_pin, channel_top - CHANNEL + LINE)
 
             # read data pin on the amplifier's DOUT stub
             x, y = amplifier["DOUT"]
