@@ -99,6 +99,21 @@ You need the sky130A PDK under $PDK_ROOT, ngspice 45, Magic, Netgen and KLayout 
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 
+.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. Two runs on clean clones of the read-path change, started together on one machine, gave these times. The two-core run was restricted with `taskset -c 0,1` and the other with `taskset -c 2-7`.
+
+| Part | 2 cores (s) | 6 cores (s) |
+|---|---|---|
+| system packages | 3 | 2 |
+| Python environment | 24 | 24 |
+| netlists and layouts | 1 | 0 |
+| Python tests | 260 | 235 |
+| sign-off: DRC, LVS and extraction | 27 | 18 |
+| sign-off: every row at nine corners, with the read testbench | 478 | 181 |
+| sign-off: five faults | 490 | 433 |
+| whole run | 1,257 | 875 |
+
+Each run of the read testbench took 49 to 53 s of ngspice on the two-core machine (simulation_time_s in its output). The reference fault reruns it at nine corners and took about 7 minutes there.
+
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason.
 
 ## Repository
