@@ -104,23 +104,32 @@ def header(corner, seed=SEED, mismatch=False):
                       f".option seed={seed}"]) + "\n"
 
 
+def run_deck(folder, text, model_check=False):
+    """Run the deck text as run.sp in folder on one thread, and return its log and problems.
+
+    Problems are the log's error lines other than empty measures, which the bench judges, and a failed exit.
+    """
+    folder = Path(folder)
+    init = "set num_threads=1\nset ngbehavior=hsa\n" + ("" if model_check else "set ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(init)
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if PROBLEM.search(line) and not MEASURE_FAILED.match(line)]
+    if done.returncode:
+        problems.append(f"ngspice exited with status {done.returncode}")
+    return log, problems
+
+
 def simulate(body, folder, corner, title="toksar run", seed=SEED, mismatch=False, model_check=False):
     """Run one deck in an emptied folder and return its log, printed values and problems. Never raises on a failed run."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    init = "set num_threads=1\nset ngbehavior=hsa\n" + ("" if model_check else "set ng_nomodcheck\n")
-    (folder / ".spiceinit").write_text(init)
-    (folder / "run.sp").write_text(f"* {title} at {corner.name}\n{header(corner, seed, mismatch)}{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-
-    # collect errors other than empty measures, which the bench judges
-    problems = [line.strip() for line in log.splitlines() if PROBLEM.search(line) and not MEASURE_FAILED.match(line)]
-    if done.returncode:
-        problems.append(f"ngspice exited with status {done.returncode}")
+    log, problems = run_deck(folder, f"* {title} at {corner.name}\n{header(corner, seed, mismatch)}{body}\n.end\n",
+                             model_check)
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)

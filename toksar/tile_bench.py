@@ -4,7 +4,6 @@ import argparse
 import dataclasses
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -349,20 +348,14 @@ def run(body, tile_text, factor, folder, header, design, schedule, vdd):
     if factor != 1.0 and count == 0:
         raise ReadError("the netlist holds no capacitor on a read bitline or reference line to scale")
     (folder / "tile.spice").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "run.sp").write_text(deck_text(header, folder / "tile.spice", body))
     (folder / WAVEFORMS).unlink(missing_ok=True)
 
     # run ngspice on one thread
     started = time.monotonic()
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"})
+    _, problems = spice.run_deck(folder, deck_text(header, folder / "tile.spice", body))
     seconds = time.monotonic() - started
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    problem = next((line.strip() for line in log.splitlines() if spice.PROBLEM.search(line)), "")
-    if done.returncode or problem:
-        raise ReadError(problem or f"ngspice exited with status {done.returncode}")
+    if problems:
+        raise ReadError(problems[0])
     figures = measure(read_waveforms(folder / WAVEFORMS, vectors(design)), design, schedule, vdd)
     figures |= {"wiring_factor": factor, "scaled_capacitors": count, "simulation_time_s": seconds}
     return figures
