@@ -211,13 +211,13 @@ Review of the read path
    * - 26
      - Joining the four SE pins inside the tile for shared_sense_enable shorts the testbench's four SE sources, and the run stops with "Timestep too small", which sign-off counts as no catch.
      - serious
-     - The tile has four SE pins, each a met3 track to its port's four amplifiers, so the fault can give every amplifier SE0 and leave SE1 to SE3 unconnected inside the tile. Waits for the pattern testbench.
-     - The shared_sense_enable fault entry with the pattern testbench (pending row regfile_2w4r:spec:pattern_errors).
+     - The tile has four SE pins, each a met3 track to its port's four amplifiers. The fault (tests/faults/shared_sense_enable.patch) wires every amplifier's SE to SE0 in the schematic, ties the SE rows of ports 1 to 3 to port 0's row with met4 at the tile's right edge, and moves the SE1 to SE3 pins onto metal of their own, so the testbench's four SE drivers stay on separate nets. The faulted tile is clean in DRC and matches its own schematic.
+     - The shared_sense_enable fault entry of `signoff run`. It printed 39 to 109 errors at nine corners (51 at tt, 109 at fs_hot) and no run was void. tests/test_pattern_bench.py counts the recorded tt run again and checks the five errors of cycle 16, where port 0 idles, against a hand count.
    * - 27
      - A schematic tile took 1.9 s of one core a ns and 1.1 GB, so a pattern of 32 to 48 cycles, a read testbench and the faults that rerun them pass 60 minutes on two cores.
      - serious
-     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. A second pair of runs gave 14.9 s with KLU and 24.7 s with Sparse for the transient, so the budget allows for that spread. The read and pattern testbenches are budgeted from these figures.
-     - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). CI's printed time per part.
+     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. Both tile testbenches use KLU. The pattern is 18 cycles of 3.5 ns, and its transient runs at a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran in 89 s instead of 233 s. Each pattern run took 70 to 95 s in `signoff run` on eight cores, clean and faulted.
+     - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). The step comparison at tt and the two-core run of .ci/run in the README.
    * - 28
      - A reference ratio taken as drops below VDD fails a correct reference, because releasing precharge and raising RWL lift both lines above VDD before SE.
      - serious
@@ -236,8 +236,8 @@ Review of the read path
    * - 31
      - DOUT is undefined until its port's first SE, so a pattern that judges an idle port from power-up counts a false error.
      - minor
-     - An idle port is judged only after its first read, and the Verilog model returns X before it. Waits for the pattern testbench and the Verilog model.
-     - The pattern testbench and the Verilog check (pending rows regfile_2w4r:spec:pattern_errors and views:verilog).
+     - An idle port is judged only after its first read, and the vector file states x for its DOUT until then. Ports 0 and 3 first read in cycle 2 of the pattern. The Verilog model, which must return X there, waits for its own issue.
+     - The spec:pattern_errors row of `signoff run` (0 errors of 264 judged values at nine corners). tests/test_pattern_bench.py (a DOUT at 0, 0.6 V or the supply before its port's first read counts no error). The Verilog check (pending row views:verilog).
    * - 32
      - A read data device at standard threshold and an input pair cut to a quarter of its fingers pass every signed row, and so do narrower reset pfets and a standard-threshold forward nfet.
      - minor

@@ -352,11 +352,12 @@ def signoff_decks(folder):
         path.write_text(bench.render([(name, ports, "", "")], name))
         written.append(path)
 
-    # the read testbench of the tile, which toksar.tile_bench runs
-    from toksar import tile_bench
-    path = folder / "read.sp"
-    path.write_text(tile_bench.render(design))
-    written.append(path)
+    # the read and pattern testbenches of the tile, which toksar.tile_bench and toksar.pattern_bench run
+    from toksar import pattern_bench, tile_bench
+    for file, text in (("read.sp", tile_bench.render(design)), ("pattern.sp", pattern_bench.render(design))):
+        path = folder / file
+        path.write_text(text)
+        written.append(path)
     return written
 
 

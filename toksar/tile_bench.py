@@ -336,29 +336,57 @@ def printed(figures):
 
 # Runs
 
-def deck_text(header, netlist_path, body):
-    return f"* read testbench\n.include \"{header}\"\n.include \"{netlist_path}\"\n{body}\n.end\n"
+def deck_text(header, netlist_path, body, title="read testbench"):
+    return f"* {title}\n.include \"{header}\"\n.include \"{netlist_path}\"\n{body}\n.end\n"
 
 
-def run(body, tile_text, factor, folder, header, design, schedule, vdd):
-    """Run the read deck on the tile's netlist with its lines scaled by factor, and measure it"""
+def simulate(body, tile_text, factor, folder, header, waveforms, names):
+    """Run a deck on the tile's netlist with its lines scaled by factor; its waveforms and the run's own figures"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, count = scaled(tile_text, factor)
     if factor != 1.0 and count == 0:
         raise ReadError("the netlist holds no capacitor on a read bitline or reference line to scale")
     (folder / "tile.spice").write_text(text)
-    (folder / WAVEFORMS).unlink(missing_ok=True)
+    (folder / waveforms).unlink(missing_ok=True)
 
     # run ngspice on one thread
     started = time.monotonic()
-    _, problems = spice.run_deck(folder, deck_text(header, folder / "tile.spice", body))
+    title = f"{Path(waveforms).stem} testbench"
+    _, problems = spice.run_deck(folder, deck_text(header, folder / "tile.spice", body, title))
     seconds = time.monotonic() - started
     if problems:
         raise ReadError(problems[0])
-    figures = measure(read_waveforms(folder / WAVEFORMS, vectors(design)), design, schedule, vdd)
-    figures |= {"wiring_factor": factor, "scaled_capacitors": count, "simulation_time_s": seconds}
-    return figures
+    waves = read_waveforms(folder / waveforms, names)
+    return waves, {"wiring_factor": factor, "scaled_capacitors": count, "simulation_time_s": seconds}
+
+
+def run(body, tile_text, factor, folder, header, design, schedule, vdd):
+    """Run the read deck on the tile's netlist with its lines scaled by factor, and measure it"""
+    waves, facts = simulate(body, tile_text, factor, folder, header, WAVEFORMS, vectors(design))
+    return measure(waves, design, schedule, vdd) | facts
+
+
+def setting(corner_name, netlist_path, folder, study):
+    """The run folder, model header, tile netlist, cap setting and supply of a run, from sign-off's environment
+    or, outside sign-off, from a corner name and a netlist"""
+    if corner_name:
+        corner = spice.resolve(corner_name)
+        folder = (folder or sizes.ROOT / "build" / "studies" / study / corner.name).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.header(corner))
+        tile_path, cap, vdd = netlist_path, corner.cap, corner.vdd
+    else:
+        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("DIR", "HEADER", "NETLIST", "CAP", "VDD")}
+        missing = [key for key, value in environment.items() if value is None]
+        if missing:
+            raise ReadError(f"SIGNOFF_{missing[0]} is not set; give --corner and --netlist outside sign-off")
+        folder, header, tile_path = Path(environment["DIR"]), environment["HEADER"], Path(environment["NETLIST"])
+        cap, vdd = environment["CAP"], float(environment["VDD"])
+    if tile_path is None or not tile_path.is_file():
+        raise ReadError(f"the tile netlist {tile_path} is missing")
+    return folder, header, tile_path, cap, vdd
 
 
 def main(argv=None):
@@ -386,22 +414,7 @@ def main(argv=None):
 
     # take the corner from sign-off or from the options
     try:
-        if options.corner:
-            corner = spice.resolve(options.corner)
-            folder = (options.folder or sizes.ROOT / "build" / "studies" / "read" / corner.name).resolve()
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(spice.header(corner))
-            tile_path, cap, vdd = options.netlist, corner.cap, corner.vdd
-        else:
-            environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("DIR", "HEADER", "NETLIST", "CAP", "VDD")}
-            missing = [key for key, value in environment.items() if value is None]
-            if missing:
-                raise ReadError(f"SIGNOFF_{missing[0]} is not set; give --corner and --netlist outside sign-off")
-            folder, header, tile_path = Path(environment["DIR"]), environment["HEADER"], Path(environment["NETLIST"])
-            cap, vdd = environment["CAP"], float(environment["VDD"])
-        if tile_path is None or not tile_path.is_file():
-            raise ReadError(f"the tile netlist {tile_path} is missing")
+        folder, header, tile_path, cap, vdd = setting(options.corner, options.netlist, options.folder, "read")
         print(f"read: running {tile_path.name} in {folder}", file=sys.stderr, flush=True)
         figures = run(body, tile_path.read_text(), factor_of(cap), folder, header, design, schedule, vdd)
     except (ReadError, ValueError, OSError, spice.SimulationError) as error:

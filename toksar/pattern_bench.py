@@ -1,0 +1,175 @@
+"""Write-and-read pattern testbench of the extracted tile"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from toksar import benches, design as sizes, netlist, pattern, spice, tile_bench
+from toksar.tile_bench import ReadError, Schedule, factor_of, printed, pulse_train, pwl, setting, simulate, value_at
+
+WAVEFORMS = "pattern.txt"
+FIRST_CYCLE_PS = 200
+DATA_DELAY_PS = 200
+LEVEL_BAND = 0.1
+SHOWN = 8
+
+# A 50 ps step moved no DOUT or SE crossing of the pattern by more than 1.1 ps against a 10 ps step on the extracted
+# tile at tt, and ran 2.6 times as fast
+STEP_PS = 50
+
+# Drivers of the read testbench, with the write wordlines driven as the read wordlines and the write bitlines as in
+# the write testbench
+DRIVERS = tile_bench.DRIVERS | {"wwl": tile_bench.DRIVERS["rwl"], "wbl": benches.Driver()}
+
+
+def schedule_of(design, cycles):
+    """The read testbench's cycle, started soon after power-up, for a pattern of this many cycles"""
+    return Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000), first_cycle_ps=FIRST_CYCLE_PS,
+                    cycles=cycles, step_ps=STEP_PS)
+
+
+def write_drivers(design, cycles, schedule):
+    """[{pin, role, input}] of the inverters that drive the write bitlines and write wordlines"""
+    tile = design["tile"]
+    drivers = []
+
+    # move each write bitline to its port's data early in the precharge phase of each cycle that writes
+    for port in range(pattern.WRITE_PORTS):
+        writes = [(index, cycle.writes[port][1]) for index, cycle in enumerate(cycles) if cycle.writes[port]]
+        for bit in range(tile["bits"]):
+            levels = [(index, data >> bit & 1) for index, data in writes]
+            low = "{vdd}"  # the driver's input is high while the bitline is low
+            level = levels[0][1] if levels else 0
+            points = [(0, "0" if level else low)]
+            for index, new in levels:
+                if new != level:
+                    when = schedule.start(index) + DATA_DELAY_PS
+                    points += [(when, points[-1][1]), (when + schedule.slew_ps, "0" if new else low)]
+                    level = new
+            drivers.append({"pin": f"WBL{port}_{bit}", "role": "wbl", "input": pwl(points)})
+
+    # pulse the write wordline of the written word through the evaluate phase, and its complement
+    for port in range(pattern.WRITE_PORTS):
+        for word in range(tile["words"]):
+            written = [index for index, cycle in enumerate(cycles) if cycle.writes[port] and cycle.writes[port][0] == word]
+            starts = [schedule.wordline(index) for index in written]
+            stops = [schedule.end(index) - schedule.release_ps for index in written]
+            drivers.append({"pin": f"WWL{port}_{word}", "role": "wwl", "input": pulse_train(schedule, starts, stops)})
+            drivers.append({"pin": f"WWLB{port}_{word}", "role": "wwl",
+                            "input": pulse_train(schedule, starts, stops, idle="0")})
+    return drivers
+
+
+def read_drivers(design, cycles, schedule):
+    """[{pin, role, input}] of the inverters that drive PCHB, RWL and SE; an idle port stays precharged"""
+    tile = design["tile"]
+    drivers = []
+    for port in range(pattern.READ_PORTS):
+        reading = [index for index, cycle in enumerate(cycles) if cycle.reads[port] is not None]
+        starts = [schedule.precharge_end(index) for index in reading]
+        stops = [schedule.end(index) - schedule.slew_ps for index in reading]
+        drivers.append({"pin": f"PCHB{port}", "role": "pchb", "input": pulse_train(schedule, starts, stops)})
+        for word in range(tile["words"]):
+            starts = [schedule.wordline(index) for index in reading if cycles[index].reads[port] == word]
+            stops = [start + schedule.se_delay_ps + schedule.wordline_hold_ps for start in starts]
+            drivers.append({"pin": f"RWL{port}_{word}", "role": "rwl", "input": pulse_train(schedule, starts, stops)})
+        starts = [schedule.wordline(index) + schedule.se_delay_ps for index in reading]
+        stops = [schedule.end(index) - schedule.release_ps for index in reading]
+        drivers.append({"pin": f"SE{port}", "role": "se", "input": pulse_train(schedule, starts, stops)})
+    return drivers
+
+
+def vectors(design):
+    """Names of the waveforms that the deck writes, in order"""
+    names = [f"v(dout{port}_{bit})" for port in range(pattern.READ_PORTS) for bit in range(design["tile"]["bits"])]
+    return names + [f"v(se{port})" for port in range(pattern.READ_PORTS)]
+
+
+def render(design, cycles=None):
+    """The text of benches/pattern.sp"""
+    tile = design["tile"]
+    cycles = cycles or pattern.load(words=tile["words"], bits=tile["bits"])
+    schedule = schedule_of(design, len(cycles))
+    drivers = [DRIVERS[role].context() | {"role": role} for role in DRIVERS]
+    outputs = [f"DOUT{port}_{bit}" for port in range(pattern.READ_PORTS) for bit in range(tile["bits"])]
+    return netlist.template("pattern_bench.sp.j2").render(
+        tile=tile["name"], words=tile["words"], bits=tile["bits"], cycles=len(cycles), period_ps=schedule.period_ps,
+        precharge_ps=schedule.precharge_ps, slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps,
+        hold_ps=schedule.wordline_hold_ps, release_ps=schedule.release_ps, first_ps=schedule.first_cycle_ps,
+        data_ps=DATA_DELAY_PS, band=round(LEVEL_BAND * 100), drivers=drivers,
+        pins=write_drivers(design, cycles, schedule) + read_drivers(design, cycles, schedule), outputs=outputs,
+        ports=[{"VDD": "vtile", "VSS": "0"}.get(pin, pin) for pin in netlist.tile_ports(design)],
+        step_ps=schedule.step_ps, stop_ps=schedule.stop_ps + schedule.release_ps, vectors=vectors(design))
+
+
+# Measurement
+
+def measure(waves, cycles, schedule, vdd, bits, log=None):
+    """errors, the DOUT values that are not within the band of their expected rail at the end of their cycle,
+    with the count judged, the errors of each port and the judged DOUT farthest from its rail"""
+    time = waves["time"]
+    errors, judged, worst = [0] * pattern.READ_PORTS, 0, 0.0
+    shown = []
+    for index, cycle in enumerate(cycles):
+        when = schedule.end(index) * 1e-12
+        for port, data in enumerate(cycle.expected):
+            if data is None:
+                continue
+            for bit in range(bits):
+                expected = data >> bit & 1
+                level = value_at(time, waves[f"v(dout{port}_{bit})"], when)
+                distance = abs(level - (vdd if expected else 0.0))
+                judged += 1
+                worst = max(worst, distance)
+                if distance > LEVEL_BAND * vdd:
+                    errors[port] += 1
+                    shown.append(f"cycle {index}: DOUT{port}_{bit} is {level:.3f} V, expected {expected}")
+    if judged == 0:
+        raise ReadError("the pattern judges no DOUT")
+    for line in shown[:SHOWN]:
+        print(f"pattern: {line}", file=log or sys.stderr)
+    figures = {"errors": sum(errors), "judged": judged, "worst_level_mv": worst * 1e3}
+    return figures | {f"errors_p{port}": count for port, count in enumerate(errors)}
+
+
+def run(body, tile_text, factor, folder, header, design, cycles, vdd):
+    """Run the pattern deck on the tile's netlist with its lines scaled by factor, and count its errors"""
+    schedule = schedule_of(design, len(cycles))
+    waves, facts = simulate(body, tile_text, factor, folder, header, WAVEFORMS, vectors(design))
+    return measure(waves, cycles, schedule, vdd, design["tile"]["bits"]) | facts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the write-and-read pattern on a tile netlist and count its errors")
+    parser.add_argument("deck", nargs="?", type=Path, help="the rendered deck; default: render it from the vector file")
+    parser.add_argument("--vectors", type=Path, default=pattern.VECTORS)
+    parser.add_argument("--corner", help="run outside sign-off at this locked corner")
+    parser.add_argument("--netlist", type=Path, help="the tile's netlist outside sign-off")
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
+    parser.add_argument("--write", type=Path, help="write the rendered deck here and stop")
+    options = parser.parse_args(argv)
+
+    try:
+        design = sizes.load(options.sizes)
+        tile = design["tile"]
+        cycles = pattern.load(options.vectors, tile["words"], tile["bits"])
+        body = options.deck.read_text() if options.deck else render(design, cycles)
+        if options.write:
+            options.write.write_text(body)
+            print(f"wrote {options.write}")
+            return 0
+
+        # take the corner from sign-off or from the options
+        folder, header, tile_path, cap, vdd = setting(options.corner, options.netlist, options.folder, "pattern")
+        print(f"pattern: running {len(cycles)} cycles on {tile_path.name} in {folder}", file=sys.stderr, flush=True)
+        figures = run(body, tile_path.read_text(), factor_of(cap), folder, header, design, cycles, vdd)
+    except (ReadError, pattern.VectorError, sizes.DesignError, ValueError, OSError, spice.SimulationError) as error:
+        print(f"pattern: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(printed(figures)), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,7 +49,7 @@ rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit gro
 | DOUT0_b to DOUT3_b | read data of each port and bit |
 | VDD, VSS | 1.2 V and ground |
 
-The tile is signed off for DRC, LVS and extraction, and its read path on the extracted netlist at every corner. Its pattern testbench is not built yet.
+The tile is signed off for DRC, LVS and extraction, and for its read path and its write-and-read pattern on the extracted netlist at every corner.
 
 ### Read timing
 
@@ -64,6 +64,34 @@ A read cycle has a precharge phase, with PCHB of the port low, and an evaluate p
 
 These are the figures of the read testbench on the extracted tile (attempt 9 of doc/studies/read_path.md). The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.tile_bench`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
 
+### Write-and-read pattern
+
+The pattern testbench plays benches/pattern.vec on the extracted tile. The vector file is written by `python -m toksar.pattern` and is the one that the Verilog model of the tile will be checked against. Its 18 cycles of 3.5 ns write every word with its own number and then with the complement, two words a cycle, so that each word takes one value through each write port and each write port writes both values into every bit. Each word is read back in the cycle after its write, and re-read through another port a cycle later, while later words are written. From cycle 2 to cycle 16, odd cycles read through all four ports and even cycles through three, with a different port idle each time, so that each port idles while each other port reads a changed value. Cycles 1 and 17 read through two ports.
+
+| Column | Meaning |
+|---|---|
+| w0, w1 | WORD=DATA written through that write port, or - |
+| r0 to r3 | the word read through that read port, or - |
+| dout0 to dout3 | the value DOUTn_3..DOUTn_0 must hold at the end of the cycle, or x before the port's first read |
+
+DATA and DOUT are hex digits whose bit b is the level of WBL_b and DOUT_b, so the tile does not invert from write bitline to read data. The cycle is that of the read testbench. A port that writes moves its write bitlines 200 ps into the precharge phase and pulses its write wordline through the evaluate phase. A port that reads releases its precharge and raises RWL and then SE as in the read testbench. An idle port stays precharged with SE low, so its amplifiers hold DOUT. Every pin is driven by an inverter of kit devices, and the read bitlines and reference lines carry the corner's wiring factor.
+
+`python -m toksar.pattern_bench` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The transient uses a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran 2.6 times as fast.
+
+| Corner | errors | farthest judged DOUT from its rail (mV) | run time (s) | errors under shared_sense_enable |
+|---|---|---|---|---|
+| tt | 0 | 0.5 | 95.3 | 51 |
+| ss_cold | 0 | 1.5 | 85.9 | 89 |
+| ss_hot | 0 | 7.2 | 91.4 | 95 |
+| ff_cold | 0 | 3.5 | 84.6 | 39 |
+| ff_hot | 0 | 2.4 | 81.6 | 43 |
+| sf_cold | 0 | 1.2 | 85.6 | 77 |
+| sf_hot | 0 | 0.4 | 85.9 | 77 |
+| fs_cold | 0 | 0.5 | 88.2 | 56 |
+| fs_hot | 0 | 9.4 | 70.2 | 109 |
+
+These are the figures of `signoff run` on the extracted tile, with 264 DOUT values judged at each corner. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too.
+
 ## The sizing tool
 
 toksar simulates through one driver, toksar.spice.evaluate. It takes a testbench, a list of candidates and a list of corners, loads the PDK's models once for each deck, and places many candidates in one deck as independent circuits (40 by default). Decks run in a pool of workers that share the cores, each ngspice run with one thread, its own folder and a fixed seed. Mismatch is chosen apart from the seed, so a seeded nominal run loads the plain model section. A deck that ngspice aborts is split, and a candidate whose measure is empty is rerun alone, until the failing candidate stands alone. That candidate is returned as infeasible with the log line that condemned it, and the rest of its deck is kept. The number of reruns of each deck is limited by a count.
@@ -77,13 +105,15 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.studies.cell_sizing sweep`, `loaded` or `check` | sweeps the cell's write time from an ideal bitline, compares resizing candidates on the loaded write bitline, or checks the sizes file's column write and butterfly at every corner |
 | `python -m toksar.studies.strong_inverter` | sweeps the forward inverter's width for 1 to 8 read ports and finds the least write power-delay product |
 | `python -m toksar.studies.leakage` | compares the leakage testbench with the sum of the off currents of the cell's devices biased alone |
-| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp, benches/leakage.sp, benches/offset.sp and benches/read.sp from their templates |
+| `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp, benches/leakage.sp, benches/offset.sp, benches/read.sp and benches/pattern.sp from their templates |
 | `python -m toksar.studies.sense_amp` | estimates the amplifier's offset sigma from the kit's mismatch parameters of the input pair, budgets it device by device, and samples it 300 times at tt, ss_cold and ff_hot |
 | `python -m toksar.studies.snm_port_trend` | compares the SNM against the number of read ports with the analytic model |
 | `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
 | `python -m toksar.coupling NETLIST NET ...` | prints each net's extracted capacitance and its largest couplings to signal nets, and fails when one reaches 2% |
 | `python -m toksar.studies.tile_timing` | times one transient of the extracted tile with ngspice's default solver and with KLU |
 | `python -m toksar.tile_bench --corner C --netlist N` | runs the read testbench on a tile netlist at one corner and prints its figures, as sign-off does through the bench's command |
+| `python -m toksar.pattern` | writes the write-and-read pattern to benches/pattern.vec |
+| `python -m toksar.pattern_bench --corner C --netlist N` | runs the pattern testbench on a tile netlist at one corner and prints its error count, as sign-off does |
 | `python -m toksar.studies.wiring_factor` | extracts the tile with the kit's nominal, hrhc and lrlc Magic styles and writes the wiring factors to design/wiring_factor.csv |
 
 The studies and their results are in doc/studies.
