@@ -4,8 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from toksar import benches, design as sizes, netlist, pattern, spice, tile_bench
-from toksar.tile_bench import ReadError, Schedule, factor_of, printed, pulse_train, pwl, setting, simulate, value_at
+from toksar import benches, design as sizes, netlist, pattern, tile_bench
+from toksar.tile_bench import ReadError, Schedule, pulse_train, pwl, simulate, value_at
 
 WAVEFORMS = "pattern.txt"
 FIRST_CYCLE_PS = 200
@@ -155,21 +155,12 @@ def main(argv=None):
         tile = design["tile"]
         cycles = pattern.load(options.vectors, tile["words"], tile["bits"])
         body = options.deck.read_text() if options.deck else render(design, cycles)
-        if options.write:
-            options.write.write_text(body)
-            print(f"wrote {options.write}")
-            return 0
-
-        # take the corner from sign-off or from the options
-        folder, header, tile_path, cap, vdd = setting(options.corner, options.netlist, options.folder, "pattern")
-        print(f"pattern: running {len(cycles)} cycles on {tile_path.name} in {folder}", file=sys.stderr, flush=True)
-        figures = run(body, tile_path.read_text(), factor_of(cap), folder, header, design, cycles, vdd)
-    except (ReadError, pattern.VectorError, sizes.DesignError, ValueError, OSError, spice.SimulationError) as error:
+    except (ValueError, OSError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
-    print("\n".join(printed(figures)), flush=True)
-    return 0
-
+    print(f"pattern: {len(cycles)} cycles", file=sys.stderr, flush=True)
+    return tile_bench.command("pattern", body, options, lambda tile_text, factor, folder, header, vdd:
+                              run(body, tile_text, factor, folder, header, design, cycles, vdd))
 
 if __name__ == "__main__":
     sys.exit(main())

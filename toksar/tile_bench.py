@@ -407,6 +407,13 @@ def main(argv=None):
     schedule = Schedule(se_delay_ps=round(delay * 1000), wordline_hold_ps=options.hold,
                         precharge_ps=options.precharge_time, period_ps=options.precharge_time + Schedule.period_ps - Schedule.precharge_ps)
     body = options.deck.read_text() if options.deck else render(design, schedule)
+    return command("read", body, options, lambda tile_text, factor, folder, header, vdd:
+                   run(body, tile_text, factor, folder, header, design, schedule, vdd))
+
+
+def command(name, body, options, run_tile):
+    """Write the deck and stop, or run it on the tile at sign-off's corner or the options' and print its figures;
+    run_tile takes the netlist text, wiring factor, folder, header and supply"""
     if options.write:
         options.write.write_text(body)
         print(f"wrote {options.write}")
@@ -414,11 +421,11 @@ def main(argv=None):
 
     # take the corner from sign-off or from the options
     try:
-        folder, header, tile_path, cap, vdd = setting(options.corner, options.netlist, options.folder, "read")
-        print(f"read: running {tile_path.name} in {folder}", file=sys.stderr, flush=True)
-        figures = run(body, tile_path.read_text(), factor_of(cap), folder, header, design, schedule, vdd)
+        folder, header, tile_path, cap, vdd = setting(options.corner, options.netlist, options.folder, name)
+        print(f"{name}: running {tile_path.name} in {folder}", file=sys.stderr, flush=True)
+        figures = run_tile(tile_path.read_text(), factor_of(cap), folder, header, vdd)
     except (ReadError, ValueError, OSError, spice.SimulationError) as error:
-        print(f"read: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print("\n".join(printed(figures)), flush=True)
     return 0
