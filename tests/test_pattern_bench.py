@@ -300,3 +300,47 @@ def test_shared_sense_enable_errors_of_an_idle_port_zero_match_the_hand_count(ti
     print(f"held {held}, expected {cycles[index].expected[1:]}, hand count {hand}")
     assert hand == 5
     assert count(waves, only, schedule)["errors"] == hand
+
+
+# Excursion of a held DOUT
+
+def glitch(waves, schedule, port, bit, index, size, cycles):
+    """Move a DOUT toward the other rail by size for 100 ps in the middle of a cycle"""
+    middle = (schedule.start(index) + schedule.period_ps // 2) * 1e-12
+    around = (waves["time"] > middle - 50e-12) & (waves["time"] < middle + 50e-12)
+    high = cycles[index].expected[port] >> bit & 1
+    waves[f"v(dout{port}_{bit})"][around] = VDD - size if high else size
+
+
+def test_an_idle_glitch_sets_the_excursion_and_no_error(cycles, schedule):
+    # port 0 idles in cycle 8
+    waves = synthetic(cycles, schedule)
+    glitch(waves, schedule, 0, 1, 8, 0.3, cycles)
+    figures = count(waves, cycles, schedule)
+    assert figures["errors"] == 0
+    assert figures["idle_excursion_mv"] == pytest.approx(300.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.04), (0.04, 0.02)])
+def test_the_excursion_is_the_largest_in_either_order(cycles, schedule, first, second):
+    # port 0 idles in cycle 8 and port 2 in cycle 12
+    assert cycles[8].reads[0] is None and cycles[12].reads[2] is None
+    waves = synthetic(cycles, schedule)
+    glitch(waves, schedule, 0, 0, 8, first, cycles)
+    glitch(waves, schedule, 2, 3, 12, second, cycles)
+    assert count(waves, cycles, schedule)["idle_excursion_mv"] == pytest.approx(40.0)
+
+
+def test_a_reading_port_sets_no_excursion(cycles, schedule):
+    # port 0 reads in cycle 9, where its DOUT may move
+    assert cycles[9].reads[0] is not None
+    waves = synthetic(cycles, schedule)
+    glitch(waves, schedule, 0, 0, 9, 0.5, cycles)
+    assert count(waves, cycles, schedule)["idle_excursion_mv"] == pytest.approx(0.0)
+
+
+def test_the_clean_tile_at_tt_holds_its_idle_douts(tile_design, cycles, schedule):
+    # the recorded rows are only those around each cycle's end, where the whole run gave 15.9 mV
+    figures = count(recorded("pattern_tt.txt", tile_design), cycles, schedule)
+    print(f"idle excursion {figures['idle_excursion_mv']:.2f} mV")
+    assert figures["idle_excursion_mv"] < 15.9 + 0.01

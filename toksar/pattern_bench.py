@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from toksar import benches, design as sizes, netlist, pattern, tile_bench
 from toksar.tile_bench import ReadError, Schedule, pulse_train, pwl, simulate, value_at
 
@@ -106,29 +108,38 @@ def render(design, cycles=None):
 
 def measure(waves, cycles, schedule, vdd, bits, log=None):
     """errors, the DOUT values that are not within the band of their expected rail at the end of their cycle,
-    with the count judged, the errors of each port and the judged DOUT farthest from its rail"""
+    with the count judged, the errors of each port, the judged DOUT farthest from its rail, and the farthest that
+    a held DOUT strays from its rail at any time in a cycle in which its port idles"""
     time = waves["time"]
-    errors, judged, worst = [0] * pattern.READ_PORTS, 0, 0.0
+    errors, judged, worst, excursion = [0] * pattern.READ_PORTS, 0, 0.0, None
     shown = []
     for index, cycle in enumerate(cycles):
         when = schedule.end(index) * 1e-12
+        inside = (time >= schedule.start(index) * 1e-12) & (time <= when)
         for port, data in enumerate(cycle.expected):
             if data is None:
                 continue
+            idle = cycle.reads[port] is None
             for bit in range(bits):
                 expected = data >> bit & 1
-                level = value_at(time, waves[f"v(dout{port}_{bit})"], when)
-                distance = abs(level - (vdd if expected else 0.0))
+                dout = waves[f"v(dout{port}_{bit})"]
+                rail = vdd if expected else 0.0
+                level = value_at(time, dout, when)
+                distance = abs(level - rail)
                 judged += 1
                 worst = max(worst, distance)
                 if distance > LEVEL_BAND * vdd:
                     errors[port] += 1
                     shown.append(f"cycle {index}: DOUT{port}_{bit} is {level:.3f} V, expected {expected}")
+                if idle and inside.any():
+                    excursion = max(excursion or 0.0, float(np.max(np.abs(dout[inside] - rail))), distance)
     if judged == 0:
         raise ReadError("the pattern judges no DOUT")
     for line in shown[:SHOWN]:
         print(f"pattern: {line}", file=log or sys.stderr)
     figures = {"errors": sum(errors), "judged": judged, "worst_level_mv": worst * 1e3}
+    if excursion is not None:
+        figures["idle_excursion_mv"] = excursion * 1e3
     return figures | {f"errors_p{port}": count for port, count in enumerate(errors)}
 
 

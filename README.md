@@ -76,21 +76,21 @@ The pattern testbench plays benches/pattern.vec on the extracted tile. The vecto
 
 DATA and DOUT are hex digits whose bit b is the level of WBL_b and DOUT_b, so the tile does not invert from write bitline to read data. The cycle is that of the read testbench. A port that writes moves its write bitlines 200 ps into the precharge phase and pulses its write wordline through the evaluate phase. A port that reads releases its precharge and raises RWL and then SE as in the read testbench. An idle port stays precharged with SE low, so its amplifiers hold DOUT. Every pin is driven by an inverter of kit devices, and the read bitlines and reference lines carry the corner's wiring factor.
 
-`python -m toksar.pattern_bench` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The transient uses a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran 2.6 times as fast.
+`python -m toksar.pattern_bench` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The testbench also prints idle_excursion_mv, the farthest that a held DOUT strays from its rail at any time in a cycle in which its port idles, which no row limits. The transient uses a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran 2.6 times as fast.
 
-| Corner | errors | farthest judged DOUT from its rail (mV) | run time (s) | errors under shared_sense_enable |
-|---|---|---|---|---|
-| tt | 0 | 0.5 | 95.3 | 51 |
-| ss_cold | 0 | 1.5 | 85.9 | 89 |
-| ss_hot | 0 | 7.2 | 91.4 | 95 |
-| ff_cold | 0 | 3.5 | 84.6 | 39 |
-| ff_hot | 0 | 2.4 | 81.6 | 43 |
-| sf_cold | 0 | 1.2 | 85.6 | 77 |
-| sf_hot | 0 | 0.4 | 85.9 | 77 |
-| fs_cold | 0 | 0.5 | 88.2 | 56 |
-| fs_hot | 0 | 9.4 | 70.2 | 109 |
+| Corner | errors | farthest judged DOUT from its rail (mV) | idle_excursion_mv | run time (s) | errors under shared_sense_enable |
+|---|---|---|---|---|---|
+| tt | 0 | 0.5 | 15.9 | 95.3 | 51 |
+| ss_cold | 0 | 1.5 | 11.1 | 85.9 | 89 |
+| ss_hot | 0 | 7.2 | 14.6 | 91.4 | 95 |
+| ff_cold | 0 | 3.5 | 17.5 | 84.6 | 39 |
+| ff_hot | 0 | 2.4 | 17.5 | 81.6 | 43 |
+| sf_cold | 0 | 1.2 | 9.5 | 85.6 | 77 |
+| sf_hot | 0 | 0.4 | 13.4 | 85.9 | 77 |
+| fs_cold | 0 | 0.5 | 17.9 | 88.2 | 56 |
+| fs_hot | 0 | 9.4 | 17.4 | 70.2 | 109 |
 
-These are the figures of `signoff run` on the extracted tile, with 264 DOUT values judged at each corner. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too.
+These are the figures of `signoff run` on the extracted tile, with 264 DOUT values judged at each corner. idle_excursion_mv was added after that run and was computed from the same run's waveforms. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too.
 
 ## The sizing tool
 
