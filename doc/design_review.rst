@@ -216,7 +216,7 @@ Review of the read path
    * - 27
      - A schematic tile took 1.9 s of one core a ns and 1.1 GB, so a pattern of 32 to 48 cycles, a read testbench and the faults that rerun them pass 60 minutes on two cores.
      - serious
-     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. Both tile testbenches use KLU. The pattern is 18 cycles of 3.5 ns, and its transient runs at a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran in 89 s instead of 233 s. Each pattern run took 70 to 95 s in `signoff run` on eight cores, clean and faulted.
+     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. Both tile testbenches use KLU. The pattern is 18 cycles of 3.5 ns, and its transient runs at a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran in 89 s instead of 233 s. Each pattern run took 70 to 95 s in `signoff run` on eight cores, and 90 to 116 s in a run of .ci/run restricted to two cores, clean and faulted. That whole run took 2,281 s, with 926 s for the rows at nine corners and 1,093 s for the six faults.
      - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). The step comparison at tt and the two-core run of .ci/run in the README.
    * - 28
      - A reference ratio taken as drops below VDD fails a correct reference, because releasing precharge and raising RWL lift both lines above VDD before SE.
