@@ -73,8 +73,8 @@ def expect(writes, reads, words, bits):
 
 
 def generate(words=16, bits=4):
-    """The pattern: every word written with its number and then with its complement, two words a cycle, each value
-    through the other write port, and read back while later words are written. The write ports swap words from
+    """The pattern: every word written with its number and then with its complement, two words a cycle, the two
+    values of a word through different write ports, and read back while later words are written. The write ports swap words from
     one pair to the next, so that each port writes both values into every bit."""
     pairs = words // WRITE_PORTS
     writes = []
