@@ -8,6 +8,8 @@ import pytest
 
 from toksar import design, netlist, pattern, pattern_bench, tile_bench
 
+import wrdata
+
 VDD = 1.2
 ROOT = design.ROOT
 
@@ -138,14 +140,9 @@ def test_a_run_that_stops_before_the_last_cycle_ends_fails(cycles, schedule):
 
 # Waveform files
 
-def write_waves(path, waves, names):
-    rows = np.column_stack([waves["time"]] + [waves[name] for name in names])
-    path.write_text(" ".join(["time", *names]) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
-
-
 def test_waveforms_round_trip(tmp_path, tile_design, cycles, schedule):
     names = pattern_bench.vectors(tile_design)
-    write_waves(tmp_path / "pattern.txt", synthetic(cycles, schedule), names)
+    wrdata.write(tmp_path / "pattern.txt", synthetic(cycles, schedule), names)
     waves = tile_bench.read_waveforms(tmp_path / "pattern.txt", names)
     assert count(waves, cycles, schedule)["errors"] == 0
 
@@ -157,14 +154,14 @@ def test_a_missing_waveform_file_fails(tmp_path, tile_design):
 
 def test_a_waveform_file_without_a_dout_fails(tmp_path, tile_design, cycles, schedule):
     names = pattern_bench.vectors(tile_design)
-    write_waves(tmp_path / "pattern.txt", synthetic(cycles, schedule), names[1:])
+    wrdata.write(tmp_path / "pattern.txt", synthetic(cycles, schedule), names[1:])
     with pytest.raises(tile_bench.ReadError, match="not the deck's vectors"):
         tile_bench.read_waveforms(tmp_path / "pattern.txt", names)
 
 
 def test_a_garbled_waveform_value_fails(tmp_path, tile_design, cycles, schedule):
     names = pattern_bench.vectors(tile_design)
-    write_waves(tmp_path / "pattern.txt", synthetic(cycles, schedule), names)
+    wrdata.write(tmp_path / "pattern.txt", synthetic(cycles, schedule), names)
     text = (tmp_path / "pattern.txt").read_text().splitlines()
     text[40] = text[40].replace("e", "x", 1)
     (tmp_path / "pattern.txt").write_text("\n".join(text) + "\n")
@@ -195,7 +192,7 @@ def edges(source):
 
 @pytest.fixture(scope="module")
 def drivers(tile_design, cycles, schedule):
-    found = pattern_bench.write_drivers(tile_design, cycles, schedule) + pattern_bench.read_drivers(tile_design, cycles, schedule)
+    found = pattern_bench.write_drivers(tile_design, cycles, schedule) + tile_bench.pin_drivers(tile_design, schedule, [cycle.reads for cycle in cycles])
     return {driver["pin"]: driver for driver in found}
 
 

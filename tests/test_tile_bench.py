@@ -11,6 +11,8 @@ import pytest
 
 from toksar import corners, coupling, design as sizes, spice, tile_bench
 
+import wrdata
+
 FIGURES = Path(__file__).resolve().parent / "cases" / "read_tt.txt"
 VDD = corners.by_name("tt").vdd
 REFERENCE_DROP = 0.25
@@ -100,17 +102,8 @@ def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), draw
     return waves
 
 
-def write_wrdata(path, waves):
-    """A wrdata file with one scale and vector names. Seventeen digits keep every sample exact."""
-    columns = ["time", *NAMES]
-    lines = [" " + "".join(f"{name:<16}" for name in columns)]
-    lines += ["".join(f" {value: .16e}" for value in row) for row in np.column_stack([waves[name] for name in columns])]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def measured(folder, waves):
-    path = write_wrdata(folder / tile_bench.WAVEFORMS, waves)
+    path = wrdata.write(folder / tile_bench.WAVEFORMS, waves, NAMES)
     return tile_bench.measure(tile_bench.read_waveforms(path, NAMES), DESIGN, SCHEDULE, VDD)
 
 
@@ -120,22 +113,16 @@ def read_margins(port, read_zero, read_one):
 
 # Values on each side of a limit
 
-@pytest.mark.parametrize("placed", [1.49, 1.51])
-def test_access_time_next_to_its_limit(tmp_path, placed):
-    limit = spec_limit("access_time", "max")
-    figures = measured(tmp_path, synthetic(access={(2, 3): placed}))
-    print(f"placed {placed} ns, measured {figures['access_time']:.6f} ns, limit {limit} ns")
-    assert figures["access_time"] == pytest.approx(placed, abs=1e-6)
-    assert (figures["access_time"] <= limit) == (placed < limit)
-
-
-@pytest.mark.parametrize("placed", [74.9, 75.1])
-def test_sense_swing_next_to_its_limit(tmp_path, placed):
-    limit = spec_limit("sense_swing", "min")
-    figures = measured(tmp_path, synthetic(margins={(1, 2): placed}))
-    print(f"placed {placed} mV, measured {figures['sense_swing']:.6f} mV, limit {limit} mV")
-    assert figures["sense_swing"] == pytest.approx(placed, abs=1e-6)
-    assert (figures["sense_swing"] >= limit) == (placed > limit)
+@pytest.mark.parametrize("row, bound, placed", [("access_time", "max", 1.49), ("access_time", "max", 1.51),
+                                                ("sense_swing", "min", 74.9), ("sense_swing", "min", 75.1)])
+def test_figure_next_to_its_limit(tmp_path, row, bound, placed):
+    limit = spec_limit(row, bound)
+    placing = {"access_time": {"access": {(2, 3): placed}}, "sense_swing": {"margins": {(1, 2): placed}}}[row]
+    figures = measured(tmp_path, synthetic(**placing))
+    print(f"placed {placed}, measured {figures[row]:.6f}, limit {limit}")
+    assert figures[row] == pytest.approx(placed, abs=1e-6)
+    assert (figures[row] <= limit if bound == "max" else figures[row] >= limit) == \
+        (placed < limit if bound == "max" else placed > limit)
 
 
 @pytest.mark.parametrize("placed", [0.449, 0.451, 0.549, 0.551])
@@ -241,7 +228,7 @@ def test_energy_of_a_constant_current(tmp_path):
 # Refused input
 
 def good_lines(folder):
-    return write_wrdata(folder / "good.txt", synthetic()).read_text().splitlines()
+    return wrdata.write(folder / "good.txt", synthetic(), NAMES).read_text().splitlines()
 
 
 def replace_field(line, index, text):

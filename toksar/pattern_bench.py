@@ -62,25 +62,6 @@ def write_drivers(design, cycles, schedule):
     return drivers
 
 
-def read_drivers(design, cycles, schedule):
-    """[{pin, role, input}] of the inverters that drive PCHB, RWL and SE; an idle port stays precharged"""
-    tile = design["tile"]
-    drivers = []
-    for port in range(pattern.READ_PORTS):
-        reading = [index for index, cycle in enumerate(cycles) if cycle.reads[port] is not None]
-        starts = [schedule.precharge_end(index) for index in reading]
-        stops = [schedule.end(index) - schedule.slew_ps for index in reading]
-        drivers.append({"pin": f"PCHB{port}", "role": "pchb", "input": pulse_train(schedule, starts, stops)})
-        for word in range(tile["words"]):
-            starts = [schedule.wordline(index) for index in reading if cycles[index].reads[port] == word]
-            stops = [start + schedule.se_delay_ps + schedule.wordline_hold_ps for start in starts]
-            drivers.append({"pin": f"RWL{port}_{word}", "role": "rwl", "input": pulse_train(schedule, starts, stops)})
-        starts = [schedule.wordline(index) + schedule.se_delay_ps for index in reading]
-        stops = [schedule.end(index) - schedule.release_ps for index in reading]
-        drivers.append({"pin": f"SE{port}", "role": "se", "input": pulse_train(schedule, starts, stops)})
-    return drivers
-
-
 def vectors(design):
     """Names of the waveforms that the deck writes, in order"""
     names = [f"v(dout{port}_{bit})" for port in range(pattern.READ_PORTS) for bit in range(design["tile"]["bits"])]
@@ -99,8 +80,9 @@ def render(design, cycles=None):
         precharge_ps=schedule.precharge_ps, slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps,
         hold_ps=schedule.wordline_hold_ps, release_ps=schedule.release_ps, first_ps=schedule.first_cycle_ps,
         data_ps=DATA_DELAY_PS, band=round(LEVEL_BAND * 100), drivers=drivers,
-        pins=write_drivers(design, cycles, schedule) + read_drivers(design, cycles, schedule), outputs=outputs,
-        ports=[{"VDD": "vtile", "VSS": "0"}.get(pin, pin) for pin in netlist.tile_ports(design)],
+        pins=write_drivers(design, cycles, schedule) + tile_bench.pin_drivers(design, schedule, [cycle.reads for cycle in cycles]),
+        outputs=outputs,
+        ports=tile_bench.instance_ports(design),
         step_ps=schedule.step_ps, stop_ps=schedule.stop_ps + schedule.release_ps, vectors=vectors(design))
 
 

@@ -73,14 +73,19 @@ class Bench:
         return {}
 
 
-def library():
+def kit_file(folder, name, what):
+    """A file of the sky130A kit's libs.tech under PDK_ROOT"""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise SimulationError("PDK_ROOT is not set, so the kit's models cannot be loaded")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+        raise SimulationError(f"PDK_ROOT is not set, so the kit's {what} cannot be loaded")
+    path = Path(root) / "sky130A" / "libs.tech" / folder / name
     if not path.is_file():
-        raise SimulationError(f"PDK_ROOT holds no sky130A model library ({path.name} is missing)")
+        raise SimulationError(f"PDK_ROOT holds no sky130A {what} ({name} is missing)")
     return path
+
+
+def library():
+    return kit_file("combined", "sky130.lib.spice", "model library")
 
 
 def sections():

@@ -130,30 +130,33 @@ def write_sources(design, schedule):
     return lines
 
 
-def pin_drivers(design, schedule):
-    """[{pin, role, input}] of the inverters that drive PCHB, RWL and SE, each from an inverted input"""
+def pin_drivers(design, schedule, reads=None):
+    """[{pin, role, input}] of the inverters that drive PCHB, RWL and SE, each from an inverted input.
+    reads gives the word that each port reads in each cycle, or None where the port idles and stays precharged;
+    by default every port reads in every cycle as word_read says."""
     tile = design["tile"]
-    cycles = range(schedule.cycles)
+    if reads is None:
+        reads = [[word_read(port, cycle) for port in range(4)] for cycle in range(schedule.cycles)]
+    reading = {port: [cycle for cycle, words in enumerate(reads) if words[port] is not None] for port in range(4)}
     drivers = []
 
-    # precharge while the input is high, from power-up to the end of each precharge phase
+    # release precharge for each evaluate phase, with the input high from power-up to the end of each precharge
     for port in range(4):
-        rises = [schedule.precharge_end(cycle) for cycle in cycles]
-        falls = [schedule.end(cycle) - schedule.slew_ps for cycle in cycles]
-        points = [(0, "{vdd}")]
-        for rise, fall in zip(rises, falls):
-            points += [(rise, "{vdd}"), (rise + schedule.slew_ps, "0"), (fall, "0"), (fall + schedule.slew_ps, "{vdd}")]
-        drivers.append({"pin": f"PCHB{port}", "role": "pchb", "input": pwl(points)})
+        starts = [schedule.precharge_end(cycle) for cycle in reading[port]]
+        stops = [schedule.end(cycle) - schedule.slew_ps for cycle in reading[port]]
+        drivers.append({"pin": f"PCHB{port}", "role": "pchb", "input": pulse_train(schedule, starts, stops)})
 
-    # raise each read wordline in the cycles that read its word, and SE in every cycle
+    # raise each read wordline in the cycles that read its word
     for port in range(4):
         for word in range(tile["words"]):
-            starts = [schedule.wordline(cycle) for cycle in cycles if word_read(port, cycle) == word]
+            starts = [schedule.wordline(cycle) for cycle in reading[port] if reads[cycle][port] == word]
             stops = [start + schedule.se_delay_ps + schedule.wordline_hold_ps for start in starts]
             drivers.append({"pin": f"RWL{port}_{word}", "role": "rwl", "input": pulse_train(schedule, starts, stops)})
+
+    # raise SE in every cycle that the port reads
     for port in range(4):
-        starts = [schedule.wordline(cycle) + schedule.se_delay_ps for cycle in cycles]
-        stops = [schedule.end(cycle) - schedule.release_ps for cycle in cycles]
+        starts = [schedule.wordline(cycle) + schedule.se_delay_ps for cycle in reading[port]]
+        stops = [schedule.end(cycle) - schedule.release_ps for cycle in reading[port]]
         drivers.append({"pin": f"SE{port}", "role": "se", "input": pulse_train(schedule, starts, stops)})
     return drivers
 
@@ -170,6 +173,11 @@ def vectors(design):
     return names + ["i(vtile)"]
 
 
+def instance_ports(design):
+    """Nets of the tile's instance in a testbench, with its supply on vtile"""
+    return [{"VDD": "vtile", "VSS": "0"}.get(pin, pin) for pin in netlist.tile_ports(design)]
+
+
 def render(design, schedule=None):
     """The text of benches/read.sp"""
     schedule = schedule or Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000))
@@ -181,7 +189,7 @@ def render(design, schedule=None):
         slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps, hold_ps=schedule.wordline_hold_ps,
         release_ps=schedule.release_ps, drivers=drivers,
         write_sources=write_sources(design, schedule), pins=pin_drivers(design, schedule), outputs=outputs,
-        ports=[{"VDD": "vtile", "VSS": "0"}.get(pin, pin) for pin in netlist.tile_ports(design)], step_ps=schedule.step_ps, stop_ps=schedule.stop_ps, vectors=vectors(design))
+        ports=instance_ports(design), step_ps=schedule.step_ps, stop_ps=schedule.stop_ps, vectors=vectors(design))
 
 
 def scaled(text, factor):

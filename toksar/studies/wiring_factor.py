@@ -3,7 +3,6 @@
 import argparse
 import csv
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from toksar import coupling, design as sizes
+from toksar import coupling, design as sizes, spice
 
 GDS = sizes.ROOT / "build" / "gds" / "rf_tile_16x4.gds"
 FOLDER = sizes.ROOT / "build" / "studies" / "wiring_factor"
@@ -130,13 +129,10 @@ def script(gds, cell, style):
 
 
 def magic_rc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise WiringFactorError("PDK_ROOT is not set, so Magic cannot load the sky130A tech file")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise WiringFactorError("PDK_ROOT holds no sky130A.magicrc")
-    return path
+    try:
+        return spice.kit_file("magic", "sky130A.magicrc", "Magic start-up file")
+    except spice.SimulationError as error:
+        raise WiringFactorError(str(error)) from None
 
 
 def check_style(log, ext, style):
