@@ -212,12 +212,12 @@ Review of the read path
      - Joining the four SE pins inside the tile for shared_sense_enable shorts the testbench's four SE sources, and the run stops with "Timestep too small", which sign-off counts as no catch.
      - serious
      - The tile has four SE pins, each a met3 track to its port's four amplifiers. The fault (tests/faults/shared_sense_enable.patch) wires every amplifier's SE to SE0 in the schematic, ties the SE rows of ports 1 to 3 to port 0's row with met4 at the tile's right edge, and moves the SE1 to SE3 pins onto metal of their own, so the testbench's four SE drivers stay on separate nets. The faulted tile is clean in DRC and matches its own schematic.
-     - The shared_sense_enable fault entry of `signoff run`. It printed 39 to 109 errors at nine corners (51 at tt, 109 at fs_hot) and no run was void. tests/test_pattern_bench.py counts the recorded tt run again and checks the five errors of cycle 16, where port 0 idles, against a hand count.
+     - The shared_sense_enable fault entry of `signoff run`. It printed 39 to 109 errors at nine corners (51 at tt, 109 at fs_hot) and no run was void. tests/test_pattern_bench.py counts the recorded tt run again and checks the five errors of cycle 16, where port 0 idles, against a hand count. doc/studies/pattern_timing.md times SE0 under the fault, 3.8 to 4.0 times slower than clean against a hand ratio of 4.04 from its load, which makes port 0 fail too.
    * - 27
      - A schematic tile took 1.9 s of one core a ns and 1.1 GB, so a pattern of 32 to 48 cycles, a read testbench and the faults that rerun them pass 60 minutes on two cores.
      - serious
-     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. Both tile testbenches use KLU. The pattern is 18 cycles of 3.5 ns, and its transient runs at a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran in 89 s instead of 233 s. Each pattern run took 70 to 95 s in `signoff run` on eight cores, and 90 to 116 s in a run of .ci/run restricted to two cores, clean and faulted. That whole run took 2,281 s, with 926 s for the rows at nine corners and 1,093 s for the six faults.
-     - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). The step comparison at tt and the two-core run of .ci/run in the README.
+     - The extracted tile was timed before any tile testbench was written. With KLU it took 10.1 s to set up and 21.4 s for 5 ns of transient (4.3 s a ns) in 981 MB, against 11.1 s and 26.3 s with ngspice's default Sparse solver. Both tile testbenches use KLU. The pattern is 18 cycles of 3.5 ns, and its transient runs at a 50 ps step, which moved no SE crossing, and no DOUT crossing after its port's first read, by more than 11.9 ps against a 10 ps step at nine corners and ran 2.7 times as fast. Each pattern run took 70 to 95 s in `signoff run` on eight cores, and 90 to 116 s in a run of .ci/run restricted to two cores, clean and faulted. That whole run took 2,281 s, with 926 s for the rows at nine corners and 1,093 s for the six faults.
+     - The tile timing run in doc/studies/tile.md (python -m toksar.studies.tile_timing). The step comparison at nine corners in doc/studies/pattern_timing.md (python -m toksar.studies.pattern_timing). The two-core run of .ci/run in the README.
    * - 28
      - A reference ratio taken as drops below VDD fails a correct reference, because releasing precharge and raising RWL lift both lines above VDD before SE.
      - serious

@@ -14,21 +14,6 @@ VDD = 1.2
 ROOT = design.ROOT
 
 
-@pytest.fixture(scope="module")
-def tile_design():
-    return design.load()
-
-
-@pytest.fixture(scope="module")
-def cycles():
-    return pattern.load()
-
-
-@pytest.fixture(scope="module")
-def schedule(tile_design, cycles):
-    return pattern_bench.schedule_of(tile_design, len(cycles))
-
-
 def synthetic(cycles, schedule, late=None, garbage=0.6):
     """Waveforms of a tile that reads every expected value 1 ns into the evaluate phase; late maps (cycle, port)
     to ps after the cycle's end at which that read arrives instead. Before its first read a DOUT sits at garbage."""

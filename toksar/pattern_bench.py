@@ -15,8 +15,8 @@ DATA_DELAY_PS = 200
 LEVEL_BAND = 0.1
 SHOWN = 8
 
-# A 50 ps step moved no DOUT or SE crossing of the pattern by more than 1.1 ps against a 10 ps step on the extracted
-# tile at tt, and ran 2.6 times as fast
+# A 50 ps step moved no SE crossing, and no DOUT crossing after its port's first read, by more than 11.9 ps against
+# a 10 ps step on the extracted tile at nine corners, and ran 2.7 times as fast (doc/studies/pattern_timing.md)
 STEP_PS = 50
 
 # Drivers of the read testbench, with the write wordlines driven as the read wordlines and the write bitlines as in
@@ -24,10 +24,10 @@ STEP_PS = 50
 DRIVERS = tile_bench.DRIVERS | {"wwl": tile_bench.DRIVERS["rwl"], "wbl": benches.Driver()}
 
 
-def schedule_of(design, cycles):
+def schedule_of(design, cycles, step_ps=STEP_PS):
     """The read testbench's cycle, started soon after power-up, for a pattern of this many cycles"""
     return Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000), first_cycle_ps=FIRST_CYCLE_PS,
-                    cycles=cycles, step_ps=STEP_PS)
+                    cycles=cycles, step_ps=step_ps)
 
 
 def write_drivers(design, cycles, schedule):
@@ -68,11 +68,11 @@ def vectors(design):
     return names + [f"v(se{port})" for port in range(pattern.READ_PORTS)]
 
 
-def render(design, cycles=None):
+def render(design, cycles=None, step_ps=STEP_PS):
     """The text of benches/pattern.sp"""
     tile = design["tile"]
     cycles = cycles or pattern.load(words=tile["words"], bits=tile["bits"])
-    schedule = schedule_of(design, len(cycles))
+    schedule = schedule_of(design, len(cycles), step_ps)
     drivers = [DRIVERS[role].context() | {"role": role} for role in DRIVERS]
     outputs = [f"DOUT{port}_{bit}" for port in range(pattern.READ_PORTS) for bit in range(tile["bits"])]
     return netlist.template("pattern_bench.sp.j2").render(

@@ -76,7 +76,7 @@ The pattern testbench plays benches/pattern.vec on the extracted tile. The vecto
 
 DATA and DOUT are hex digits whose bit b is the level of WBL_b and DOUT_b, so the tile does not invert from write bitline to read data. The cycle is that of the read testbench. A port that writes moves its write bitlines 200 ps into the precharge phase and pulses its write wordline through the evaluate phase. A port that reads releases its precharge and raises RWL and then SE as in the read testbench. An idle port stays precharged with SE low, so its amplifiers hold DOUT. Every pin is driven by an inverter of kit devices, and the read bitlines and reference lines carry the corner's wiring factor.
 
-`python -m toksar.pattern_bench` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The testbench also prints idle_excursion_mv, the farthest that a held DOUT strays from its rail at any time in a cycle in which its port idles, which no row limits. The transient uses a 50 ps step, which moved no DOUT or SE crossing by more than 1.1 ps against a 10 ps step at tt and ran 2.6 times as fast.
+`python -m toksar.pattern_bench` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The testbench also prints idle_excursion_mv, the farthest that a held DOUT strays from its rail at any time in a cycle in which its port idles, which no row limits. The transient uses a 50 ps step, which moved no SE crossing, and no DOUT crossing after its port's first read, by more than 11.9 ps against a 10 ps step at nine corners, changed no error count and ran 2.7 times as fast. Every read of the pattern crosses half the supply at least 390 ps before its cycle ends (ss_hot). doc/studies/pattern_timing.md gives the edges at each corner.
 
 | Corner | errors | farthest judged DOUT from its rail (mV) | idle_excursion_mv | run time (s) | errors under shared_sense_enable |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ DATA and DOUT are hex digits whose bit b is the level of WBL_b and DOUT_b, so th
 | fs_cold | 0 | 0.5 | 17.9 | 88.2 | 56 |
 | fs_hot | 0 | 9.4 | 17.4 | 70.2 | 109 |
 
-These are the figures of `signoff run` on the extracted tile, with 264 DOUT values judged at each corner. idle_excursion_mv was added after that run and was computed from the same run's waveforms. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too.
+These are the figures of `signoff run` on the extracted tile, with 264 DOUT values judged at each corner. idle_excursion_mv was added after that run and was computed from the same run's waveforms. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too. Port 0 fails as well, because SE0 then drives sixteen amplifiers and rises about four times slower, so its DOUTs come late or, at ss_cold and ss_hot, not at all (doc/studies/pattern_timing.md).
 
 ## The sizing tool
 
@@ -114,6 +114,7 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.tile_bench --corner C --netlist N` | runs the read testbench on a tile netlist at one corner and prints its figures, as sign-off does through the bench's command |
 | `python -m toksar.pattern` | writes the write-and-read pattern to benches/pattern.vec |
 | `python -m toksar.pattern_bench --corner C --netlist N` | runs the pattern testbench on a tile netlist at one corner and prints its error count, as sign-off does |
+| `python -m toksar.studies.pattern_timing --corner C --netlist N --steps 10 50` | runs the pattern at each step and prints each port's SE rise, DOUT delays after SE, slack to the cycle end and error count, and how far the second step moves any crossing; `--waveforms F ...` measures written runs instead |
 | `python -m toksar.studies.wiring_factor` | extracts the tile with the kit's nominal, hrhc and lrlc Magic styles and writes the wiring factors to design/wiring_factor.csv |
 
 The studies and their results are in doc/studies.
