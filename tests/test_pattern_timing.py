@@ -153,7 +153,7 @@ def test_a_port_that_never_reads_fails(cycles, schedule):
 def test_crossings_are_interpolated():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 1.2, 1.2, 0.0])
-    assert pattern_timing.crossings(time, values, 0.3) == [(0.25, True), (2.75, False)]
+    assert tile_bench.crossings(time, values, 0.3) == [(0.25, True), (2.75, False)]
 
 
 @pytest.mark.parametrize("first, second", [(1e-12, 3e-12), (3e-12, 1e-12)])

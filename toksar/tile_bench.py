@@ -238,17 +238,20 @@ def read_waveforms(path, names):
     return {name: rows[:, index] for index, name in enumerate(expected)}
 
 
+def crossings(time, values, level, after=-np.inf, before=np.inf):
+    """[(time, rising)] of every crossing of level between time points in (after, before], interpolated"""
+    low, high = values[:-1], values[1:]
+    inside = (time[1:] > after) & (time[1:] <= before)
+    found = []
+    for index in np.nonzero(inside & (((low < level) & (level <= high)) | ((low > level) & (level >= high))))[0]:
+        fraction = (level - low[index]) / (high[index] - low[index])
+        found.append((float(time[index] + fraction * (time[index + 1] - time[index])), bool(high[index] > low[index])))
+    return found
+
+
 def crossing(time, values, level, rising, after, before):
     """The first time in (after, before) at which values cross level in the given direction, or None"""
-    inside = np.nonzero((time > after) & (time <= before))[0]
-    for index in inside:
-        if index == 0:
-            continue
-        low, high = values[index - 1], values[index]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            fraction = (level - low) / (high - low)
-            return time[index - 1] + fraction * (time[index] - time[index - 1])
-    return None
+    return next((when for when, up in crossings(time, values, level, after, before) if up == rising), None)
 
 
 def value_at(time, values, when):

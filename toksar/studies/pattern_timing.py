@@ -5,10 +5,8 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from toksar import design as sizes, pattern, pattern_bench, spice, tile_bench
-from toksar.tile_bench import ReadError, crossing
+from toksar.tile_bench import ReadError, crossing, crossings
 
 FOLDER = sizes.ROOT / "build" / "studies" / "pattern_timing"
 EDGE_LOW = 0.1
@@ -58,17 +56,6 @@ def port_timing(waves, cycles, schedule, vdd, bits, ports=range(pattern.READ_POR
     return timing
 
 
-def crossings(time, values, level):
-    """[(time, rising)] of every crossing of level, interpolated between time points"""
-    above = values >= level
-    found = []
-    for index in np.nonzero(above[1:] != above[:-1])[0]:
-        low, high = values[index], values[index + 1]
-        fraction = (level - low) / (high - low)
-        found.append((float(time[index] + fraction * (time[index + 1] - time[index])), bool(high > low)))
-    return found
-
-
 def largest_shift(first, second, vdd, starts=None):
     """The largest move in ps of a crossing of half the supply between two runs of one deck, with its waveform;
     every waveform must cross in the same directions in both runs from its start in starts on, in seconds"""
@@ -79,8 +66,8 @@ def largest_shift(first, second, vdd, starts=None):
         if name not in second:
             raise ReadError(f"{name} is missing from the second run")
         start = (starts or {}).get(name, -math.inf)
-        one = [found for found in crossings(first["time"], first[name], vdd / 2) if found[0] >= start]
-        other = [found for found in crossings(second["time"], second[name], vdd / 2) if found[0] >= start]
+        one = crossings(first["time"], first[name], vdd / 2, start)
+        other = crossings(second["time"], second[name], vdd / 2, start)
         if [rising for _, rising in one] != [rising for _, rising in other]:
             raise ReadError(f"{name} crosses {len(one)} times in one run and {len(other)} times in the other")
         for (when, _), (then, _) in zip(one, other):
