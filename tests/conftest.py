@@ -2,7 +2,8 @@
 
 import pytest
 
-from toksar import design, pattern, pattern_bench
+from toksar import design, pattern
+from toksar.benches import pattern as pattern_bench
 
 
 @pytest.fixture(scope="module")

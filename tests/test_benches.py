@@ -3,10 +3,11 @@
 import numpy as np
 import pytest
 
-from toksar import benches, corners, design as sizes, netlist, snm, spice
+from toksar import corners, design as sizes, netlist, snm, spice
+from toksar.benches import cell as cell_bench
 
 TT = corners.by_name("tt")
-MID = benches.Write.wordline_mid_ps
+MID = cell_bench.Write.wordline_mid_ps
 
 
 def fake_run(values, folder="unused"):
@@ -24,14 +25,14 @@ def crossings(index, write_one, write_zero):
 
 
 def test_later_node_is_taken_in_both_orders():
-    bench = benches.Write()
+    bench = cell_bench.Write()
     assert bench.figures(fake_run(crossings(0, (300, 420), (200, 250))), 0, None)["write_time"] == pytest.approx(420)
     assert bench.figures(fake_run(crossings(0, (420, 300), (200, 250))), 0, None)["write_time"] == pytest.approx(420)
     assert bench.figures(fake_run(crossings(0, (200, 250), (300, 601))), 0, None)["write_time"] == pytest.approx(601)
 
 
 def test_write_that_never_flips_gives_the_window():
-    bench = benches.Write()
+    bench = cell_bench.Write()
     assert bench.figures(fake_run(crossings(0, (300, None), (200, 250))), 0, None)["write_time"] == bench.window_ps
     assert bench.figures(fake_run(crossings(1, (300, 320), (200, 250))), 0, None)["write_time"] == bench.window_ps
 
@@ -41,20 +42,20 @@ def test_garbled_butterfly_is_a_missing_figure(tmp_path):
         np.savetxt(tmp_path / f"{name}_0.txt", np.column_stack([np.linspace(0, 1.2, 50), np.linspace(1.2, 0, 50)]))
     (tmp_path / "read_feedback_0.txt").write_text("0 1.2\n0.1 garbled\n")
     with pytest.raises(spice.MissingFigure, match="garbled"):
-        benches.Butterfly().figures(fake_run({}, tmp_path), 0, None)
+        cell_bench.Butterfly().figures(fake_run({}, tmp_path), 0, None)
     (tmp_path / "read_feedback_0.txt").unlink()
     with pytest.raises(spice.MissingFigure, match="cannot read"):
-        benches.Butterfly().figures(fake_run({}, tmp_path), 0, None)
+        cell_bench.Butterfly().figures(fake_run({}, tmp_path), 0, None)
 
 
 def test_unknown_port_is_refused():
     with pytest.raises(ValueError, match="port XYZ"):
-        benches.connection(".subckt odd RWL0 XYZ VDD VSS\n.ends\n")
+        cell_bench.connection(".subckt odd RWL0 XYZ VDD VSS\n.ends\n")
 
 
 def test_renamed_keeps_the_body():
     text = netlist.render_cell(sizes.load())
-    other = benches.renamed(text, "cand3")
+    other = cell_bench.renamed(text, "cand3")
     assert ".subckt cand3 WBL0" in other and other.rstrip().endswith(".ends cand3")
     assert other.count("sky130_fd_pr__") == text.count("sky130_fd_pr__")
 
@@ -63,9 +64,9 @@ def test_write_time_against_waveform(tmp_path):
     """The bench's measures agree with crossings read off the saved waveform of a second run."""
     print("running the write deck at tt through the driver, then again with its waveform saved")
     design = sizes.load()
-    measured = spice.evaluate_one(benches.Write(), [design], "tt", tmp_path / "measured")[0].figures["write_time"]
+    measured = spice.evaluate_one(cell_bench.Write(), [design], "tt", tmp_path / "measured")[0].figures["write_time"]
 
-    deck = benches.Write().deck([design]).replace(".tran 2p 2000p uic", "")
+    deck = cell_bench.Write().deck([design]).replace(".tran 2p 2000p uic", "")
     deck += "\n.control\ntran 2p 2000p uic\nwrdata wave.txt v(wwl) v(xc0w1.s) v(xc0w1.q) v(xc0w0.s) v(xc0w0.q)\n.endc"
     run = spice.simulate(deck, tmp_path / "wave", TT)
     assert not run.failed, run.problems
@@ -91,8 +92,8 @@ def test_butterfly_batch_matches_the_lone_cell(tmp_path):
     """Two candidates in one deck give the figures of one candidate alone."""
     print("running the butterfly of the cell alone and twice in one deck")
     text = netlist.render_cell(sizes.load())
-    alone = spice.evaluate_one(benches.Butterfly(), [text], "tt", tmp_path / "alone")[0]
-    pair = spice.evaluate_one(benches.Butterfly(), [text, text], "tt", tmp_path / "pair")
+    alone = spice.evaluate_one(cell_bench.Butterfly(), [text], "tt", tmp_path / "alone")[0]
+    pair = spice.evaluate_one(cell_bench.Butterfly(), [text, text], "tt", tmp_path / "pair")
     for result in pair:
         assert result.figures == pytest.approx(alone.figures, abs=1e-6)
 

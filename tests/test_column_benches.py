@@ -4,7 +4,8 @@ import math
 
 import pytest
 
-from toksar import benches, corners, netlist, spice
+from toksar import corners, design as sizes, netlist, spice
+from toksar.benches import cell as cell_bench, decks
 from toksar.studies import leakage
 
 TT = corners.by_name("tt")
@@ -30,7 +31,7 @@ def hand_write_time(resistance):
 def test_write_time_is_the_slower_port_in_both_orders(tmp_path):
     slow, fast = 200e3, 100e3
     cells = [switched_cell((fast, slow)), switched_cell((slow, fast))]
-    results = spice.evaluate_one(benches.ColumnWrite(), cells, TT, tmp_path, workers=1)
+    results = spice.evaluate_one(cell_bench.ColumnWrite(), cells, TT, tmp_path, workers=1)
     for result in results:
         print(result.figures)
         assert result.feasible, result.reason
@@ -46,7 +47,7 @@ def test_write_time_is_the_slower_port_in_both_orders(tmp_path):
 
 
 def test_write_that_never_flips_prints_the_window(tmp_path):
-    bench = benches.ColumnWrite()
+    bench = cell_bench.ColumnWrite()
     results = spice.evaluate_one(bench, [switched_cell((100e3, 100e3), threshold=5)], TT, tmp_path, workers=1)
     print(results[0])
     assert results[0].feasible, results[0].reason
@@ -56,11 +57,11 @@ def test_write_that_never_flips_prints_the_window(tmp_path):
 def test_column_write_needs_its_printed_figures():
     run = spice.Run("unused", "", {"write_time_0": 300.0}, [])
     with pytest.raises(spice.MissingFigure, match="write_energy_0"):
-        benches.ColumnWrite().figures(run, 0, None)
+        cell_bench.ColumnWrite().figures(run, 0, None)
     with pytest.raises(ValueError, match="no write bitline"):
-        benches.ColumnWrite().render([("odd", ["RWL0", "RBL0", "VDD", "VSS"], "", "")], "odd")
+        cell_bench.ColumnWrite().render([("odd", ["RWL0", "RBL0", "VDD", "VSS"], "", "")], "odd")
     with pytest.raises(ValueError, match="port XYZ"):
-        benches.ColumnWrite().render([("odd", ["WBL0", "XYZ", "VDD", "VSS"], "", "")], "odd")
+        cell_bench.ColumnWrite().render([("odd", ["WBL0", "XYZ", "VDD", "VSS"], "", "")], "odd")
 
 
 def resistor_cell(wbl_to_ground, vdd_to_wbl, vdd_to_ground=1e9):
@@ -75,7 +76,7 @@ def test_leakage_takes_the_larger_state_in_both_orders(tmp_path):
     supply = 1.2
     low_larger = resistor_cell(1e9, 4e9)
     high_larger = resistor_cell(4e9, 1e9)
-    results = spice.evaluate_one(benches.Leakage(), [low_larger, high_larger], TT, tmp_path, workers=1)
+    results = spice.evaluate_one(cell_bench.Leakage(), [low_larger, high_larger], TT, tmp_path, workers=1)
     expected = [(supply / 1e9 + supply / 4e9, supply / 1e9 + supply / 1e9), (supply / 1e9 + supply / 1e9, supply / 1e9 + supply / 4e9)]
     for result, (high, low) in zip(results, expected):
         print(result.figures)
@@ -87,12 +88,12 @@ def test_leakage_takes_the_larger_state_in_both_orders(tmp_path):
 def test_leakage_needs_its_printed_figures():
     run = spice.Run("unused", "", {"leakage_per_bit_0": 5.0, "leakage_c0shigh": 5.0}, [])
     with pytest.raises(spice.MissingFigure, match="leakage_c0slow"):
-        benches.Leakage().figures(run, 0, None)
+        cell_bench.Leakage().figures(run, 0, None)
 
 
 def test_committed_decks_are_the_rendered_ones(tmp_path):
-    for path in benches.signoff_decks(tmp_path):
-        committed = benches.sizes.ROOT / "benches" / path.name
+    for path in decks.signoff_decks(tmp_path):
+        committed = sizes.ROOT / "benches" / path.name
         print(f"comparing {committed.name} with a fresh render")
         assert committed.read_text() == path.read_text(), f"{committed.name} is stale; run python -m toksar.benches"
 
@@ -100,7 +101,7 @@ def test_committed_decks_are_the_rendered_ones(tmp_path):
 # Devices biased alone
 
 def test_devices_alone_group_the_read_stacks():
-    cell = benches.netlist.render_cell(benches.sizes.load())
+    cell = netlist.render_cell(sizes.load())
     found = netlist.kit_devices(cell)
     grouped = leakage.groups(found, leakage.levels(True))
     names = {frozenset(found[index][0] for index in members) for members in grouped}

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from toksar import benches, design as sizes, netlist, spice
+from toksar import design as sizes, netlist, spice
+from toksar.benches import amplifier as amplifier_bench, cell as cell_bench, decks
 from toksar.studies import sense_amp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +30,7 @@ def comparator(name, offset, tau_ps=None):
 
 
 def run(texts, folder, samples=1):
-    results = spice.evaluate_one(benches.Offset(samples), texts, "tt", folder, workers=1)
+    results = spice.evaluate_one(amplifier_bench.Offset(samples), texts, "tt", folder, workers=1)
     for result in results:
         assert result.feasible, result.reason
     return [result.figures for result in results]
@@ -39,7 +40,7 @@ def test_bisection_finds_known_offsets_and_keeps_the_bracket(tmp_path):
     print("bisecting ideal comparators at +37, -12.3, +200, -200, +149 and -151 mV")
     offsets = (0.037, -0.0123, 0.2, -0.2, 0.149, -0.151)
     found = run([comparator(f"c{index}", offset) for index, offset in enumerate(offsets)], tmp_path)
-    resolution = 2 * benches.Offset.bracket_mv / 2 ** benches.Offset.steps
+    resolution = 2 * amplifier_bench.Offset.bracket_mv / 2 ** amplifier_bench.Offset.steps
     assert found[0]["offset_mean"] == pytest.approx(37, abs=resolution)
     assert found[1]["offset_mean"] == pytest.approx(-12.3, abs=resolution)
     assert found[2]["offset_mean"] == 150
@@ -60,7 +61,7 @@ def test_resolve_time_matches_its_time_constant(tmp_path):
 def test_a_comparator_that_never_holds_prints_the_window(tmp_path):
     print("timing a comparator that drops DOUT with SE")
     found = run([comparator("plain", 0.0)], tmp_path)[0]
-    assert found["resolve_time"] == benches.Offset.se_high_ps
+    assert found["resolve_time"] == amplifier_bench.Offset.se_high_ps
 
 
 def unbalanced(design, side, width):
@@ -75,8 +76,8 @@ def test_offset_sign_follows_the_weaker_input_device(tmp_path):
     print("unbalanced pairs, nominal models at tt")
     design = sizes.load()
     width = design["amplifier"]["device"]["input"]["w"]
-    rbl_weak, ref_weak = run([benches.renamed(unbalanced(design, "IR", width * 0.7), "rbl_weak"),
-                              benches.renamed(unbalanced(design, "IF", width * 0.7), "ref_weak")], tmp_path)
+    rbl_weak, ref_weak = run([cell_bench.renamed(unbalanced(design, "IR", width * 0.7), "rbl_weak"),
+                              cell_bench.renamed(unbalanced(design, "IF", width * 0.7), "ref_weak")], tmp_path)
     print(f"RBL device weaker: {rbl_weak['offset_mean']:.2f} mV, REF device weaker: {ref_weak['offset_mean']:.2f} mV")
     assert rbl_weak["offset_mean"] > 5
     assert ref_weak["offset_mean"] < -5
@@ -91,7 +92,7 @@ class Printed:
 @pytest.mark.parametrize("times", [(300.0, 420.0), (420.0, 300.0)])
 def test_slowest_sample_gives_the_resolve_time(times):
     values = {"offset_0_0": 1.0, "offset_0_1": -3.0, "resolve_time_0_0": times[0], "resolve_time_0_1": times[1]}
-    figures = benches.Offset(2).figures(Printed(values), 0, None)
+    figures = amplifier_bench.Offset(2).figures(Printed(values), 0, None)
     assert figures["resolve_time"] == 420.0
     assert figures["offset_mean"] == -1.0
     assert figures["offset_sigma"] == pytest.approx(math.sqrt(8))
@@ -99,17 +100,17 @@ def test_slowest_sample_gives_the_resolve_time(times):
 
 def test_missing_offset_is_an_error():
     with pytest.raises(spice.MissingFigure):
-        benches.Offset(2).figures(Printed({"offset_0_0": 1.0, "resolve_time_0_0": 1.0, "resolve_time_0_1": 1.0}), 0, None)
+        amplifier_bench.Offset(2).figures(Printed({"offset_0_0": 1.0, "resolve_time_0_0": 1.0, "resolve_time_0_1": 1.0}), 0, None)
 
 
 def test_wrong_ports_are_refused():
     with pytest.raises(ValueError, match="ports"):
-        benches.Offset().render([("amp", ["RBL", "REF", "SE", "DOUT", "VDD"], "", "")], "amp")
+        amplifier_bench.Offset().render([("amp", ["RBL", "REF", "SE", "DOUT", "VDD"], "", "")], "amp")
 
 
 def test_committed_offset_bench_is_fresh(tmp_path):
     print("rendering the sign-off decks")
-    benches.signoff_decks(tmp_path)
+    decks.signoff_decks(tmp_path)
     assert (tmp_path / "offset.sp").read_text() == (ROOT / "benches" / "offset.sp").read_text()
 
 
@@ -181,7 +182,7 @@ def test_dout_holds_while_se_is_low(tmp_path, first):
     assert held == pytest.approx(decided, abs=0.01)
 
 
-class HeldState(benches.Offset):
+class HeldState(amplifier_bench.Offset):
     """The offset bench with each amplifier's output latch started in a given state"""
 
     def __init__(self, states):

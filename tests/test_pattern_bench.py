@@ -6,7 +6,8 @@ import re
 import numpy as np
 import pytest
 
-from toksar import design, netlist, pattern, pattern_bench, tile_bench
+from toksar import design, netlist, pattern
+from toksar.benches import pattern as pattern_bench, read as read_bench
 
 import wrdata
 
@@ -112,14 +113,14 @@ def test_worst_level_is_the_farthest_in_either_order(cycles, schedule, first, se
 
 def test_a_pattern_that_judges_nothing_fails(cycles, schedule):
     idle = [pattern.Cycle(cycle.writes, (None,) * 4, (None,) * 4) for cycle in cycles]
-    with pytest.raises(tile_bench.ReadError, match="judges no DOUT"):
+    with pytest.raises(read_bench.ReadError, match="judges no DOUT"):
         count(synthetic(cycles, schedule), idle, schedule)
 
 
 def test_a_run_that_stops_before_the_last_cycle_ends_fails(cycles, schedule):
     waves = synthetic(cycles, schedule)
     short = waves["time"] < schedule.end(len(cycles) - 2) * 1e-12
-    with pytest.raises(tile_bench.ReadError, match="outside the run"):
+    with pytest.raises(read_bench.ReadError, match="outside the run"):
         count({name: values[short] for name, values in waves.items()}, cycles, schedule)
 
 
@@ -128,20 +129,20 @@ def test_a_run_that_stops_before_the_last_cycle_ends_fails(cycles, schedule):
 def test_waveforms_round_trip(tmp_path, tile_design, cycles, schedule):
     names = pattern_bench.vectors(tile_design)
     wrdata.write(tmp_path / "pattern.txt", synthetic(cycles, schedule), names)
-    waves = tile_bench.read_waveforms(tmp_path / "pattern.txt", names)
+    waves = read_bench.read_waveforms(tmp_path / "pattern.txt", names)
     assert count(waves, cycles, schedule)["errors"] == 0
 
 
 def test_a_missing_waveform_file_fails(tmp_path, tile_design):
-    with pytest.raises(tile_bench.ReadError, match="not written"):
-        tile_bench.read_waveforms(tmp_path / "pattern.txt", pattern_bench.vectors(tile_design))
+    with pytest.raises(read_bench.ReadError, match="not written"):
+        read_bench.read_waveforms(tmp_path / "pattern.txt", pattern_bench.vectors(tile_design))
 
 
 def test_a_waveform_file_without_a_dout_fails(tmp_path, tile_design, cycles, schedule):
     names = pattern_bench.vectors(tile_design)
     wrdata.write(tmp_path / "pattern.txt", synthetic(cycles, schedule), names[1:])
-    with pytest.raises(tile_bench.ReadError, match="not the deck's vectors"):
-        tile_bench.read_waveforms(tmp_path / "pattern.txt", names)
+    with pytest.raises(read_bench.ReadError, match="not the deck's vectors"):
+        read_bench.read_waveforms(tmp_path / "pattern.txt", names)
 
 
 def test_a_garbled_waveform_value_fails(tmp_path, tile_design, cycles, schedule):
@@ -150,8 +151,8 @@ def test_a_garbled_waveform_value_fails(tmp_path, tile_design, cycles, schedule)
     text = (tmp_path / "pattern.txt").read_text().splitlines()
     text[40] = text[40].replace("e", "x", 1)
     (tmp_path / "pattern.txt").write_text("\n".join(text) + "\n")
-    with pytest.raises(tile_bench.ReadError):
-        tile_bench.read_waveforms(tmp_path / "pattern.txt", names)
+    with pytest.raises(read_bench.ReadError):
+        read_bench.read_waveforms(tmp_path / "pattern.txt", names)
 
 
 def test_outside_signoff_a_missing_setting_fails(capsys, monkeypatch):
@@ -177,7 +178,7 @@ def edges(source):
 
 @pytest.fixture(scope="module")
 def drivers(tile_design, cycles, schedule):
-    found = pattern_bench.write_drivers(tile_design, cycles, schedule) + tile_bench.pin_drivers(tile_design, schedule, [cycle.reads for cycle in cycles])
+    found = pattern_bench.write_drivers(tile_design, cycles, schedule) + read_bench.pin_drivers(tile_design, schedule, [cycle.reads for cycle in cycles])
     return {driver["pin"]: driver for driver in found}
 
 
@@ -242,12 +243,12 @@ CASES = ROOT / "tests" / "cases"
 
 
 def recorded(name, tile_design):
-    return tile_bench.read_waveforms(CASES / name, pattern_bench.vectors(tile_design))
+    return read_bench.read_waveforms(CASES / name, pattern_bench.vectors(tile_design))
 
 
 def word_at(waves, schedule, port, index):
     """DOUT of a port at the end of a cycle, read at half the supply as a number"""
-    levels = [tile_bench.value_at(waves["time"], waves[f"v(dout{port}_{bit})"], schedule.end(index) * 1e-12) for bit in range(4)]
+    levels = [read_bench.value_at(waves["time"], waves[f"v(dout{port}_{bit})"], schedule.end(index) * 1e-12) for bit in range(4)]
     return sum(1 << bit for bit, level in enumerate(levels) if level > VDD / 2)
 
 

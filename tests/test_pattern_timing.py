@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from toksar import design, pattern, pattern_bench, tile_bench
+from toksar import design, pattern
+from toksar.benches import pattern as pattern_bench, read as read_bench
 from toksar.studies import pattern_timing
 
 import wrdata
@@ -138,13 +139,13 @@ def test_an_se_that_stops_short_of_ninety_percent_is_not_reached(cycles, schedul
 def test_a_read_without_se_fails(cycles, schedule):
     waves = synthetic(cycles, schedule)
     waves["v(se3)"] = np.zeros(len(waves["time"]))
-    with pytest.raises(tile_bench.ReadError, match="rising edge"):
+    with pytest.raises(read_bench.ReadError, match="rising edge"):
         timing(waves, cycles, schedule)
 
 
 def test_a_port_that_never_reads_fails(cycles, schedule):
     idle = [pattern.Cycle(cycle.writes, (*cycle.reads[:2], None, *cycle.reads[3:]), cycle.expected) for cycle in cycles]
-    with pytest.raises(tile_bench.ReadError, match="port 2"):
+    with pytest.raises(read_bench.ReadError, match="port 2"):
         timing(synthetic(cycles, schedule), idle, schedule)
 
 
@@ -153,7 +154,7 @@ def test_a_port_that_never_reads_fails(cycles, schedule):
 def test_crossings_are_interpolated():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     values = np.array([0.0, 1.2, 1.2, 0.0])
-    assert tile_bench.crossings(time, values, 0.3) == [(0.25, True), (2.75, False)]
+    assert read_bench.crossings(time, values, 0.3) == [(0.25, True), (2.75, False)]
 
 
 @pytest.mark.parametrize("first, second", [(1e-12, 3e-12), (3e-12, 1e-12)])
@@ -171,7 +172,7 @@ def test_a_different_crossing_count_fails():
     time = np.linspace(0, 1e-9, 101)
     base = {"time": time, "v(a)": ramp(time, 300, 20, True)}
     held = {"time": time, "v(a)": np.zeros(len(time))}
-    with pytest.raises(tile_bench.ReadError, match="crosses 1 times in one run and 0"):
+    with pytest.raises(read_bench.ReadError, match="crosses 1 times in one run and 0"):
         pattern_timing.largest_shift(base, held, VDD)
 
 
@@ -181,7 +182,7 @@ def test_crossings_before_a_start_are_not_compared():
     drifted = {"time": time, "v(a)": ramp(time, 700, 20, True) - ramp(time, 100, 20, True) + VDD}
     held = {"time": time, "v(a)": ramp(time, 702, 20, True)}
     assert pattern_timing.largest_shift(drifted, held, VDD, {"v(a)": 500e-12}) == (pytest.approx(2.0, abs=0.01), "v(a)")
-    with pytest.raises(tile_bench.ReadError, match="crosses 2 times in one run and 1"):
+    with pytest.raises(read_bench.ReadError, match="crosses 2 times in one run and 1"):
         pattern_timing.largest_shift(drifted, held, VDD)
 
 
@@ -195,7 +196,7 @@ def test_douts_are_compared_from_the_end_of_their_ports_first_read(cycles, sched
 
 def test_a_waveform_missing_from_the_second_run_fails():
     time = np.linspace(0, 1e-9, 101)
-    with pytest.raises(tile_bench.ReadError, match="missing"):
+    with pytest.raises(read_bench.ReadError, match="missing"):
         pattern_timing.largest_shift({"time": time, "v(a)": time}, {"time": time}, VDD)
 
 
@@ -235,7 +236,7 @@ def test_an_unknown_corner_fails(tmp_path, capsys, tile_design, cycles, schedule
 # before the wordline of cycle 6 to the cycle's end, where port 0 goes from 7 to a.
 def test_port_zero_at_tt_matches_the_read_testbench(tile_design, cycles, schedule):
     names = [f"v(dout0_{bit})" for bit in range(4)] + ["v(se0)"]
-    waves = tile_bench.read_waveforms(CASES / "pattern_port0_cycle6_tt.txt", names)
+    waves = read_bench.read_waveforms(CASES / "pattern_port0_cycle6_tt.txt", names)
     only = [pattern.Cycle(cycle.writes, (None,) * 4, (None,) * 4) for cycle in cycles[:7]]
     only[5] = pattern.Cycle(cycles[5].writes, (None,) * 4, (cycles[5].expected[0], None, None, None))
     only[6] = pattern.Cycle(cycles[6].writes, (cycles[6].reads[0], None, None, None), (cycles[6].expected[0], None, None, None))
@@ -258,7 +259,7 @@ def test_shared_sense_enable_slows_se_zero_by_its_load(schedule):
     names = [f"v(dout0_{bit})" for bit in range(4)] + ["v(se0)"]
     rises = []
     for name in ("pattern_port0_cycle6_tt.txt", "pattern_shared_sense_enable_port0_cycle6_tt.txt"):
-        waves = tile_bench.read_waveforms(CASES / name, names)
+        waves = read_bench.read_waveforms(CASES / name, names)
         only = [pattern.Cycle(None, (None,) * 4, (None,) * 4)] * 6 + [pattern.Cycle(None, (10, None, None, None), (0xA, None, None, None))]
         rises.append(pattern_timing.port_timing(waves, only, schedule, VDD, 4, ports=(0,))[0]["se_rise_ps"])
 

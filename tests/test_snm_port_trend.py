@@ -5,7 +5,8 @@ import re
 
 import pytest
 
-from toksar import benches, design as sizes, devices, spice
+from toksar import design as sizes, devices, spice
+from toksar.benches import cell as cell_bench
 from toksar.studies import snm_port_trend as trend
 
 WRITE_PORTS = ["WBL0", "WBL1", "WWL0", "WWL1", "WWLB0", "WWLB1"]
@@ -31,7 +32,7 @@ def test_pass_cell_has_one_device_a_port(study, ports):
     reads = [f"RWL{port}" for port in range(ports)] + [f"RBL{port}" for port in range(ports)]
     expected = WRITE_PORTS + reads + ["VDD", "VSS"]
     assert ports_of(text) == expected
-    assert benches.connection(text)
+    assert cell_bench.connection(text)
     assert not re.search(r"(?i)\bm\s*=", text)
 
     # check each pass device joins Q to its own bitline
@@ -212,7 +213,7 @@ def test_one_corner_runs(study, tmp_path):
     # render, simulate and measure one stack and one pass cell at tt
     texts = [trend.render(study[0].design, 8, "stack", "stack8"), trend.render(study[2].design, 8, "pass", "study8")]
     print("running the butterfly of two study cells at tt")
-    stack, passes = spice.evaluate(benches.Butterfly(), texts, ["tt"], tmp_path, workers=1, report=print)["tt"]
+    stack, passes = spice.evaluate(cell_bench.Butterfly(), texts, ["tt"], tmp_path, workers=1, report=print)["tt"]
     print(f"stack {stack.figures}\npass {passes.figures}")
     assert stack.feasible and passes.feasible
     assert abs(stack.figures["snm_loss"]) < 1

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toksar import corners, coupling, design as sizes, spice, tile_bench
+from toksar import corners, coupling, design as sizes, spice
+from toksar.benches import read as read_bench
 
 import wrdata
 
@@ -26,8 +27,8 @@ NET = "rbl3_2"
 
 DESIGN = sizes.load()
 BITS = range(DESIGN["tile"]["bits"])
-SCHEDULE = tile_bench.Schedule(se_delay_ps=round(DESIGN["tile"]["read"]["se_delay"] * 1000))
-NAMES = tile_bench.vectors(DESIGN)
+SCHEDULE = read_bench.Schedule(se_delay_ps=round(DESIGN["tile"]["read"]["se_delay"] * 1000))
+NAMES = read_bench.vectors(DESIGN)
 
 
 def spec_limit(name, bound):
@@ -36,7 +37,7 @@ def spec_limit(name, bound):
 
 
 def timed_cycle(port):
-    return next(cycle for timed, cycle in tile_bench.timed_reads(SCHEDULE) if timed == port)
+    return next(cycle for timed, cycle in read_bench.timed_reads(SCHEDULE) if timed == port)
 
 
 def wordline_50(cycle):
@@ -59,10 +60,10 @@ def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), draw
         points[f"v(xtile.ref{port})"] = [(0, VDD)]
         for bit in BITS:
             points[f"v(xtile.rbl{port}_{bit})"] = [(0, VDD)]
-            points[f"v(dout{port}_{bit})"] = [(0, 0.0 if tile_bench.reads_zero(bit) else VDD)]
+            points[f"v(dout{port}_{bit})"] = [(0, 0.0 if read_bench.reads_zero(bit) else VDD)]
 
     # place the edges and levels of each timed read
-    for port, cycle in tile_bench.timed_reads(SCHEDULE):
+    for port, cycle in read_bench.timed_reads(SCHEDULE):
         start, end = SCHEDULE.start(cycle), SCHEDULE.end(cycle)
         rise, wordline = SCHEDULE.wordline(cycle), wordline_50(cycle)
         sense = wordline + sense_at.get(port, SCHEDULE.se_delay_ps)
@@ -75,7 +76,7 @@ def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), draw
         reference = VDD - REFERENCE_DROP
         points[f"v(xtile.ref{port})"] += [(wordline, VDD), (sense, reference), (end, reference)]
         for bit in BITS:
-            zero = tile_bench.reads_zero(bit)
+            zero = read_bench.reads_zero(bit)
             margin = margins.get((port, bit), MARGIN_MV) / 1e3
             level = reference + margin if zero else reference - margin
             points[f"v(xtile.rbl{port}_{bit})"] += [(wordline, VDD), (sense, level), (end, level)]
@@ -103,12 +104,12 @@ def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), draw
 
 
 def measured(folder, waves):
-    path = wrdata.write(folder / tile_bench.WAVEFORMS, waves, NAMES)
-    return tile_bench.measure(tile_bench.read_waveforms(path, NAMES), DESIGN, SCHEDULE, VDD)
+    path = wrdata.write(folder / read_bench.WAVEFORMS, waves, NAMES)
+    return read_bench.measure(read_bench.read_waveforms(path, NAMES), DESIGN, SCHEDULE, VDD)
 
 
 def read_margins(port, read_zero, read_one):
-    return {(port, bit): read_zero if tile_bench.reads_zero(bit) else read_one for bit in BITS}
+    return {(port, bit): read_zero if read_bench.reads_zero(bit) else read_one for bit in BITS}
 
 
 # Values on each side of a limit
@@ -159,7 +160,7 @@ PAIRS = [((0, 0), (0, 2)), ((0, 2), (0, 0)), ((1, 1), (3, 1)), ((3, 1), (1, 1)),
 @pytest.mark.parametrize("slow, fast", PAIRS)
 def test_slower_dout_sets_access_time(tmp_path, slow, fast):
     figures = measured(tmp_path, synthetic(access={slow: 1.4, fast: 1.2}))
-    data = 0 if tile_bench.reads_zero(slow[1]) else 1
+    data = 0 if read_bench.reads_zero(slow[1]) else 1
     print(f"1.4 ns at {slow}, 1.2 ns at {fast}: access_time {figures['access_time']:.6f} ns")
     assert figures["access_time"] == pytest.approx(1.4, abs=1e-6)
     assert figures[f"access_p{slow[0]}d{data}"] == pytest.approx(1.4, abs=1e-6)
@@ -175,7 +176,7 @@ def test_smaller_margin_sets_sense_swing(tmp_path, small, large):
 @pytest.mark.parametrize("small, large", [((0, 0), (0, 1)), ((0, 1), (0, 0)), ((2, 2), (2, 3)), ((2, 3), (2, 2))])
 def test_smaller_margin_of_each_data_value_is_kept(tmp_path, small, large):
     port, bit = small
-    data = 0 if tile_bench.reads_zero(bit) else 1
+    data = 0 if read_bench.reads_zero(bit) else 1
     figures = measured(tmp_path, synthetic(margins={small: 90.0, large: 110.0}))
     print(f"90 mV at {small}, 110 mV at {large}: read{data}_margin_p{port} {figures[f'read{data}_margin_p{port}']:.6f} mV")
     assert figures[f"read{data}_margin_p{port}"] == pytest.approx(90.0, abs=1e-6)
@@ -203,8 +204,8 @@ def test_balance_follows_the_larger_margin(tmp_path, read_zero, read_one, expect
 @pytest.mark.parametrize("read_zero, read_one, expected", [(-30.0, 10.0, 0.0), (10.0, -30.0, 1.0), (-20.0, 20.0, 0.0),
                                                            (20.0, -20.0, 1.0)])
 def test_balance_without_a_positive_sum(read_zero, read_one, expected):
-    print(f"balance({read_zero}, {read_one}) = {tile_bench.balance(read_zero, read_one)}")
-    assert tile_bench.balance(read_zero, read_one) == expected
+    print(f"balance({read_zero}, {read_one}) = {read_bench.balance(read_zero, read_one)}")
+    assert read_bench.balance(read_zero, read_one) == expected
 
 
 def test_dout_that_never_switches_gives_the_window(tmp_path):
@@ -251,22 +252,22 @@ GARBLED = {
 
 @pytest.mark.parametrize("reason", GARBLED)
 def test_garbled_file_is_refused(tmp_path, reason):
-    path = tmp_path / tile_bench.WAVEFORMS
+    path = tmp_path / read_bench.WAVEFORMS
     path.write_text("\n".join(GARBLED[reason](good_lines(tmp_path))))
-    with pytest.raises(tile_bench.ReadError) as error:
-        tile_bench.read_waveforms(path, NAMES)
+    with pytest.raises(read_bench.ReadError) as error:
+        read_bench.read_waveforms(path, NAMES)
     print(f"{reason}: {error.value}")
 
 
 def test_missing_file_is_refused(tmp_path):
-    with pytest.raises(tile_bench.ReadError) as error:
-        tile_bench.read_waveforms(tmp_path / tile_bench.WAVEFORMS, NAMES)
+    with pytest.raises(read_bench.ReadError) as error:
+        read_bench.read_waveforms(tmp_path / read_bench.WAVEFORMS, NAMES)
     print(error.value)
 
 
 @pytest.mark.parametrize("pin", ["v(rwl3_0)", "v(se0)"])
 def test_missing_edge_is_refused(tmp_path, pin):
-    with pytest.raises(tile_bench.ReadError) as error:
+    with pytest.raises(read_bench.ReadError) as error:
         measured(tmp_path, synthetic(flat={pin}))
     print(f"{pin} held low: {error.value}")
 
@@ -287,7 +288,7 @@ def test_scaled_multiplies_only_read_line_capacitors():
         "X1 rbl0_1 RWL0_0 net_3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35",
         "R1 ref0 net_4 10",
     ])
-    result, count = tile_bench.scaled(text, 1.25)
+    result, count = read_bench.scaled(text, 1.25)
     print(result)
     before, after = text.splitlines(), result.splitlines()
     assert count == 4 and len(after) == len(before)
@@ -300,22 +301,22 @@ def test_scaled_multiplies_only_read_line_capacitors():
 
 
 def test_scaled_refuses_a_fifth_field():
-    with pytest.raises(tile_bench.ReadError) as error:
-        tile_bench.scaled("C1 rbl2_3 VSS 1e-15 m=2\n", 1.2)
+    with pytest.raises(read_bench.ReadError) as error:
+        read_bench.scaled("C1 rbl2_3 VSS 1e-15 m=2\n", 1.2)
     print(error.value)
 
 
 @pytest.mark.parametrize("cap, expected", [("high", 1.31), ("low", 0.86), ("", 1.0), ("nom", 1.0), ("typical", 1.0)])
 def test_factor_of_cap_setting(cap, expected):
     table = {"high": 1.31, "low": 0.86}
-    print(f"{cap or 'no cap'}: {tile_bench.factor_of(cap, table)}")
-    assert tile_bench.factor_of(cap, table) == expected
+    print(f"{cap or 'no cap'}: {read_bench.factor_of(cap, table)}")
+    assert read_bench.factor_of(cap, table) == expected
 
 
 # Printing
 
 def test_printed_lists_one_line_per_item():
-    lines = tile_bench.printed({"access_time": 1.25, "balance": [0.46, 0.5, 0.51, 0.48], "sense_swing": 80.5})
+    lines = read_bench.printed({"access_time": 1.25, "balance": [0.46, 0.5, 0.51, 0.48], "sense_swing": 80.5})
     print("\n".join(lines))
     assert lines == ["access_time = 1.25", "balance = 0.46", "balance = 0.5", "balance = 0.51", "balance = 0.48",
                      "sense_swing = 80.5"]
@@ -463,8 +464,8 @@ def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch):
 
 def test_schedule_that_times_no_read_of_a_port_fails():
     schedule = dataclasses.replace(SCHEDULE, cycles=2)
-    timed = {port for port, _ in tile_bench.timed_reads(schedule)}
+    timed = {port for port, _ in read_bench.timed_reads(schedule)}
     print(f"two cycles time ports {sorted(timed)}")
     assert timed != set(range(4))
-    with pytest.raises(tile_bench.ReadError, match="times no read of port"):
-        tile_bench.measure(synthetic(), DESIGN, schedule, VDD)
+    with pytest.raises(read_bench.ReadError, match="times no read of port"):
+        read_bench.measure(synthetic(), DESIGN, schedule, VDD)

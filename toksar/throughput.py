@@ -6,7 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from toksar import benches, design as sizes, spice
+from toksar import design as sizes, spice
+from toksar.benches import cell as cell_bench
 from toksar.studies import cell_sizing
 
 CORNERS = ("tt", "ss_cold", "sf_cold")
@@ -16,7 +17,7 @@ def timed(label, candidates, options, per_deck):
     """Results and evaluations per second of every candidate at every corner."""
     print(f"throughput: {label}, {len(candidates)} candidates at {len(CORNERS)} corners, {per_deck} a deck")
     started = time.monotonic()
-    results = spice.evaluate(benches.Write(), candidates, CORNERS, Path(options.folder) / label.replace(" ", "_"),
+    results = spice.evaluate(cell_bench.Write(), candidates, CORNERS, Path(options.folder) / label.replace(" ", "_"),
                              workers=options.workers, per_deck=per_deck, report=lambda text: None)
     seconds = time.monotonic() - started
     rate = len(candidates) * len(CORNERS) / seconds

@@ -6,7 +6,8 @@ import itertools
 import sys
 from pathlib import Path
 
-from toksar import benches, corners, design as sizes, devices, netlist, snm, spice
+from toksar import corners, design as sizes, devices, netlist, snm, spice
+from toksar.benches import cell as cell_bench
 
 # Candidate grid around the chosen sizes
 FEEDBACK_LENGTHS = (0.35, 0.7, 1.0, 1.5)
@@ -107,7 +108,7 @@ def sweep(options):
     """Write time of every candidate of the grid."""
     named = candidates(sizes.load())
     chosen = options.corners.split(",")
-    results = spice.evaluate(benches.Write(), [design for _, design in named], chosen, Path(options.folder) / "sweep",
+    results = spice.evaluate(cell_bench.Write(), [design for _, design in named], chosen, Path(options.folder) / "sweep",
                              workers=options.workers)
     print("write time (ps), port 0, ideal bitline; * marks a candidate with a device outside the legality table")
     print_table(named, results, lambda outcome: figure(outcome, "write_time"), 52, 11)
@@ -124,7 +125,7 @@ def loaded(options):
         named.append((label, design))
     chosen = options.corners.split(",")
     texts = [wired(netlist.render_cell(design)) for _, design in named]
-    results = spice.evaluate(benches.ColumnWrite(), texts, chosen, Path(options.folder) / "loaded", workers=options.workers,
+    results = spice.evaluate(cell_bench.ColumnWrite(), texts, chosen, Path(options.folder) / "loaded", workers=options.workers,
                              per_deck=4)
     print("write time (ps) of write 1 / write 0, and write energy (fJ), on the 16-word bitline with the storage nodes' wiring")
 
@@ -143,9 +144,9 @@ def check(options):
     every = corners.load()
     names = [corner.name for corner in every]
     folder = Path(options.folder) / "check"
-    write = spice.evaluate(benches.ColumnWrite(), [netlist.render_cell(design)], names, folder / "write",
+    write = spice.evaluate(cell_bench.ColumnWrite(), [netlist.render_cell(design)], names, folder / "write",
                            workers=options.workers)
-    snms = spice.evaluate(benches.Butterfly(), [netlist.render_cell(design)], names, folder / "butterfly",
+    snms = spice.evaluate(cell_bench.Butterfly(), [netlist.render_cell(design)], names, folder / "butterfly",
                           workers=options.workers)
     print("every device of the sizes file is a legal point of the legality table")
     print(f"{'corner':10s}{'write_time ps':>15s}{'write_energy fJ':>17s}{'hold_snm mV':>13s}{'read_snm mV':>13s}"

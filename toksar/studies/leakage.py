@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from toksar import benches, corners, design as sizes, netlist, spice
+from toksar import corners, design as sizes, netlist, spice
 
 BENCH = sizes.ROOT / "benches" / "leakage.sp"
 

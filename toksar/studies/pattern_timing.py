@@ -5,8 +5,9 @@ import math
 import sys
 from pathlib import Path
 
-from toksar import design as sizes, pattern, pattern_bench, spice, tile_bench
-from toksar.tile_bench import ReadError, crossing, crossings
+from toksar import design as sizes, pattern, spice
+from toksar.benches import pattern as pattern_bench, read as read_bench
+from toksar.benches.read import ReadError, crossing, crossings
 
 FOLDER = sizes.ROOT / "build" / "studies" / "pattern_timing"
 EDGE_LOW = 0.1
@@ -29,8 +30,8 @@ def port_timing(waves, cycles, schedule, vdd, bits, ports=range(pattern.READ_POR
                 name = f"v(se{port})"
 
                 # time SE's rise, which may never reach 90%
-                low = tile_bench.edge(waves, name, EDGE_LOW * vdd, True, start, end)
-                middle = tile_bench.edge(waves, name, vdd / 2, True, low, end)
+                low = read_bench.edge(waves, name, EDGE_LOW * vdd, True, start, end)
+                middle = read_bench.edge(waves, name, vdd / 2, True, low, end)
                 high = crossing(time, waves[name], EDGE_HIGH * vdd, True, middle, end)
                 rises.append(math.inf if high is None else high - low)
 
@@ -131,17 +132,17 @@ def main(argv=None):
         # measure written waveforms
         if options.waveforms:
             for path in options.waveforms:
-                show(str(path), tile_bench.read_waveforms(path, names))
+                show(str(path), read_bench.read_waveforms(path, names))
             return 0
 
         # run the pattern at each step
         runs = []
         for step in options.steps:
-            folder, header, tile_path, cap, _ = tile_bench.setting(options.corner, options.netlist,
+            folder, header, tile_path, cap, _ = read_bench.setting(options.corner, options.netlist,
                                                                    options.folder / f"{options.corner}_{step}ps", "pattern_timing")
             print(f"pattern timing: {options.corner} at a {step} ps step in {folder}", flush=True)
             body = pattern_bench.render(design, cycles, step)
-            waves, facts = tile_bench.simulate(body, tile_path.read_text(), tile_bench.factor_of(cap), folder, header,
+            waves, facts = read_bench.simulate(body, tile_path.read_text(), read_bench.factor_of(cap), folder, header,
                                                pattern_bench.WAVEFORMS, names)
             runs.append(waves)
             label = f"{options.corner} {step} ps"

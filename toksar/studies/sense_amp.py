@@ -9,7 +9,8 @@ import statistics
 import sys
 from pathlib import Path
 
-from toksar import benches, design as sizes, netlist, spice
+from toksar import design as sizes, netlist, spice
+from toksar.benches import amplifier as amplifier_bench, cell as cell_bench
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 300
@@ -111,10 +112,10 @@ def budget(text, corner, folder, shift_mv=SHIFT_MV):
     threshold sigma, and the contributions add in quadrature.
     """
     devices = netlist.kit_devices(text)
-    copies = [benches.renamed(text, "unshifted")]
-    copies += [benches.renamed(shifted(text, name, shift_mv / 1000), f"shift{number}")
+    copies = [cell_bench.renamed(text, "unshifted")]
+    copies += [cell_bench.renamed(shifted(text, name, shift_mv / 1000), f"shift{number}")
                for number, (name, _, _) in enumerate(devices)]
-    results = spice.evaluate_one(benches.Offset(1), copies, corner, Path(folder), workers=1)
+    results = spice.evaluate_one(amplifier_bench.Offset(1), copies, corner, Path(folder), workers=1)
     failed = [result.reason for result in results if not result.feasible]
     if failed:
         raise StudyError(f"offset budget at {corner}: {failed[0]}")
@@ -139,7 +140,7 @@ def agrees(sigma, estimate):
 def sample_offsets(text, corner, samples, folder, chunks=CHUNKS, workers=None):
     """Offsets (mV) of samples mismatch draws and their slowest resolve time (ps), in decks with their own seeds"""
     per_chunk = math.ceil(samples / chunks)
-    bench = benches.Offset(per_chunk)
+    bench = amplifier_bench.Offset(per_chunk)
 
     def chunk(number):
         result = spice.evaluate_one(bench, [text], corner, Path(folder) / f"seed{number}", workers=1, seed=number,
@@ -156,7 +157,7 @@ def sample_offsets(text, corner, samples, folder, chunks=CHUNKS, workers=None):
 
 def nominal(text, corner, folder):
     """Offset (mV) and resolve time (ps) with mismatch off"""
-    result = spice.evaluate_one(benches.Offset(1), [text], corner, Path(folder), workers=1)[0]
+    result = spice.evaluate_one(amplifier_bench.Offset(1), [text], corner, Path(folder), workers=1)[0]
     if not result.feasible:
         raise StudyError(f"nominal offset run at {corner}: {result.reason}")
     return result.figures["offset_mean"], result.figures["resolve_time"]

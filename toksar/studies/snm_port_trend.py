@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from toksar import benches, corners, design as sizes, devices, netlist, snm, spice
+from toksar import corners, design as sizes, devices, netlist, snm, spice
+from toksar.benches import cell as cell_bench
 
 TEMPLATE = "port_study_cell.spice.j2"
 STYLES = ("pass", "stack")
@@ -345,7 +346,7 @@ def simulate(chosen, every, folder, workers):
     keys = [(cell.key, ports) for cell in chosen for ports in PORTS]
     texts = [render(cell.design, ports, cell.style, f"{cell.key}{ports}") for cell in chosen for ports in PORTS]
     print(f"\nsnm_port_trend: {len(texts)} candidates a deck at {len(every)} corners, {workers} workers")
-    outcome = spice.evaluate(benches.Butterfly(), texts, every, Path(folder), workers=workers, per_deck=len(texts))
+    outcome = spice.evaluate(cell_bench.Butterfly(), texts, every, Path(folder), workers=workers, per_deck=len(texts))
 
     # list every butterfly that could not be measured
     missing = 0

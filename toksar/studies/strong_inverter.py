@@ -6,7 +6,8 @@ import json
 import sys
 from pathlib import Path
 
-from toksar import benches, corners, design as sizes, spice
+from toksar import corners, design as sizes, spice
+from toksar.benches import cell as cell_bench
 from toksar.layout import rf_cell
 from toksar.studies import snm_port_trend
 
@@ -75,7 +76,7 @@ def run(options):
     names = [corner.name for corner in corners.load()] if options.corners == "all" else options.corners.split(",")
     print(f"strong inverter: {len(PORTS)} port counts x {len(WIDTHS)} widths at {len(names)} corners, "
           f"{PER_DECK} cells a deck", flush=True)
-    results = spice.evaluate(benches.ColumnWrite(), texts, names, Path(options.folder), workers=options.workers,
+    results = spice.evaluate(cell_bench.ColumnWrite(), texts, names, Path(options.folder), workers=options.workers,
                              per_deck=PER_DECK)
 
     # keep every figure for the report

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from toksar import benches, design as sizes, netlist, pattern, tile_bench
-from toksar.tile_bench import ReadError, Schedule, pulse_train, pwl, simulate, value_at
+from toksar import design as sizes, netlist, pattern
+from toksar.benches import drivers as bench_drivers, read as read_bench
+from toksar.benches.read import ReadError, Schedule, pulse_train, pwl, simulate, value_at
 
 WAVEFORMS = "pattern.txt"
 FIRST_CYCLE_PS = 200
@@ -19,9 +20,7 @@ SHOWN = 8
 # a 10 ps step on the extracted tile at nine corners, and ran 2.7 times as fast (doc/studies/pattern_timing.md)
 STEP_PS = 50
 
-# Drivers of the read testbench, with the write wordlines driven as the read wordlines and the write bitlines as in
-# the write testbench
-DRIVERS = tile_bench.DRIVERS | {"wwl": tile_bench.DRIVERS["rwl"], "wbl": benches.Driver()}
+DRIVERS = bench_drivers.PATTERN
 
 
 def schedule_of(design, cycles, step_ps=STEP_PS):
@@ -80,9 +79,9 @@ def render(design, cycles=None, step_ps=STEP_PS):
         precharge_ps=schedule.precharge_ps, slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps,
         hold_ps=schedule.wordline_hold_ps, release_ps=schedule.release_ps, first_ps=schedule.first_cycle_ps,
         data_ps=DATA_DELAY_PS, band=round(LEVEL_BAND * 100), drivers=drivers,
-        pins=write_drivers(design, cycles, schedule) + tile_bench.pin_drivers(design, schedule, [cycle.reads for cycle in cycles]),
+        pins=write_drivers(design, cycles, schedule) + read_bench.pin_drivers(design, schedule, [cycle.reads for cycle in cycles]),
         outputs=outputs,
-        ports=tile_bench.instance_ports(design),
+        ports=read_bench.instance_ports(design),
         step_ps=schedule.step_ps, stop_ps=schedule.stop_ps + schedule.release_ps, vectors=vectors(design))
 
 
@@ -152,7 +151,7 @@ def main(argv=None):
         print(f"pattern: {error}", file=sys.stderr)
         return 1
     print(f"pattern: {len(cycles)} cycles", file=sys.stderr, flush=True)
-    return tile_bench.command("pattern", body, options, lambda tile_text, factor, folder, header, vdd:
+    return read_bench.command("pattern", body, options, lambda tile_text, factor, folder, header, vdd:
                               run(body, tile_text, factor, folder, header, design, cycles, vdd))
 
 if __name__ == "__main__":

@@ -1,15 +1,10 @@
-"""Schematic testbenches of the sizing tool"""
+"""Testbenches of the storage cell"""
 
-import argparse
 import copy
-import dataclasses
 import re
-import statistics
-import sys
-from pathlib import Path
 
-from toksar import design as sizes, devices, netlist, snm, spice
-from toksar.layout import devices as layout_devices
+from toksar import netlist, snm, spice
+from toksar.benches import drivers
 
 SUBCKT = re.compile(r"(?im)^\.subckt\s+(\S+)\s+(.*)$")
 
@@ -132,31 +127,6 @@ class Butterfly(spice.Bench):
         return figures
 
 
-# Write bitline driver of the column benches
-@dataclasses.dataclass(frozen=True)
-class Driver:
-    n_flavour: str = "nfet_01v8"
-    n_fingers: int = 2
-    n_width: float = 2.0
-    n_length: float = 0.15
-    p_flavour: str = "pfet_01v8_lvt"
-    p_fingers: int = 2
-    p_width: float = 3.0
-    p_length: float = 0.35
-
-    def junctions(self, width):
-        """Contacted ends of one finger, as the layout generator draws them"""
-        end = layout_devices.END_LENGTH / 1000
-        area, perimeter = width * end, 2 * (width + end)
-        return f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
-
-    def context(self):
-        devices.check(self.n_flavour, self.n_width, self.n_length)
-        devices.check(self.p_flavour, self.p_width, self.p_length)
-        return dataclasses.asdict(self) | {"n_junctions": self.junctions(self.n_width),
-                                           "p_junctions": self.junctions(self.p_width)}
-
-
 def _write_column(ports, index, port, data, words):
     key = f"c{index}p{port}d{data}"
     high, low = "{vdd}", "0"
@@ -203,7 +173,7 @@ class ColumnWrite(CellBench):
     wordline_ps = 500
     window_ps = 2000
     step_ps = 10
-    driver = Driver()
+    driver = drivers.Driver()
 
     def render(self, cells, title):
         context = []
@@ -266,108 +236,3 @@ class Leakage(CellBench):
                 raise spice.MissingFigure(f"{printed} is not printed")
             found[figure] = run.values[printed]
         return found
-
-
-# Temperature of each corner at which the offset rows run, which picks its reference level in the deck
-LEVEL_CORNERS = {"ss_cold": -40, "tt": 25, "ff_hot": 85}
-
-
-def reference_levels(design=None):
-    """[(corner, temperature, volts)] of the REF level that the read testbench shows at SE, from the sizes file"""
-    design = design or sizes.load()
-    found = design.get("tile", {}).get("read", {}).get("reference_level", {})
-    missing = [corner for corner in LEVEL_CORNERS if corner not in found]
-    if missing:
-        raise ValueError(f"the sizes file has no [tile.read] reference_level at {', '.join(missing)}")
-    return [(corner, temperature, float(found[corner])) for corner, temperature in LEVEL_CORNERS.items()]
-
-
-class Offset(CellBench):
-    """Input-referred offset of each candidate amplifier by bisection, over samples instances of each.
-
-    A candidate is a .subckt text. Under mismatch, every instance is its own sample. Figures are offset_mean
-    and offset_sigma (mV) over the samples, with sigma taken with one degree of freedom less, resolve_time (ps),
-    the slowest sample, and the offsets themselves under offsets.
-    """
-
-    title = "offset"
-    bracket_mv = 150
-    steps = 12
-    overdrive_mv = 20
-    edge_ps = 50
-    se_rise_ps = 1000
-    se_high_ps = 1950
-    window_ps = 2900
-    decision_step_ps = 10
-    step_ps = 2
-
-    def __init__(self, samples=1, levels=None):
-        self.samples = samples
-        self.levels = levels or reference_levels()
-
-    def render(self, cells, title):
-        context, keys, suffixes = [], [], []
-        for index, (name, ports, text, suffix) in enumerate(cells):
-            if ports != ["RBL", "REF", "SE", "DOUT", "VDD", "VSS"]:
-                raise ValueError(f"{name} has ports {' '.join(ports)}, not RBL REF SE DOUT VDD VSS")
-            samples = []
-            for number in range(self.samples):
-                key = f"c{index}s{number}"
-                samples.append({"key": key, "number": number})
-                keys.append(key)
-                suffixes.append(f"{suffix}_{number}" if self.samples > 1 else suffix)
-            context.append({"name": name, "subckt": text, "samples": samples})
-        period = 4000
-        return netlist.template("offset_bench.sp.j2").render(
-            title=title, cells=context, keys=keys, suffixes=suffixes, count=len(keys), levels=self.levels,
-            bracket_mv=self.bracket_mv, steps=self.steps, resolution_mv=2 * self.bracket_mv / 2 ** self.steps,
-            overdrive_mv=self.overdrive_mv, edge_ps=self.edge_ps, se_rise_ps=self.se_rise_ps,
-            se_high_ps=self.se_high_ps, se_period_ps=period, window_ps=self.window_ps, step_ps=self.step_ps,
-            decision_step_ps=self.decision_step_ps, step_up_ps=period, step_down_ps=2 * period, resolve_window_ps=self.se_high_ps,
-            resolve_end_ps=2 * period + self.se_rise_ps + self.se_high_ps)
-
-    def figures(self, run, index, candidate):
-        offsets, resolve = [], []
-        for number in range(self.samples):
-            suffix = f"_{index}_{number}" if self.samples > 1 else f"_{index}"
-            for name, found in (("offset", offsets), ("resolve_time", resolve)):
-                if f"{name}{suffix}" not in run.values:
-                    raise spice.MissingFigure(f"{name}{suffix} is not printed")
-                found.append(run.values[f"{name}{suffix}"])
-        return {"offset_mean": statistics.fmean(offsets),
-                "offset_sigma": statistics.stdev(offsets) if len(offsets) > 1 else 0.0,
-                "resolve_time": max(resolve), "offsets": offsets}
-
-
-def signoff_decks(folder):
-    """Write the sign-off decks of rf_cell_2w4r, rf_sense_amp and rf_tile_16x4 into folder"""
-    design = sizes.load()
-    cell = ports_of(netlist.render_cell(design))
-    amplifier = ports_of(netlist.render_amplifier(design))
-    folder = Path(folder)
-    written = []
-    for bench, file, (name, ports) in ((ColumnWrite(), "write.sp", cell), (Leakage(), "leakage.sp", cell),
-                                       (Offset(levels=reference_levels(design)), "offset.sp", amplifier)):
-        path = folder / file
-        path.write_text(bench.render([(name, ports, "", "")], name))
-        written.append(path)
-
-    # the read and pattern testbenches of the tile, which toksar.tile_bench and toksar.pattern_bench run
-    from toksar import pattern_bench, tile_bench
-    for file, text in (("read.sp", tile_bench.render(design)), ("pattern.sp", pattern_bench.render(design))):
-        path = folder / file
-        path.write_text(text)
-        written.append(path)
-    return written
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Render the sign-off decks of the storage cell, the sense amplifier and the tile")
-    parser.add_argument("folder", nargs="?", default=str(sizes.ROOT / "benches"))
-    options = parser.parse_args(argv)
-    for path in signoff_decks(options.folder):
-        print(f"wrote {path}")
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from toksar import benches, coupling, design as sizes, netlist, spice
+from toksar import coupling, design as sizes, netlist, spice
+from toksar.benches import drivers as bench_drivers
 from toksar.studies import wiring_factor
 
 WAVEFORMS = "read.txt"
@@ -19,13 +20,7 @@ READ_ZERO_BITS = (0, 1)
 SETTLE_PS = 100
 SLOPE_FROM_MV, SLOPE_TO_MV = 25, 125
 
-# Drivers of the tile's control pins and the load on every DOUT
-DRIVERS = {
-    "pchb": benches.Driver(n_fingers=2, n_width=1.0, p_fingers=2, p_width=2.0),
-    "rwl": benches.Driver(n_fingers=2, n_width=1.0, p_fingers=2, p_width=3.0),
-    "se": benches.Driver(n_fingers=2, n_width=1.0, p_fingers=2, p_width=3.0),
-    "load": benches.Driver(n_fingers=1, n_width=1.0, p_fingers=1, p_width=1.0),
-}
+DRIVERS = bench_drivers.READ
 
 
 class ReadError(RuntimeError):

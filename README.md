@@ -62,7 +62,7 @@ A read cycle has a precharge phase, with PCHB of the port low, and an evaluate p
 | reference balance | 0.45 to 0.55 | 0.474 to 0.501 | ss_cold, ff_cold and fs_cold |
 | read_energy, one bitline with its amplifier | stretch, no limit | 143.9 fJ | fs_hot |
 
-These are the figures of the read testbench on the extracted tile (attempt 9 of doc/studies/read_path.md). The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.tile_bench`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
+These are the figures of the read testbench on the extracted tile (attempt 9 of doc/studies/read_path.md). The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
 
 ### Write-and-read pattern
 
@@ -76,7 +76,7 @@ The pattern testbench plays benches/pattern.vec on the extracted tile. The vecto
 
 DATA and DOUT are hex digits whose bit b is the level of WBL_b and DOUT_b, so the tile does not invert from write bitline to read data. The cycle is that of the read testbench. A port that writes moves its write bitlines 200 ps into the precharge phase and pulses its write wordline through the evaluate phase. A port that reads releases its precharge and raises RWL and then SE as in the read testbench. An idle port stays precharged with SE low, so its amplifiers hold DOUT. Every pin is driven by an inverter of kit devices, and the read bitlines and reference lines carry the corner's wiring factor.
 
-`python -m toksar.pattern_bench` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The testbench also prints idle_excursion_mv, the farthest that a held DOUT strays from its rail at any time in a cycle in which its port idles, which no row limits. The transient uses a 50 ps step, which moved no SE crossing, and no DOUT crossing after its port's first read, by more than 11.9 ps against a 10 ps step at nine corners, changed no error count and ran 2.7 times as fast. Every read of the pattern crosses half the supply at least 390 ps before its cycle ends (ss_hot). doc/studies/pattern_timing.md gives the edges at each corner.
+`python -m toksar.benches.pattern` runs the deck and reads every DOUT of every port at the end of each cycle, from the port's first read on. A DOUT more than 10% of the supply from its expected rail is an error, so a late or undecided output counts. The testbench also prints idle_excursion_mv, the farthest that a held DOUT strays from its rail at any time in a cycle in which its port idles, which no row limits. The transient uses a 50 ps step, which moved no SE crossing, and no DOUT crossing after its port's first read, by more than 11.9 ps against a 10 ps step at nine corners, changed no error count and ran 2.7 times as fast. Every read of the pattern crosses half the supply at least 390 ps before its cycle ends (ss_hot). doc/studies/pattern_timing.md gives the edges at each corner.
 
 | Corner | errors | farthest judged DOUT from its rail (mV) | idle_excursion_mv | run time (s) | errors under shared_sense_enable |
 |---|---|---|---|---|---|
@@ -111,9 +111,9 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
 | `python -m toksar.coupling NETLIST NET ...` | prints each net's extracted capacitance and its largest couplings to signal nets, and fails when one reaches 2% |
 | `python -m toksar.studies.tile_timing` | times one transient of the extracted tile with ngspice's default solver and with KLU |
-| `python -m toksar.tile_bench --corner C --netlist N` | runs the read testbench on a tile netlist at one corner and prints its figures, as sign-off does through the bench's command |
+| `python -m toksar.benches.read --corner C --netlist N` | runs the read testbench on a tile netlist at one corner and prints its figures, as sign-off does through the bench's command |
 | `python -m toksar.pattern` | writes the write-and-read pattern to benches/pattern.vec |
-| `python -m toksar.pattern_bench --corner C --netlist N` | runs the pattern testbench on a tile netlist at one corner and prints its error count, as sign-off does |
+| `python -m toksar.benches.pattern --corner C --netlist N` | runs the pattern testbench on a tile netlist at one corner and prints its error count, as sign-off does |
 | `python -m toksar.studies.pattern_timing --corner C --netlist N --steps 10 50` | runs the pattern at each step and prints each port's SE rise, DOUT delays after SE, slack to the cycle end and error count, and how far the second step moves any crossing; `--waveforms F ...` measures written runs instead |
 | `python -m toksar.studies.wiring_factor` | extracts the tile with the kit's nominal, hrhc and lrlc Magic styles and writes the wiring factors to design/wiring_factor.csv |
 
@@ -151,7 +151,7 @@ The specification is the locked file signoff/regfile_2w4r.limits.toml, which is 
 
 | Path | Content |
 |---|---|
-| toksar/ | the tool, with its netlist templates in toksar/templates and layout generators in toksar/layout |
+| toksar/ | the tool, with its testbenches in toksar/benches, netlist templates in toksar/templates and layout generators in toksar/layout |
 | design/ | chosen sizes |
 | benches/ | sign-off testbenches and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

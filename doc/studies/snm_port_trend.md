@@ -40,7 +40,7 @@ The W/L of the forward nfet is 35.7 times that of one pass device. In the model'
 
 ## Method
 
-The butterfly testbench of the sizing tool (toksar.benches.Butterfly) sweeps each cell idle and with every read wordline high, with the read bitlines at vdd. Read SNM is the smaller lobe of the read butterfly, and the Q-low lobe is the one that the pass ports disturb. All 24 cells (three cells at eight port counts) are one deck at each of the nine locked corners, in one evaluate call.
+The butterfly testbench of the sizing tool (toksar.benches.cell.Butterfly) sweeps each cell idle and with every read wordline high, with the read bitlines at vdd. Read SNM is the smaller lobe of the read butterfly, and the Q-low lobe is the one that the pass ports disturb. All 24 cells (three cells at eight port counts) are one deck at each of the nine locked corners, in one evaluate call.
 
 The model is toksar.snm.latch_lobes and cell_snm, with each beta taken as k' W/L from design/square_law.csv at the device's own flavour, length and corner. Where that row has no fit, the nearest fitted length of the same flavour at the same corner is used, and where the corner has none, no model is given. The model has a single threshold, and the study takes the fitted vt of the forward nfet, which holds Q low against the pass devices. The fitted vt of the pass device is the other choice, and its effect is shown below.
 

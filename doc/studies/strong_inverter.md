@@ -6,7 +6,7 @@ A write flips S through the write gate against the weak feedback inverter, and t
 
 Each study cell is the latch of the sizes file with both write gates and N isolated read stacks on Q (rendered from toksar/templates/port_study_cell.spice.j2). The forward nfet and pfet are set to the same width W at L = 0.35 um, and every other device keeps its committed size. Each device carries the drain and source junctions that the layout generator draws for that width. The layout has four read stacks, so stack k takes the junctions of stack k mod 4. At N = 4 and W = 1.26 um the study cell has exactly the devices of the committed schematic, which tests/test_strong_inverter.py checks.
 
-Every cell is simulated in the write testbench of sign-off (toksar.benches.ColumnWrite, the template of benches/write.sp) on the schematic. It has the same 16-word write bitline, bitline driver, edges and window as sign-off, and writes both values through both ports. The figures are the worst column's write time (WWL at 50% to the later of S and Q at 90%), the largest column's write energy (supply energy from WWL's rise to the end of the window, less the static current), and their product.
+Every cell is simulated in the write testbench of sign-off (toksar.benches.cell.ColumnWrite, the template of benches/write.sp) on the schematic. It has the same 16-word write bitline, bitline driver, edges and window as sign-off, and writes both values through both ports. The figures are the worst column's write time (WWL at 50% to the later of S and Q at 90%), the largest column's write energy (supply energy from WWL's rise to the end of the window, less the static current), and their product.
 
 Run `strong-inverter sweep` is `python -m toksar.studies.strong_inverter --workers 8`, made with the sizes file of this change. It simulates 8 port counts and 8 widths at all nine corners through the ngspice driver, four cells to a deck, in 144 runs, and took about 18 minutes on 8 cores. No run failed.
 
