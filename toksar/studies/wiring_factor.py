@@ -42,12 +42,15 @@ def texts(cell):
     return found
 
 
-def labelled_flat(gds, path):
+def labelled_flat(gds, path, nodes=None):
     """Write the tile flattened, with its own labels and one label a read line, and return the labels placed.
 
     The sub-cells' labels are dropped because every bit's amplifier and cell carries the same RBL names, which
     would name unconnected nets alike. Each line is labelled where its amplifier's RBL or REF pin lies, and the
     port and bit of each amplifier are read from the tile's own DOUT label on that amplifier's stub.
+
+    nodes maps a sub-cell's name to some of its own labels, which are kept on every instance of that cell and
+    renamed LABEL_column_row, counting the instances' columns from the left and their rows from the bottom.
     """
     if not Path(gds).is_file():
         raise WiringFactorError(f"{gds} is missing, so there is no tile to extract; run `make` first")
@@ -91,6 +94,8 @@ def labelled_flat(gds, path):
     names = {text.string.lower() for _, text in labels}
     if len(labels) != 2 * PORTS * BITS or names != set(LINES):
         raise WiringFactorError(f"the tile's amplifiers give labels {sorted(names)}, not the {len(LINES)} read lines")
+    for name, kept in (nodes or {}).items():
+        labels += instance_labels(layout, top, name, kept)
 
     # flatten, then keep only the tile's own labels and the new ones
     top.flatten(-1, True)
@@ -102,6 +107,35 @@ def labelled_flat(gds, path):
         top.shapes(layer).insert(text)
     layout.write(str(path))
     return top.name, labels
+
+
+def instance_labels(layout, top, name, kept):
+    """[(layer index, Text)] of the labels kept of one sub-cell, on each of its instances, named by column and row"""
+    if not layout.has_cell(name):
+        raise WiringFactorError(f"the tile holds no cell {name} to name nodes in")
+    cell = layout.cell(name)
+    pins = {text.string: (layer, text) for layer, text in texts(cell)}
+    missing = [label for label in kept if label not in pins]
+    if missing:
+        raise WiringFactorError(f"the cell {name} has no label {', '.join(missing)}")
+
+    # place each instance by the corner of its outline, which a mirrored instance keeps
+    placed = []
+    for instance in top.each_inst():
+        if instance.cell_index == cell.cell_index():
+            placed += [(trans, (trans * cell.bbox()).p1) for trans in instance.cell_inst.each_trans()]
+    if not placed:
+        raise WiringFactorError(f"the tile places no instance of {name}")
+    columns = sorted({corner.x for _, corner in placed})
+    rows = sorted({corner.y for _, corner in placed})
+
+    found = []
+    for trans, corner in placed:
+        suffix = f"{columns.index(corner.x)}_{rows.index(corner.y)}"
+        for label in kept:
+            layer, text = pins[label]
+            found.append((layer, db.Text(f"{label}_{suffix}", (trans * text).trans)))
+    return found
 
 
 def script(gds, cell, style):
