@@ -251,9 +251,9 @@ def test_committed_totals_match_the_wiring_factor_table():
 
 def test_fresh_extraction_matches_the_committed_table(tmp_path):
     committed = wiring.load()
-    path = tmp_path / "wiring.csv"
+    path, controls = tmp_path / "wiring.csv", tmp_path / "control_wiring.csv"
     try:
-        wiring.main(["--folder", str(BUILD), "--table", str(path)])
+        wiring.main(["--folder", str(BUILD), "--table", str(path), "--controls", str(controls)])
     except SystemExit as stop:
         pytest.fail(f"python -m toksar.wiring stopped: {stop}")
     fresh = wiring.load(path)
@@ -270,3 +270,58 @@ def test_fresh_extraction_matches_the_committed_table(tmp_path):
             changes.append((abs(new - old), key))
     largest, (line, net) = max(changes)
     print(f"largest change {largest:.5f} fF, {line} to {net}")
+
+    # compare the control lines' capacitors
+    fresh_controls, committed_controls = wiring.load_controls(controls), wiring.load_controls()
+    assert sorted(fresh_controls) == sorted(committed_controls)
+    for key, value in committed_controls.items():
+        assert math.isclose(fresh_controls[key], value, rel_tol=0.005, abs_tol=2e-4), key
+
+
+CONTROL_NETLIST = """C0 rwl0_0 rwl1_0 5f
+C1 rwl0_0 VSS 3f
+C2 VDD rwl0_0 1f
+C3 rwl0_0 rbl0_0 0.1f
+C4 se0 a_5_6# 0.4f
+C5 pchb0 rwl0_0 2f
+C6 se0 VSS 7f
+C7 pchb0 wbl0_1 0.2f
+X0 a_5_6# se0 a_7_8# VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 dout0_0 a_5_6# VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+"""
+
+
+def test_controls_keep_couplings_between_control_lines_and_leave_the_read_lines_and_amplifiers_out():
+    print("reducing a hand-written netlist of control lines")
+    text = CONTROL_NETLIST + "".join(f"C{9 + index} {name} VSS 1f\n" for index, name in enumerate(
+        [f"rwl{port}_0" for port in range(1, 4)] + [f"pchb{port}" for port in range(1, 4)] + [f"se{port}" for port in range(1, 4)]))
+    found = wiring.controls(text)
+    assert found[("rwl0_0", "rwl1_0")] == pytest.approx(5.0)
+    assert found[("rwl0_0", "vss")] == pytest.approx(4.0)
+    assert found[("pchb0", "rwl0_0")] == pytest.approx(2.0)
+    assert found[("pchb0", "vss")] == pytest.approx(0.2)
+    assert found[("se0", "vss")] == pytest.approx(7.0)
+    assert not any("rbl0_0" in key or "a_5_6#" in key for key in found)
+
+
+def test_controls_refuse_a_netlist_without_a_control_line():
+    with pytest.raises(wiring.WiringError, match="no capacitor on the control line"):
+        wiring.controls(CONTROL_NETLIST)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("line,fF\nrwl0,1\n", "header"),
+    ("net,other,fF\nrwl0_0,vss,abc\n", "not a number"),
+    ("net,other,fF\nrwl0_0,dout0_0,1\n", "neither VSS"),
+    ("net,other,fF\nrwl0_0,vss,1\n", "no row for rwl1"),
+])
+def test_load_controls_refuses_a_garbled_table(tmp_path, text, message):
+    path = tmp_path / "control_wiring.csv"
+    path.write_text(text)
+    with pytest.raises(wiring.WiringError, match=message):
+        wiring.load_controls(path)
+
+
+def test_load_controls_refuses_a_missing_file(tmp_path):
+    with pytest.raises(wiring.WiringError, match="missing"):
+        wiring.load_controls(tmp_path / "absent.csv")
