@@ -8,7 +8,7 @@ import pytest
 from toksar import benches
 
 # Lowest first: a module may import only those before it
-LAYERS = ["drivers", "cell", "amplifier", "read", "pattern", "decks", "__main__"]
+LAYERS = ["drivers", "cell", "amplifier", "read", "column", "pattern", "decks", "__main__"]
 FOLDER = Path(benches.__file__).resolve().parent
 
 

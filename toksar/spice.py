@@ -35,6 +35,7 @@ class Run:
     log: str
     values: dict
     problems: list
+    corner: locked.Corner | None = None
 
     @property
     def failed(self):
@@ -63,6 +64,10 @@ class Bench:
 
     def deck(self, candidates):
         raise NotImplementedError
+
+    def deck_at(self, candidates, corner):
+        """The deck for a corner, where the circuit itself depends on it, such as a corner's wiring"""
+        return self.deck(candidates)
 
     def figures(self, run, index, candidate):
         """The figures of candidate index of this deck, or MissingFigure where a measure it needs is empty."""
@@ -141,7 +146,7 @@ def simulate(body, folder, corner, title="toksar run", seed=SEED, mismatch=False
         if match:
             values[match[1].lower()] = float(match[2])
     problems += [f"{name} = {value} is not finite" for name, value in values.items() if not math.isfinite(value)]
-    return Run(folder, log, values, problems)
+    return Run(folder, log, values, problems, corner)
 
 
 @dataclasses.dataclass
@@ -187,7 +192,7 @@ def evaluate(bench, candidates, corners, folder, workers=None, per_deck=PER_DECK
 
     def run(task):
         started = time.monotonic()
-        body = bench.deck([candidates[index] for index in task.indices])
+        body = bench.deck_at([candidates[index] for index in task.indices], task.corner)
         outcome = simulate(body, task.folder, task.corner, bench.title, seed, mismatch, bench.model_check)
         return outcome, time.monotonic() - started
 

@@ -1,0 +1,1 @@
+"""Predictions of the specification from reduced testbenches"""

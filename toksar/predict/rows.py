@@ -1,0 +1,122 @@
+"""Predicted rows of the specification"""
+
+import csv
+import io
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from toksar import corners as locked, design as sizes, spice
+from toksar.benches import amplifier as amplifier_bench, cell as cell_bench, column
+from toksar.predict import extract
+
+LIMITS = sizes.ROOT / "signoff" / "regfile_2w4r.limits.toml"
+COLUMNS = ["row", "corner", "port", "value", "unit"]
+
+# Rows taken from each reduced testbench, with the figure that gives each
+CELL_ROWS = {"butterfly": {"hold_snm": "hold_snm", "read_snm": "read_snm", "snm_loss": "snm_loss"},
+             "write": {"write_time": "write_time", "write_energy": "write_energy"},
+             "leakage": {"leakage_per_bit": "leakage_per_bit"}}
+COLUMN_ROWS = {"access_time": "access_time", "sense_swing": "sense_swing"}
+UNITS = {"offset_mismatch_off": "mV", "reference_balance": ""}
+
+
+class PredictError(RuntimeError):
+    """A prediction that cannot be made for the committed sizes"""
+
+
+def specification(path=LIMITS):
+    """{row: its table} of the locked limits file"""
+    return {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+
+
+def offset_corners(path=LIMITS):
+    rows = specification(path)
+    if "offset_mean" not in rows or not rows["offset_mean"].get("corners"):
+        raise PredictError(f"{Path(path).name} names no corners for offset_mean")
+    return list(rows["offset_mean"]["corners"])
+
+
+def predict(designs, corner_names, folder, workers=None, report=None):
+    """[{corner: {row: value or [value of each port]}} or a reason string] of each candidate sizes dict"""
+    report = report or (lambda text: print(text, file=sys.stderr, flush=True))
+    folder = Path(folder)
+    workers = workers or os.cpu_count() or 1
+    outcome = [{corner: {} for corner in corner_names} for _ in designs]
+
+    # draw and extract every candidate
+    extracted = {}
+    for index, design in enumerate(designs):
+        try:
+            extracted[index] = extract.extract(design, folder / "cells" / f"candidate{index}")
+            report(f"predict: candidate {index} drawn and extracted")
+        except extract.ExtractError as error:
+            outcome[index] = f"refused: {error}"
+    chosen = sorted(extracted)
+
+    def collect(results, rows, corners):
+        for corner in corners:
+            for index, result in zip(chosen, results[corner]):
+                if isinstance(outcome[index], str):
+                    continue
+                if not result.feasible:
+                    outcome[index] = f"{corner}: {result.reason}"
+                    continue
+                for row, figure in rows.items():
+                    outcome[index][corner][row] = result.figures[figure]
+
+    # column model, one candidate a deck
+    candidates = [(designs[index], extracted[index]) for index in chosen]
+    results = spice.evaluate(column.Column(), candidates, corner_names, folder / "column", workers=workers,
+                             per_deck=1, report=report)
+    collect(results, COLUMN_ROWS | {"reference_balance": "balance"}, corner_names)
+
+    # storage cell
+    cells = [extracted[index].cell for index in chosen]
+    for name, bench in (("butterfly", cell_bench.Butterfly()), ("write", cell_bench.ColumnWrite()),
+                        ("leakage", cell_bench.Leakage())):
+        results = spice.evaluate(bench, cells, corner_names, folder / name, workers=workers, report=report)
+        collect(results, CELL_ROWS[name], corner_names)
+
+    # amplifier offset with mismatch off, one instance a candidate
+    amplifiers = [extracted[index].amplifier for index in chosen]
+    levels = amplifier_bench.reference_levels(designs[chosen[0]]) if chosen else None
+    offset = [name for name in offset_corners() if name in corner_names]
+    if chosen and offset:
+        results = spice.evaluate(amplifier_bench.Offset(1, levels), amplifiers, offset, folder / "offset",
+                                 workers=workers, report=report)
+        collect(results, {"offset_mismatch_off": "offset_mean"}, offset)
+    return outcome
+
+
+def table_text(prediction, command):
+    """The predictions file of one candidate"""
+    rows = specification()
+    buffer = io.StringIO()
+    buffer.write(f"# Predicted by {command}\n")
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    for corner, figures in prediction.items():
+        for row, value in figures.items():
+            unit = UNITS.get(row, rows.get(row, {}).get("unit", ""))
+            for port, item in (enumerate(value) if isinstance(value, list) else [("", value)]):
+                if not math.isfinite(item):
+                    raise PredictError(f"{row} at {corner} is {item}, not a finite figure")
+                writer.writerow([row, corner, port, f"{item:.6g}", unit])
+    return buffer.getvalue()
+
+
+def run(sizes_path, folder, output, workers=None, corner_names=None):
+    """Predict the sizes file at every locked corner and write the predictions file"""
+    design = sizes.load(sizes_path)
+    names = corner_names or [corner.name for corner in locked.load()]
+    found = predict([design], names, folder, workers)[0]
+    if isinstance(found, str):
+        raise PredictError(found)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    command = f"python -m toksar.predict run --sizes {Path(sizes_path).name}"
+    output.write_text(table_text(found, command))
+    return found
