@@ -58,10 +58,10 @@ def test_read_stack_refuses_a_cell_without_exactly_one_stack(edit, message):
 
 def test_stack_lines_hold_the_data_device_and_merge_idle_words():
     stack = column.read_stack(CELL, 2)
-    on = column.stack_lines(stack, 2, "RBL2_1", "RWL2_0", True, "k")
-    merged = column.stack_lines(stack, 2, "REF2", "RWL2_2", False, "m", count=14)
+    on = column.stack_lines(stack, 2, "RBL2_1", "RWL2_0", "Q0_1", "k")
+    merged = column.stack_lines(stack, 2, "REF2", "RWL2_2", "VSS", "m", count=14)
     assert on[0].split()[1:5] == ["RBL2_1", "RWL2_0", "nk", "VSS"]
-    assert on[1].split()[1:5] == ["nk", "VDD", "VSS", "VSS"]
+    assert on[1].split()[1:5] == ["nk", "Q0_1", "VSS", "VSS"]
     assert merged[1].split()[2] == "VSS" and all(line.endswith("m=14") for line in merged)
 
 
@@ -140,6 +140,17 @@ def test_reduced_tile_has_the_tiles_pins_and_every_read_stack():
     assert len(stacks) == 4 * (4 + 4) * 3
     assert sum(1 for line in stacks if "m=14" in line) == 4 * 8
     assert sum(1 for line in text.splitlines() if line.startswith("XP")) == 4 * 8
+    sources = [line for line in text.splitlines() if line.startswith("VQ")]
+    assert len(sources) == 3 * 4
+
+
+def test_storage_nodes_flip_at_the_write_to_the_value_the_testbench_writes():
+    print("checking the storage sources against the read testbench's data")
+    schedule = column.read.Schedule(se_delay_ps=450)
+    lines = {line.split()[0]: line for line in column.storage_sources(2, 4, schedule)}
+    assert lines["VQ0_0"].endswith("pwl(0 {vdd} 150p {vdd} 200p 0)")
+    assert lines["VQ0_2"].endswith("pwl(0 0 150p 0 200p {vdd})")
+    assert lines["VQ1_0"].endswith("pwl(0 0 150p 0 200p {vdd})")
 
 
 def test_subcircuit_refuses_a_lost_port_and_an_unparsed_line():

@@ -45,9 +45,9 @@ def read_stack(cell_text, port):
     return (nets, model), datas[0]
 
 
-def stack_lines(stack, port, line, wordline, data_on, key, count=1):
-    """Device lines of one read stack on line, gated by wordline, with its data device held on or off; count stacks
-    whose nets all move alike are one kit device of that multiplicity"""
+def stack_lines(stack, port, line, wordline, data_gate, key, count=1):
+    """Device lines of one read stack on line, gated by wordline, with its data device gated by data_gate (VDD or
+    VSS to hold it); count stacks whose nets all move alike are one kit device of that multiplicity"""
     (select_nets, select_model), (data_nets, data_model) = stack
     if count > 1:
         select_model, data_model = f"{select_model} m={count}", f"{data_model} m={count}"
@@ -61,7 +61,7 @@ def stack_lines(stack, port, line, wordline, data_on, key, count=1):
         return "VSS" if net.upper() == "VSS" else middle
 
     return [f"XS{key} {select(select_nets[0])} {wordline} {select(select_nets[2])} VSS {select_model}",
-            f"XD{key} {data(data_nets[0])} {'VDD' if data_on else 'VSS'} {data(data_nets[2])} VSS {data_model}"]
+            f"XD{key} {data(data_nets[0])} {data_gate} {data(data_nets[2])} VSS {data_model}"]
 
 
 def output_complement(amplifier_text):
@@ -225,9 +225,23 @@ def control_lines(controls, amplifier_text, bits):
     return lines
 
 
-def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, amplifier_scale=1.0, controls=None):
+def storage_sources(words, bits, schedule):
+    """Sources of the storage nodes Q that gate the data devices, each at the opposite of its word's value until the
+    testbench's write and at that value after it, as the read testbench sets and writes its cells"""
+    start = schedule.write_start_ps + schedule.slew_ps
+    lines = []
+    for word in range(words):
+        for bit in range(bits):
+            new, old = ("{vdd}", "0") if stored_one(word, bit) else ("0", "{vdd}")
+            lines.append(f"VQ{word}_{bit} Q{word}_{bit} VSS pwl(0 {old} {start}p {old} {start + schedule.slew_ps}p {new})")
+    return lines
+
+
+def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, amplifier_scale=1.0, controls=None,
+                 schedule=None):
     """A tile netlist of the read path alone, with the tile's pins and the flat names of its extracted netlist: every
     read stack and replica stack, the precharge pfets, the 16 amplifiers and the lines' wiring from the table"""
+    schedule = schedule or read.Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000))
     tile = design["tile"]
     words, bits = tile["words"], tile["bits"]
     precharge = rf_precharge.junctions(design)
@@ -235,17 +249,20 @@ def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, ampli
 
     # read stacks of the storage cells and the reference column, the words that are never read merged into one
     # stack a line, gated by the first of their wordlines, because every one of them holds the same value with its
-    # wordline held low
+    # wordline held low. Each storage node flips at the write, so a word's first read finds its stack's midpoint
+    # where the write left it.
     idle = words - READ_WORDS
     for port in range(PORTS):
         stack = read_stack(cell_text, port)
         for word in range(READ_WORDS + (1 if idle else 0)):
             wordline, count = f"RWL{port}_{word}", (1 if word < READ_WORDS else idle)
             for bit in range(bits):
-                lines += stack_lines(stack, port, f"RBL{port}_{bit}", wordline, stored_one(word, bit),
+                lines += stack_lines(stack, port, f"RBL{port}_{bit}", wordline, f"Q{word}_{bit}",
                                      f"{port}_{bit}_{word}", count)
             for track, held_on in enumerate(REPLICA_TRACKS):
-                lines += stack_lines(stack, port, f"REF{port}", wordline, held_on, f"{port}_r{track}_{word}", count)
+                lines += stack_lines(stack, port, f"REF{port}", wordline, "VDD" if held_on else "VSS",
+                                     f"{port}_r{track}_{word}", count)
+    lines += storage_sources(READ_WORDS + (1 if idle else 0), bits, schedule)
 
     # precharge of every bitline and reference track
     for port in range(PORTS):
