@@ -31,70 +31,93 @@ SCHEDULE = read_bench.Schedule(se_delay_ps=round(DESIGN["tile"]["read"]["se_dela
 NAMES = read_bench.vectors(DESIGN)
 
 
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The text of the tile extracted by sign-off into a folder of the tests"""
+    tile = DESIGN["tile"]["name"]
+    folder = tmp_path_factory.mktemp("extracted")
+    print(f"extracting {tile}")
+    done = subprocess.run(["signoff", "extract", "signoff/regfile_2w4r.toml", tile, "--to", str(folder)],
+                          cwd=sizes.ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, f"extraction failed: {done.stdout}{done.stderr}"
+    return (folder / f"{tile}.spice").read_text()
+
+
 def spec_limit(name, bound):
     specs = tomllib.loads(corners.LIMITS.read_text())["spec"]
     return next(spec[bound] for spec in specs if spec["name"] == name)
 
 
-def timed_cycle(port):
-    return next(cycle for timed, cycle in read_bench.timed_reads(SCHEDULE) if timed == port)
+def judged_cycle(port):
+    return next(cycle for judged, cycle in read_bench.judged_reads(SCHEDULE) if judged == port)
 
 
 def wordline_50(cycle):
     return SCHEDULE.wordline(cycle) + SCHEDULE.slew_ps / 2
 
 
-def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), draw=25e-6):
-    """{name: array} of a run in which every timed read gives DOUT 50% access ns after RWL 50% and margin mV at SE 50%.
+def placed(table, port, bit, cycle, default):
+    """A value given for one read as (port, bit, cycle), for every read of a bit as (port, bit), or the default"""
+    return table.get((port, bit, cycle), table.get((port, bit), default))
 
-    Unplaced reads get ACCESS_NS and MARGIN_MV, and SE 50% comes sense_at ps after RWL 50% or else the schedule's SE
-    delay. Each RBL and REF falls linearly from VDD at RWL 50% to its level at SE 50% and then holds. DOUTs in silent
-    never switch, and the pins in flat stay low. The tile draws draw amperes in the last cycle and three times as much
-    before it.
+
+def synthetic(access=None, margins=None, sense_at=None, silent=(), flat=(), unset=(), draw=25e-6, schedule=SCHEDULE):
+    """{name: array} of a run in which every read gives DOUT 50% access ns after RWL 50% and margin mV at SE 50%.
+
+    access and margins are keyed as placed() reads them, and unplaced reads get ACCESS_NS and MARGIN_MV. SE 50%
+    comes sense_at ps after RWL 50% or else the schedule's SE delay. Each RBL and REF falls linearly from VDD at
+    RWL 50% to its level at SE 50%, holds to the end of the cycle and is restored in the next precharge. Every DOUT
+    starts at the value opposite its port's first read, except those in unset, which start at that value. DOUTs in
+    silent, keyed as for access, hold their level through that read, and the pins in flat stay low. The tile draws
+    draw amperes in the last cycle and three times as much before it.
     """
     access, margins, sense_at = access or {}, margins or {}, sense_at or {}
-    slew = SCHEDULE.slew_ps
+    slew = schedule.slew_ps
     points = {name: [(0, 0.0)] for name in NAMES}
     for port in range(4):
         points[f"v(pchb{port})"] = [(0, VDD)]
         points[f"v(xtile.ref{port})"] = [(0, VDD)]
+        first = read_bench.word_read(port, 0)
         for bit in BITS:
             points[f"v(xtile.rbl{port}_{bit})"] = [(0, VDD)]
-            points[f"v(dout{port}_{bit})"] = [(0, 0.0 if read_bench.reads_zero(bit) else VDD)]
+            rises = read_bench.reads_zero(bit, first)
+            points[f"v(dout{port}_{bit})"] = [(0, VDD if rises == ((port, bit) in unset) else 0.0)]
 
-    # place the edges and levels of each timed read
-    for port, cycle in read_bench.timed_reads(SCHEDULE):
-        start, end = SCHEDULE.start(cycle), SCHEDULE.end(cycle)
-        rise, wordline = SCHEDULE.wordline(cycle), wordline_50(cycle)
-        sense = wordline + sense_at.get(port, SCHEDULE.se_delay_ps)
-        fall = sense + SCHEDULE.wordline_hold_ps
-        release = end - SCHEDULE.release_ps
-        if f"v(rwl{port}_0)" not in flat:
-            points[f"v(rwl{port}_0)"] += [(rise, 0.0), (rise + slew, VDD), (fall, VDD), (fall + slew, 0.0)]
-        if f"v(se{port})" not in flat:
-            points[f"v(se{port})"] += [(sense - slew / 2, 0.0), (sense + slew / 2, VDD), (release, VDD), (release + slew, 0.0)]
-        reference = VDD - REFERENCE_DROP
-        points[f"v(xtile.ref{port})"] += [(wordline, VDD), (sense, reference), (end, reference)]
-        for bit in BITS:
-            zero = read_bench.reads_zero(bit)
-            margin = margins.get((port, bit), MARGIN_MV) / 1e3
-            level = reference + margin if zero else reference - margin
-            points[f"v(xtile.rbl{port}_{bit})"] += [(wordline, VDD), (sense, level), (end, level)]
-            before, after = (0.0, VDD) if zero else (VDD, 0.0)
-            if (port, bit) in silent:
-                points[f"v(dout{port}_{bit})"] += [(start, before), (end, before)]
-            else:
-                middle = wordline + access.get((port, bit), ACCESS_NS) * 1e3
-                points[f"v(dout{port}_{bit})"] += [(start, before), (middle - 10, before), (middle + 10, after), (end, after)]
+    # place the edges and levels of every read
+    for cycle in range(schedule.cycles):
+        for port in range(4):
+            word = read_bench.word_read(port, cycle)
+            end = schedule.end(cycle)
+            rise, wordline = schedule.wordline(cycle), schedule.wordline(cycle) + slew / 2
+            sense = wordline + sense_at.get(port, schedule.se_delay_ps)
+            fall = sense + schedule.wordline_hold_ps
+            release = end - schedule.release_ps
+            if f"v(rwl{port}_{word})" not in flat:
+                points[f"v(rwl{port}_{word})"] += [(rise, 0.0), (rise + slew, VDD), (fall, VDD), (fall + slew, 0.0)]
+            if f"v(se{port})" not in flat:
+                points[f"v(se{port})"] += [(sense - slew / 2, 0.0), (sense + slew / 2, VDD), (release, VDD),
+                                           (release + slew, 0.0)]
+            reference = VDD - REFERENCE_DROP
+            points[f"v(xtile.ref{port})"] += [(wordline, VDD), (sense, reference), (end, reference)]
+            for bit in BITS:
+                zero = read_bench.reads_zero(bit, word)
+                margin = placed(margins, port, bit, cycle, MARGIN_MV) / 1e3
+                level = reference + margin if zero else reference - margin
+                points[f"v(xtile.rbl{port}_{bit})"] += [(wordline, VDD), (sense, level), (end, level)]
+                dout = points[f"v(dout{port}_{bit})"]
+                before = dout[-1][1]
+                after = before if (port, bit, cycle) in silent or (port, bit) in silent else VDD if zero else 0.0
+                middle = wordline + placed(access, port, bit, cycle, ACCESS_NS) * 1e3
+                dout += [(middle - 10, before), (middle + 10, after), (end, after)]
 
     # draw more before the last cycle so that the energy window shows
-    last = SCHEDULE.start(SCHEDULE.cycles - 1)
+    last = schedule.start(schedule.cycles - 1)
     points["i(vtile)"] = [(0, -3 * draw), (last - 1, -3 * draw), (last, -draw)]
 
     # sample on the schedule's step and on every breakpoint, so that linear interpolation is exact
-    stop = SCHEDULE.stop_ps
+    stop = schedule.stop_ps
     breaks = [time for track in points.values() for time, _ in track]
-    grid = np.union1d(np.arange(0, stop, SCHEDULE.step_ps), [*breaks, stop])
+    grid = np.union1d(np.arange(0, stop, schedule.step_ps), [*breaks, stop])
     waves = {"time": grid * 1e-12}
     for name, track in points.items():
         times, values = zip(*track)
@@ -166,6 +189,45 @@ def test_slower_dout_sets_access_time(tmp_path, slow, fast):
     assert figures[f"access_p{slow[0]}d{data}"] == pytest.approx(1.4, abs=1e-6)
 
 
+def data_of(port, bit, cycle):
+    return 0 if read_bench.reads_zero(bit, read_bench.word_read(port, cycle)) else 1
+
+
+@pytest.mark.parametrize("port, bit", [(0, 3), (1, 0), (2, 0), (3, 2)])
+@pytest.mark.parametrize("slow_cycle", [0, 1, 2])
+def test_slowest_read_sets_access_time_first_read_included(tmp_path, port, bit, slow_cycle):
+    figures = measured(tmp_path, synthetic(access={(port, bit): 1.2, (port, bit, slow_cycle): 1.45}))
+    first, later = f"first_access_p{port}d{data_of(port, bit, 0)}", f"access_p{port}d{data_of(port, bit, slow_cycle)}"
+    print(f"DOUT{port}_{bit} 1.45 ns in cycle {slow_cycle}, 1.2 ns in the others: access_time {figures['access_time']:.6f}, "
+          f"{first} {figures[first]:.6f}, {later} {figures[later]:.6f} ns")
+    assert figures["access_time"] == pytest.approx(1.45, abs=1e-6)
+    if slow_cycle == 0:
+        assert figures[first] == pytest.approx(1.45, abs=1e-6)
+        assert all(figures[f"access_p{port}d{data}"] == pytest.approx(1.2, abs=1e-6) for data in (0, 1))
+    else:
+        assert figures[first] == pytest.approx(1.2, abs=1e-6)
+        assert figures[later] == pytest.approx(1.45, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, later", [(1.43, 1.41), (1.41, 1.43)])
+def test_first_and_later_reads_are_kept_apart(tmp_path, first, later):
+    port, bit = 2, 1
+    figures = measured(tmp_path, synthetic(access={(port, bit): later, (port, bit, 0): first}))
+    data = data_of(port, bit, 0)
+    print(f"first read {first} ns, later reads {later} ns: access_time {figures['access_time']:.6f}, "
+          f"first_access_p{port}d{data} {figures[f'first_access_p{port}d{data}']:.6f}, "
+          f"access_p{port}d{data} {figures[f'access_p{port}d{data}']:.6f} ns")
+    assert figures["access_time"] == pytest.approx(max(first, later), abs=1e-6)
+    assert figures[f"first_access_p{port}d{data}"] == pytest.approx(first, abs=1e-6)
+    assert figures[f"access_p{port}d{data}"] == pytest.approx(later, abs=1e-6)
+
+
+def test_margins_leave_out_the_first_read(tmp_path):
+    figures = measured(tmp_path, synthetic(margins={(0, 2, 0): 20.0, (3, 1, 0): 30.0}))
+    print(f"20 and 30 mV in first reads only: sense_swing {figures['sense_swing']:.6f} mV")
+    assert figures["sense_swing"] == pytest.approx(MARGIN_MV, abs=1e-6)
+
+
 @pytest.mark.parametrize("small, large", PAIRS)
 def test_smaller_margin_sets_sense_swing(tmp_path, small, large):
     figures = measured(tmp_path, synthetic(margins={small: 80.0, large: 120.0}))
@@ -210,7 +272,7 @@ def test_balance_without_a_positive_sum(read_zero, read_one, expected):
 
 def test_dout_that_never_switches_gives_the_window(tmp_path):
     port, bit = 2, 0
-    cycle = timed_cycle(port)
+    cycle = judged_cycle(port)
     window = (SCHEDULE.end(cycle) - wordline_50(cycle)) / 1e3
     figures = measured(tmp_path, synthetic(silent={(port, bit)}))
     print(f"silent DOUT{port}_{bit}: access_time {figures['access_time']:.6f} ns, window {window} ns")
@@ -270,6 +332,84 @@ def test_missing_edge_is_refused(tmp_path, pin):
     with pytest.raises(read_bench.ReadError) as error:
         measured(tmp_path, synthetic(flat={pin}))
     print(f"{pin} held low: {error.value}")
+
+
+def test_unset_latch_is_refused(tmp_path):
+    with pytest.raises(read_bench.ReadError, match="DOUT1_2 holds the value of its first read") as error:
+        measured(tmp_path, synthetic(unset={(1, 2)}))
+    print(error.value)
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_first_read_starts_on_the_far_side_of_half_the_supply(tmp_path, offset):
+    port, bit = 1, 2
+    waves = synthetic()
+    dout = waves[f"v(dout{port}_{bit})"]
+    before = waves["time"] < (wordline_50(0) + ACCESS_NS * 1e3 - 10) * 1e-12
+    dout[before] = VDD / 2 + offset
+    print(f"DOUT{port}_{bit} starts {offset * 1e3:+.0f} mV from half the supply before a first read that drives it low")
+    if offset > 0:
+        figures = measured(tmp_path, waves)
+        assert figures[f"first_access_p{port}d1"] == pytest.approx(ACCESS_NS, abs=1e-6)
+        return
+    with pytest.raises(read_bench.ReadError, match=f"DOUT{port}_{bit} holds the value of its first read"):
+        measured(tmp_path, waves)
+
+
+def test_initial_conditions_on_a_missing_node_fail_the_run(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    tile = ".subckt latch a\nr1 a b 1k\nc1 b 0 1f\n.ends latch\n"
+    for node, level in (("b", "{vdd}"), ("missing", "{vdd}"), ("missing", "0")):
+        body = "\n".join(["xtile out latch", "rload out 0 1meg", f".ic v(out)=0 v(xtile.{node})={level}", ".control",
+                          "set wr_singlescale", "set wr_vecnames", "tran 1p 10p", "wrdata probe.txt v(out)", ".endc"])
+        run = lambda: read_bench.simulate(body, tile, 1.0, tmp_path / node, header, "probe.txt", ["v(out)"])
+        if node == "b":
+            waves, _ = run()
+            print(f"xtile.b set to {level}: the run gives {len(waves['time'])} points")
+            continue
+        with pytest.raises(read_bench.ReadError) as error:
+            run()
+        print(f"xtile.{node} set to {level}: {error.value}")
+
+
+# Output latches at power-up
+
+IC = re.compile(r"\.ic v\((\S+)\)=(\S+) v\((\S+)\)=(\S+)")
+LEVELS = {"0": 0, "{vdd}": 1}
+
+
+def test_latches_start_opposite_their_first_read():
+    deck = read_bench.render(DESIGN)
+    lines = [line for line in deck.splitlines() if line.startswith(".ic")]
+    found = [IC.fullmatch(line) for line in lines]
+    assert all(found), f"unread .ic line in {lines}"
+    instance = next(line for line in deck.splitlines() if line.startswith("xtile ")).split()
+    states = {}
+    for match in found:
+        amplifier = re.fullmatch(r"xtile\.xa(\d+)_(\d+)_doutb", match[3])
+        assert amplifier, f"{match[3]} is not the DOUTB of an amplifier"
+        port, bit = int(amplifier[1]), int(amplifier[2])
+        assert (port, bit) not in states, f"amplifier {port}_{bit} is set twice"
+        assert match[1] == f"DOUT{port}_{bit}" and match[1] in instance
+        dout, doutb = LEVELS[match[2]], LEVELS[match[4]]
+        assert dout != doutb
+        states[port, bit] = dout
+    print(" ".join(f"{port}_{bit}:{level}" for (port, bit), level in sorted(states.items())))
+    assert sorted(states) == [(port, bit) for port in range(4) for bit in BITS]
+    for (port, bit), level in states.items():
+        assert level == data_of(port, bit, 0), f"DOUT{port}_{bit} starts at its first read's value"
+    for port in range(4):
+        assert {states[port, bit] for bit in BITS} == {0, 1}, f"port {port} starts its latches in one state"
+
+
+def test_latch_nets_are_nets_of_the_extracted_tile(extracted):
+    ports = next(line for line in extracted.splitlines() if line.lower().startswith(".subckt")).split()[2:]
+    nets = set(re.findall(r"\S+", extracted.lower()))
+    for dout, doutb, _ in read_bench.latch_states(DESIGN):
+        assert dout in ports, f"{dout} is no pin of the extracted tile"
+        assert doutb.removeprefix("xtile.") in nets, f"{doutb} is no net of the extracted tile"
+    print(f"{len(read_bench.latch_states(DESIGN))} latches named as in the extracted tile")
 
 
 # Wiring factor
@@ -379,7 +519,7 @@ def terminals_on(text, net):
     return found, gates
 
 
-def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch):
+def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch, extracted):
     monkeypatch.setenv("OMP_NUM_THREADS", "1")
     corner = spice.resolve("tt")
     assert corner.cap in ("", "nom"), "the tt corner must run unscaled wiring"
@@ -387,16 +527,7 @@ def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch):
     assert figures["wiring_factor"] == 1.0
     slope = figures["slope_p3"]
     print(f"measured slope_p3 {slope:.1f} mV/ns from {FIGURES.name}")
-
-    # extract the tile into the test's folder
-    tile = DESIGN["tile"]["name"]
-    folder = tmp_path / "extracted"
-    folder.mkdir()
-    print(f"extracting {tile}")
-    done = subprocess.run(["signoff", "extract", "signoff/regfile_2w4r.toml", tile, "--to", str(folder)],
-                          cwd=sizes.ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, f"extraction failed: {done.stdout}{done.stderr}"
-    text = (folder / f"{tile}.spice").read_text()
+    text = extracted
 
     # sum the wiring and find the junctions on the bitline
     wiring, _ = coupling.couplings(coupling.capacitors(text), NET)
@@ -460,12 +591,26 @@ def test_bitline_slope_matches_hand_calculation(tmp_path, monkeypatch):
     assert abs(slope / estimate - 1) <= 0.3
 
 
-# Schedules that leave a port untimed
+# Schedules that leave a read untimed
 
-def test_schedule_that_times_no_read_of_a_port_fails():
+def test_schedule_without_judged_reads_of_a_port_fails():
     schedule = dataclasses.replace(SCHEDULE, cycles=2)
-    timed = {port for port, _ in read_bench.timed_reads(schedule)}
-    print(f"two cycles time ports {sorted(timed)}")
-    assert timed != set(range(4))
-    with pytest.raises(read_bench.ReadError, match="times no read of port"):
-        read_bench.measure(synthetic(), DESIGN, schedule, VDD)
+    judged = {port for port, _ in read_bench.judged_reads(schedule)}
+    print(f"two cycles judge the margins of ports {sorted(judged)}")
+    assert judged != set(range(4))
+    with pytest.raises(read_bench.ReadError, match="times no read of port 0 that the margins judge"):
+        read_bench.measure(synthetic(schedule=schedule), DESIGN, schedule, VDD)
+
+
+def test_schedule_that_leaves_a_first_read_untimed_fails(monkeypatch):
+    waves = synthetic()
+    monkeypatch.setattr(read_bench, "timed_reads", read_bench.judged_reads)
+    with pytest.raises(read_bench.ReadError, match="leaves the first read of port 0 untimed") as error:
+        read_bench.measure(waves, DESIGN, SCHEDULE, VDD)
+    print(error.value)
+
+
+def test_every_read_is_timed():
+    timed = read_bench.timed_reads(SCHEDULE)
+    print(timed)
+    assert sorted(timed) == [(port, cycle) for port in range(4) for cycle in range(SCHEDULE.cycles)]

@@ -16,6 +16,8 @@ from toksar.studies import wiring_factor
 
 WAVEFORMS = "read.txt"
 LINE = re.compile(r"(?i)^(rbl\d+_\d+|ref\d+)$")
+# ngspice only warns when it drops an initial condition on a node that the netlist lacks
+IGNORED = re.compile(r"(?i)non-existent node")
 READ_ZERO_BITS = (0, 1)
 SETTLE_PS = 100
 SLOPE_FROM_MV, SLOPE_TO_MV = 25, 125
@@ -67,13 +69,33 @@ def word_read(port, cycle):
 
 
 def timed_reads(schedule):
-    """[(port, cycle)] of every read of word 0 that follows a read of word 1 on its port"""
+    """[(port, cycle)] of every read that moves DOUT: the first read of each port, whose latch starts at the other
+    value, and every read of a word other than the one that the port read before"""
+    return [(port, cycle) for cycle in range(schedule.cycles) for port in range(4)
+            if cycle == 0 or word_read(port, cycle) != word_read(port, cycle - 1)]
+
+
+def judged_reads(schedule):
+    """[(port, cycle)] of the reads that the margins judge: every read of word 0 after the first cycle, which follows
+    a read of word 1 and meets the harmful neighbours and write-bitline edges"""
     return [(port, cycle) for cycle in range(1, schedule.cycles) for port in range(4) if word_read(port, cycle) == 0]
 
 
-def reads_zero(bit):
-    """Whether a read of word 0 reads 0 (RBL stays high) in this bit"""
-    return bit in READ_ZERO_BITS
+def reads_zero(bit, word=0):
+    """Whether a read of the word reads 0 (RBL stays high and DOUT goes high) in this bit; word 0 reads 0 in
+    READ_ZERO_BITS and every other word holds the inverse"""
+    return (bit in READ_ZERO_BITS) == (word == 0)
+
+
+def latch_states(design):
+    """[(DOUT net, DOUTB net, DOUT level)] that set each output latch at power-up to the value opposite its port's
+    first read, with DOUTB named as in the flat extracted tile"""
+    states = []
+    for port in range(4):
+        for bit in range(design["tile"]["bits"]):
+            level = 0 if reads_zero(bit, word_read(port, 0)) else 1
+            states.append((f"DOUT{port}_{bit}", f"xtile.xa{port}_{bit}_doutb", level))
+    return states
 
 
 def pwl(points):
@@ -182,8 +204,9 @@ def render(design, schedule=None):
     return netlist.template("read_bench.sp.j2").render(
         tile=tile["name"], words=tile["words"], period_ps=schedule.period_ps, precharge_ps=schedule.precharge_ps,
         slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps, hold_ps=schedule.wordline_hold_ps,
-        release_ps=schedule.release_ps, drivers=drivers,
+        release_ps=schedule.release_ps, cycles=schedule.cycles, drivers=drivers,
         write_sources=write_sources(design, schedule), pins=pin_drivers(design, schedule), outputs=outputs,
+        latches=latch_states(design),
         ports=instance_ports(design), step_ps=schedule.step_ps, stop_ps=schedule.stop_ps, vectors=vectors(design))
 
 
@@ -270,6 +293,14 @@ def balance(read_zero, read_one):
     return read_zero / total
 
 
+def read_edges(waves, schedule, port, cycle, half):
+    """RWL 50%, SE 50% and the end of a port's read in a cycle, in s"""
+    start, end = schedule.start(cycle) * 1e-12, schedule.end(cycle) * 1e-12
+    rwl = edge(waves, f"v(rwl{port}_{word_read(port, cycle)})", half, True, start, end)
+    se = edge(waves, f"v(se{port})", half, True, rwl, end)
+    return rwl, se, end
+
+
 def measure(waves, design, schedule, vdd):
     """Figures of the read testbench from its waveforms, in ns, mV, fJ and mV/ns"""
     bits = range(design["tile"]["bits"])
@@ -278,17 +309,37 @@ def measure(waves, design, schedule, vdd):
     figures, access, margins, slopes = {}, {}, {}, {}
     time = waves["time"]
 
-    for port, cycle in timed_reads(schedule):
-        start, end = schedule.start(cycle) * ps, schedule.end(cycle) * ps
-        rwl = edge(waves, f"v(rwl{port}_0)", half, True, start, end)
-        se = edge(waves, f"v(se{port})", half, True, rwl, end)
+    # refuse a schedule that leaves a first read untimed or a port without judged margins
+    timed, judged = timed_reads(schedule), judged_reads(schedule)
+    for port in range(4):
+        if (port, 0) not in timed:
+            raise ReadError(f"the schedule leaves the first read of port {port} untimed")
+        if not any(read == port for read, _ in judged):
+            raise ReadError(f"the schedule times no read of port {port} that the margins judge")
+
+    # time every read that moves DOUT, keeping the worst of each port and data value, first reads apart
+    for port, cycle in timed:
+        word = word_read(port, cycle)
+        rwl, _, end = read_edges(waves, schedule, port, cycle, half)
+        for bit in bits:
+            zero = reads_zero(bit, word)
+            dout = waves[f"v(dout{port}_{bit})"]
+            # A first read of the value that the latch already holds would give no edge, so the run is refused.
+            if cycle == 0 and (value_at(time, dout, rwl) > half) == zero:
+                raise ReadError(f"DOUT{port}_{bit} holds the value of its first read before the read; "
+                                f"its latch's power-up state was not set")
+            when = crossing(time, dout, half, zero, rwl, end)
+            key = (cycle == 0, port, 0 if zero else 1)
+            access[key] = max(access.get(key, 0.0), (end if when is None else when) - rwl)
+
+    # judge the margins of the reads of word 0 after the first cycle
+    for port, cycle in judged:
+        rwl, se, end = read_edges(waves, schedule, port, cycle, half)
         figures[f"se_delay_p{port}"] = (se - rwl) * 1e9
         ref = waves[f"v(xtile.ref{port})"]
         figures[f"ref_at_se_p{port}"] = value_at(time, ref, se)
         for bit in bits:
             zero = reads_zero(bit)
-            dout = crossing(time, waves[f"v(dout{port}_{bit})"], half, zero, rwl, end)
-            access[port, bit] = max(access.get((port, bit), 0.0), (end if dout is None else dout) - rwl)
             rbl = waves[f"v(xtile.rbl{port}_{bit})"]
             sign = 1 if zero else -1
             margin = (sign * (value_at(time, rbl, se) - value_at(time, ref, se)) * 1e3,
@@ -302,9 +353,6 @@ def measure(waves, design, schedule, vdd):
                     slopes[port, bit] = (SLOPE_TO_MV - SLOPE_FROM_MV) / ((last - first) * 1e9)
 
     # worst of each figure and the balance of each port
-    untimed = [port for port in range(4) if (port, 0) not in access]
-    if untimed:
-        raise ReadError(f"the schedule times no read of port {untimed[0]}")
     for port in range(4):
         zero = min(margins[port, bit][0] for bit in bits if reads_zero(bit))
         one = min(margins[port, bit][0] for bit in bits if not reads_zero(bit))
@@ -312,7 +360,8 @@ def measure(waves, design, schedule, vdd):
         figures[f"balance_p{port}"] = balance(zero, one)
         for data, chosen in ((0, True), (1, False)):
             picked = [bit for bit in bits if reads_zero(bit) == chosen]
-            figures[f"access_p{port}d{data}"] = max(access[port, bit] for bit in picked) * 1e9
+            figures[f"access_p{port}d{data}"] = access[False, port, data] * 1e9
+            figures[f"first_access_p{port}d{data}"] = access[True, port, data] * 1e9
             figures[f"settled_margin_p{port}d{data}"] = min(margins[port, bit][1] for bit in picked)
         found = [slopes[port, bit] for bit in bits if (port, bit) in slopes]
         if found:
@@ -359,8 +408,9 @@ def simulate(body, tile_text, factor, folder, header, waveforms, names):
     # run ngspice on one thread
     started = time.monotonic()
     title = f"{Path(waveforms).stem} testbench"
-    _, problems = spice.run_deck(folder, deck_text(header, folder / "tile.spice", body, title))
+    log, problems = spice.run_deck(folder, deck_text(header, folder / "tile.spice", body, title))
     seconds = time.monotonic() - started
+    problems += [line.strip() for line in log.splitlines() if IGNORED.search(line)]
     if problems:
         raise ReadError(problems[0])
     waves = read_waveforms(folder / waveforms, names)

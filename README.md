@@ -57,12 +57,12 @@ A read cycle has a precharge phase, with PCHB of the port low, and an evaluate p
 
 | Figure | Limit | Worst of nine corners | Corner |
 |---|---|---|---|
-| access_time, RWL 50% to DOUT 50% | 1.5 ns at most | 1.407 ns | ss_hot |
+| access_time, RWL 50% to DOUT 50% | 1.5 ns at most | 1.466 ns | fs_cold |
 | sense_swing, the smaller signed margin at SE 50% | 75 mV at least | 79.5 mV | ss_hot |
-| reference balance | 0.45 to 0.55 | 0.474 to 0.501 | ss_cold, ff_cold and fs_cold |
+| reference balance | 0.45 to 0.55 | 0.474 to 0.502 | ss_cold and ff_cold |
 | read_energy, one bitline with its amplifier | stretch, no limit | 143.9 fJ | fs_hot |
 
-These are the figures of the read testbench on the extracted tile (attempt 9 of doc/studies/read_path.md). The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
+These are the figures of the read testbench on the extracted tile from the nine-corner run in "First read after power-up" of doc/studies/read_path.md. The testbench sets every output latch at power-up to the value opposite its port's first read and times every read. The first read after power-up is the slowest, because the amplifier's tail node has charged up while SE was low. It takes up to 97 ps longer than a later read (port 0 at ff_cold), and the later reads alone give 1.407 ns at ss_hot. sense_swing and the balance are taken on the later reads of word 0, whose margins are the smaller. The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
 
 ### Write-and-read pattern
 
