@@ -381,7 +381,7 @@ LEVELS = {"0": 0, "{vdd}": 1}
 
 def test_latches_start_opposite_their_first_read():
     deck = read_bench.render(DESIGN)
-    lines = [line for line in deck.splitlines() if line.startswith(".ic")]
+    lines = [line for line in deck.splitlines() if line.startswith(".ic") and "_doutb)" in line]
     found = [IC.fullmatch(line) for line in lines]
     assert all(found), f"unread .ic line in {lines}"
     instance = next(line for line in deck.splitlines() if line.startswith("xtile ")).split()
@@ -401,6 +401,33 @@ def test_latches_start_opposite_their_first_read():
         assert level == data_of(port, bit, 0), f"DOUT{port}_{bit} starts at its first read's value"
     for port in range(4):
         assert {states[port, bit] for bit in BITS} == {0, 1}, f"port {port} starts its latches in one state"
+
+
+def test_every_cell_starts_opposite_the_value_written():
+    print("reading the storage cells' .ic lines of the rendered deck")
+    deck = read_bench.render(DESIGN)
+    lines = [line for line in deck.splitlines() if line.startswith(".ic") and "_doutb)" not in line]
+    states = {}
+    for line in lines:
+        match = IC.fullmatch(line)
+        assert match, f"unread .ic line {line!r}"
+        cell = re.fullmatch(r"xtile\.xc(\d+)_(\d+)_q", match[1])
+        assert cell and match[3] == f"xtile.xc{cell[1]}_{cell[2]}_s", line
+        word, bit = int(cell[1]), int(cell[2])
+        assert (word, bit) not in states, f"cell {word}_{bit} is set twice"
+        assert LEVELS[match[2]] != LEVELS[match[4]]
+        states[word, bit] = LEVELS[match[2]]
+    assert sorted(states) == [(word, bit) for word in range(DESIGN["tile"]["words"]) for bit in BITS]
+    for (word, bit), level in states.items():
+        written = 0 if read_bench.reads_zero(bit, word) else 1
+        assert level != written, f"cell {word}_{bit} starts at the value it is written"
+    assert {states[0, bit] for bit in BITS} == {0, 1} and {states[5, bit] for bit in BITS} == {0, 1}
+
+
+def test_cell_nets_are_nets_of_the_extracted_tile(extracted):
+    nets = set(re.findall(r"\S+", extracted.lower()))
+    for s, q, _ in read_bench.cell_states(DESIGN):
+        assert s.removeprefix("xtile.") in nets and q.removeprefix("xtile.") in nets, f"{s} or {q} is no net of the tile"
 
 
 def test_latch_nets_are_nets_of_the_extracted_tile(extracted):

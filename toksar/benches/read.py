@@ -98,6 +98,14 @@ def latch_states(design):
     return states
 
 
+def cell_states(design):
+    """[(S net, Q net, Q level)] that start each storage cell at power-up at the value opposite the one that the
+    testbench writes, with S and Q named as in the flat extracted tile"""
+    tile = design["tile"]
+    return [(f"xtile.xc{word}_{bit}_s", f"xtile.xc{word}_{bit}_q", 1 if reads_zero(bit, word) else 0)
+            for word in range(tile["words"]) for bit in range(tile["bits"])]
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{time_ps}p {level}" for time_ps, level in points) + ")"
 
@@ -206,7 +214,7 @@ def render(design, schedule=None):
         slew_ps=schedule.slew_ps, se_delay_ps=schedule.se_delay_ps, hold_ps=schedule.wordline_hold_ps,
         release_ps=schedule.release_ps, cycles=schedule.cycles, drivers=drivers,
         write_sources=write_sources(design, schedule), pins=pin_drivers(design, schedule), outputs=outputs,
-        latches=latch_states(design),
+        latches=latch_states(design), cells=cell_states(design),
         ports=instance_ports(design), step_ps=schedule.step_ps, stop_ps=schedule.stop_ps, vectors=vectors(design))
 
 

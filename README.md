@@ -31,7 +31,7 @@ rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. Whil
 
 Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair, which gives about three quarters of its variance, and of the latch's nfets, which give most of the rest. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
 
-The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 8.93, 8.77 and 9.45 mV and the mean offset -0.96, -1.01 and -1.51 mV, so the sense margin is (79.5 - 1.51) / 9.45 = 8.25 sigmas against a goal of 5 (`signoff run`).
+The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 8.93, 8.77 and 9.45 mV and the mean offset -0.96, -1.01 and -1.51 mV, so the sense margin is (78.0 - 1.51) / 9.45 = 8.09 sigmas against a goal of 5 (`signoff run`).
 
 The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers stack under each bit of the tile. VSS runs along the top and bottom edges and VDD across the middle. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
 
@@ -58,11 +58,11 @@ A read cycle has a precharge phase, with PCHB of the port low, and an evaluate p
 | Figure | Limit | Worst of nine corners | Corner |
 |---|---|---|---|
 | access_time, RWL 50% to DOUT 50% | 1.5 ns at most | 1.466 ns | fs_cold |
-| sense_swing, the smaller signed margin at SE 50% | 75 mV at least | 79.5 mV | ss_hot |
-| reference balance | 0.45 to 0.55 | 0.474 to 0.502 | ss_cold and ff_cold |
+| sense_swing, the smaller signed margin at SE 50% | 75 mV at least | 78.0 mV | ss_hot |
+| reference balance | 0.45 to 0.55 | 0.474 to 0.496 | ss_cold and ff_cold |
 | read_energy, one bitline with its amplifier | stretch, no limit | 143.9 fJ | fs_hot |
 
-These are the figures of the read testbench on the extracted tile from the nine-corner run in "First read after power-up" of doc/studies/read_path.md. The testbench sets every output latch at power-up to the value opposite its port's first read and times every read. The first read after power-up is the slowest, because the amplifier's tail node has charged up while SE was low. It takes up to 97 ps longer than a later read (port 0 at ff_cold), and the later reads alone give 1.407 ns at ss_hot. sense_swing and the balance are taken on the later reads of word 0, whose margins are the smaller. The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
+These are the figures of the read testbench on the extracted tile from the nine-corner run in "Power-up state of the storage cells" of doc/studies/read_path.md. The testbench sets every output latch at power-up to the value opposite its port's first read and every storage cell to the value opposite the one it writes, and times every read. The first read after power-up is the slowest, because the amplifier's tail node has charged up while SE was low. It takes up to 97 ps longer than a later read (port 0 at ff_cold), and the later reads alone give 1.407 ns at ss_hot. sense_swing and the balance are taken on the later reads of word 0, whose margins are the smaller. The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
 
 ### Write-and-read pattern
 

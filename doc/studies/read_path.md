@@ -1,6 +1,6 @@
 # Read path of the tile
 
-The read path of rf_tile_16x4 is the read stack of the selected cell, its read bitline with the precharge pfet, the reference line of the port with its replica stacks, and the sense amplifier with its NAND output latch. When a read wordline rises, a stored 1 discharges the bitline through the stack while the reference line falls at half that rate, and SE fires the amplifier a fixed delay later. You can find the testbench in benches/read.sp and run it with toksar.tile_bench.
+The read path of rf_tile_16x4 is the read stack of the selected cell, its read bitline with the precharge pfet, the reference line of the port with its replica stacks, and the sense amplifier with its NAND output latch. When a read wordline rises, a stored 1 discharges the bitline through the stack while the reference line falls at half that rate, and SE fires the amplifier a fixed delay later. You can find the testbench in benches/read.sp and run it with toksar.benches.read.
 
 ## Testbench
 
@@ -142,6 +142,28 @@ The tail device must first remove the extra charge, and the larger fall of TAIL 
 To check this, a copy of the deck that also set TAIL to ground and DR, DF, OR and OF to VDD at power-up in every amplifier was run at ss_hot, ff_cold and fs_cold. The first read then took 1.408, 1.280 and 1.400 ns, against 1.407, 1.266 and 1.387 ns for the later reads. The remaining 13 to 14 ps at the cold corners match TAIL's slightly higher start, because it recharged for 3.5 ns instead of 2.3 ns. That copy and the one that wrote the amplifiers' inner nodes (amplifiers 0_0, 0_2, 2_0 and 2_2, the drivers' inputs and the write lines) are not kept in the repository. Their runs are in build/studies/first_read/probe_C and tail0_C.
 
 Note that TAIL recharges the same way whenever SE stays low, so a read after its port has idled for longer than one cycle can be expected to lie between the two figures. The read testbench does not time that case.
+
+## Power-up state of the storage cells
+
+The margins of ports 2 and 3 are judged in cycle 1, on their first read of word 0. A read stack whose data device is off leaves its midpoint floating, so that first read finds the midpoint where the cell's earlier state left it. When the cell held 1 before the testbench wrote 0, the midpoint was discharged through the data device, and the select device shares the bitline's charge with it as the read wordline rises. That costs a read-0 bitline about 3 mV at ss_hot. Ports 0 and 1 are judged in cycle 2, after an earlier read of word 0 has charged the midpoints from their bitlines, so they do not see it. Until this change the cells started from whatever the operating point gave them, so that loss came and went with the operating point's solution at each corner.
+
+The testbench now sets every storage cell at power-up with .ic on S and Q to the value opposite the one it writes, so every write flips its cell and every first read meets the discharged midpoint, which is the harmful state. The column model of doc/studies/prediction.md found the effect: its storage nodes were first held at their written values, and its read-0 margins of ports 2 and 3 came out 3.6 to 4.0 mV above the tile's at ss_hot.
+
+These are the figures of `signoff sim signoff/regfile_2w4r.toml read --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot -j 5 --out build/signoff/cells_ic` on the extracted tile, against the run of the previous section.
+
+| Corner | sense_swing before (mV) | sense_swing now (mV) | Balance now, ports 0 to 3 | access_time now (ns) |
+|---|---|---|---|---|
+| tt | 147.9 | 145.9 | 0.481, 0.493, 0.486, 0.490 | 1.269 |
+| ss_cold | 105.7 | 105.7 | 0.474, 0.489, 0.480, 0.484 | 1.412 |
+| ss_hot | 79.5 | 78.0 | 0.476, 0.490, 0.477, 0.481 | 1.442 |
+| ff_cold | 222.0 | 218.8 | 0.484, 0.496, 0.493, 0.496 | 1.364 |
+| ff_hot | 161.5 | 161.3 | 0.481, 0.493, 0.488, 0.492 | 1.165 |
+| sf_cold | 197.1 | 194.4 | 0.477, 0.487, 0.482, 0.485 | 1.321 |
+| sf_hot | 149.2 | 148.4 | 0.478, 0.490, 0.484, 0.488 | 1.206 |
+| fs_cold | 148.7 | 144.4 | 0.483, 0.495, 0.488, 0.492 | 1.467 |
+| fs_hot | 106.1 | 105.8 | 0.478, 0.491, 0.481, 0.485 | 1.418 |
+
+The smallest margin is still port 3's read 0 at ss_hot, now 78.0 mV, which leaves 3.0 mV to the 75 mV row. access_time did not move, and REF at SE still averages 1.0525 V at tt, 1.0752 V at ss_cold and 1.0462 V at ff_hot, so reference_level stays as it is. No size was changed.
 
 ## Hand check of the bitline slope
 
