@@ -4,8 +4,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/regfile_2w4r.toml
+PREDICT := build/predict
+OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists layouts benches test pytest signoff clean
+.PHONY: all netlists layouts benches test pytest signoff predict compare clean
 
 all: $(VENV)/installed netlists layouts
 
@@ -35,7 +37,22 @@ test: $(VENV)/installed
 	echo "test: python tests took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "test: signoff took $$(( $$(date +%s) - start )) s"; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	start=$$(date +%s); compared=0; $(MAKE) --no-print-directory predict compare || compared=$$?; \
+	echo "test: prediction and comparison took $$(( $$(date +%s) - start )) s"; \
+	echo "signoff/pending:"; cat signoff/pending; [ $$status -eq 0 ] && exit $$compared; exit $$status
+
+# Predict every row from the reduced testbenches
+predict:
+	$(PY) -m toksar.predict run --folder $(PREDICT) --output $(PREDICT)/predictions.csv
+
+# Compare the predictions with the last sign-off run, with the mismatch-off offset from signoff sim
+compare:
+	@mkdir -p $(PREDICT)
+	@for corner in $(OFFSET_CORNERS); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 0 > $(PREDICT)/offset_$$corner.txt || exit 2; done
+	$(PY) -m toksar.predict compare --values build/signoff/regfile_2w4r/spec/values.csv \
+	  --predictions $(PREDICT)/predictions.csv --offset $(foreach corner,$(OFFSET_CORNERS),$(PREDICT)/offset_$(corner).txt) \
+	  --report $(PREDICT)/agreement.txt
 
 pytest:
 	$(PY) -m pytest -q tests

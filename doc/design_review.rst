@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the register-file column was reviewed before design work began, a second set of cases was later found by reading the plan and the specification, a third set was found once the storage cell had signed off its SNM rows, and a fourth once the cell and the amplifier had signed off their rows and the tile was planned. This table holds each finding with its severity, the fix that the design carries or the reason it has none, and the test or run that covers it. A row whose part is not built yet says which part it waits for, and its case stands in signoff/pending until then.
+The plan of the register-file column was reviewed before design work began, a second set of cases was later found by reading the plan and the specification, a third set was found once the storage cell had signed off its SNM rows, a fourth once the cell and the amplifier had signed off their rows and the tile was planned, and a fifth once the tile had signed off every binding row and the prediction and the search were planned. This table holds each finding with its severity, the fix that the design carries or the reason it has none, and the test or run that covers it. A row whose part is not built yet says which part it waits for, and its case stands in signoff/pending until then.
 
 First review
 ------------
@@ -38,8 +38,8 @@ First review
    * - 5
      - Prediction against sign-off within 10% fails on sampling alone for a 30-sample sigma and mean.
      - serious
-     - Deterministic figures are compared within 10%, and offset sigma is compared outside CI at 300 samples. Waits for the prediction comparison.
-     - Pending row toksar:prediction_agreement.
+     - Deterministic figures, the offset with mismatch off among them, are compared within 10% at every corner, and the offset sigma outside CI at 300 samples on each side.
+     - `python -m toksar.predict compare` in `make test` (111 figures inside on the committed sizes). The 300-sample comparison in doc/studies/prediction.md (ratios 1.068 to 1.084). tests/test_compare.py (figures just inside and just past 10% in both directions).
    * - 6
      - A long-L input pair hides the minimum_input_pair fault.
      - serious
@@ -231,8 +231,8 @@ Review of the read path
    * - 30
      - A prediction that lumps wire capacitance to ground misses the loss of a margin to a neighbouring read.
      - minor
-     - The prediction keeps each coupling capacitor between its two nets. Waits for the prediction.
-     - The prediction comparison on sense_swing (pending row toksar:prediction_agreement).
+     - The column model keeps each coupling of a read line between its two nets where the other net moves during a read. Put to VSS instead, the couplings took its sense_swing 3 to 6% high.
+     - The comparison on sense_swing (ratios 1.001 to 1.012 at nine corners) and the parts study in doc/studies/prediction.md.
    * - 31
      - DOUT is undefined until its port's first SE, so a pattern that judges an idle port from power-up counts a false error.
      - minor
@@ -243,3 +243,66 @@ Review of the read path
      - minor
      - The read rows and the sense-margin goal of the tile now run on every design. The goal is 8.25 at the chosen sizes ((79.5 - 1.51) / 9.45). The two draws themselves were not rerun against the read rows. Nothing is weakened to catch them.
      - The spec:access_time, spec:sense_swing and goals rows of `signoff run`. The next review's draw.
+
+Review of the search and prediction plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 33
+     - The read testbench timed only the reads of word 0 that follow a read of word 1, so the first read of each port after power-up was untimed, and it is the slower one (1.443 against 1.407 ns at ss_hot).
+     - serious
+     - Every read that moves DOUT is timed, the first of each port included, and access_time is the worst of them, 1.466 ns at fs_cold with 34 ps to spare. The first read is slower because the amplifier's TAIL node has charged through the input pair to VDD less a threshold while SE stayed low since power-up, where a later read finds it partly discharged by the previous evaluation. Starting TAIL at ground brought the first read within 14 ps of the later ones. No size was changed.
+     - The spec:access_time row of `signoff run`, and the nine-corner runs of doc/studies/read_path.md ("First read after power-up"). tests/test_tile_bench.py (the slowest read in the first, second or third cycle taken in both orders, a schedule that leaves a first read untimed refused).
+   * - 34
+     - Reduced testbenches on the schematic cell and amplifier write and resolve faster than the extracted ones, and the wiring table held only bitline and reference wiring.
+     - serious
+     - Every candidate's cell and amplifier are drawn by the generators and extracted with Magic in about 1 s, and every reduced testbench runs on those netlists. design/wiring.csv holds the write bitlines' wiring per word beside the read lines', and design/control_wiring.csv the read wordlines', precharge lines' and sense-enable lines'.
+     - `python -m toksar.predict compare`, which `make test` runs after sign-off. On the committed sizes write_time and write_energy agree at a ratio of 1.000 and access_time at 0.994 to 0.996 at every corner (doc/studies/prediction.md).
+   * - 35
+     - A 10% tolerance on the reference balance allows half its window, and sign-off's values.csv gives the four balance rows of a corner the same place.
+     - serious
+     - The balance is compared within 0.01, port by port, in the order of the four rows of each corner. A figure under a tenth of its limit is compared within a tenth of the limit. The guard bands of the search wait for the search.
+     - tests/test_compare.py (0.475 against 0.485 passes and against 0.490 fails, in both orders; snm_loss against 1.4 and 1.6 mV). The comparison on the committed sizes, with a largest balance difference of 0.0033 (port 3 at sf_hot).
+   * - 36
+     - The generators draw some legal sizes DRC-dirty instead of refusing them, and a wider precharge pfet loads PCHB.
+     - serious
+     - A candidate that a generator refuses is infeasible in the prediction. The column model takes the precharge pfet's width and junctions from the sizes file, and the sweep of the search's box through DRC and LVS waits for the search, which states the box.
+     - Waits for the generator sweep of the search's box (pending row toksar:width_search).
+   * - 37
+     - The search cannot reach a chosen point in one hour with blind batches of candidates.
+     - serious
+     - One prediction of one candidate at nine corners took about 410 core-seconds, of which 199 s were the column model. The order of evaluation and the search's batches wait for the search.
+     - The cost in doc/studies/prediction.md. A timed `make size` waits for the search (pending row toksar:width_search).
+   * - 38
+     - With the first read timed, access depends on the state that the operating point gives each output latch.
+     - serious
+     - The read testbench sets every output latch with .ic on DOUT and DOUTB opposite its port's first read, so each port's first read drives two DOUTs high and two low. The column model runs the same deck. The same arbitrary start held for the storage cells, whose first read of a word on ports 2 and 3 found its stack midpoints where the operating point had left them. The column model showed it, and the testbench now also starts every cell opposite the value it writes, which took sense_swing at ss_hot from 79.5 to 78.0 mV.
+     - The read testbench at nine corners (doc/studies/read_path.md). The column model at nine corners in `python -m toksar.predict run`, which times every port's first read. tests/test_tile_bench.py (every latch and every cell set once, in both states, named as in the extracted tile). tests/test_column.py (a run that dropped an initial condition is refused).
+   * - 39
+     - A constraint on the sampled offset mean passes a symmetric amplifier at random.
+     - minor
+     - The prediction gives the mismatch-off offset (0.40, 0.40 and -0.48 mV at tt, ss_cold and ff_hot, equal to sign-off's), which the search's constraint will take as the mean.
+     - The comparison of the mismatch-off offset. The feasibility test waits for the search.
+   * - 40
+     - Port 3's bitline carries more wiring than port 0's because it passes over three amplifiers, and the wiring table goes stale after a search.
+     - minor
+     - design/wiring.csv splits each line's wiring into a part per word and a part per amplifier row, from extractions of the tile at 16 and 8 words, and the column model scales them by the candidate's cell and amplifier heights. `python -m toksar.wiring` regenerates it from the drawn tile.
+     - tests/test_wiring.py (a fresh extraction of the committed layout gives back the table within 0.5%). `python -m toksar.wiring --check 4 12` (tiles of 4 and 12 words within 0.055%). The extracted tile with a taller amplifier waits for the search.
+   * - 41
+     - A rerun of the search reproduces its trials only for one process at one batch size.
+     - minor
+     - Waits for the search.
+     - Pending row toksar:width_search.
+   * - 42
+     - A doubled feedback pfet passes every signed row.
+     - minor
+     - The survivor is a stronger weak inverter that meets every row, and nothing is weakened to catch it. The search's guard on write time will refuse it.
+     - The next review's draw.

@@ -162,3 +162,28 @@ def test_subcircuit_refuses_a_lost_port_and_an_unparsed_line():
         extract.subcircuit(body, "rf_cell_2w4r", ports + ["WWL0"])
     with pytest.raises(extract.ExtractError, match="not parsed"):
         extract.subcircuit(body + "R1 RBL0 VSS 1k\n", "rf_cell_2w4r", ports)
+
+
+def test_column_deck_keeps_the_latches_and_drops_the_cells_initial_conditions():
+    print("rendering the column model's deck at ss_hot from a hand-written cell and amplifier")
+    design = sizes.load()
+    found = extract.Extracted(CELL, AMPLIFIER, 5.78, 9.76, 5.29, 16.96)
+    bench = column.Column(table=full({}), controls={})
+    deck = bench.deck_at([(design, found)], column.spice.resolve("ss_hot"))
+    conditions = [line for line in deck.splitlines() if line.startswith(".ic")]
+    assert len(conditions) == 16 and all("_doutb)" in line for line in conditions)
+    with pytest.raises(ValueError, match="one candidate"):
+        bench.deck_at([(design, found)] * 2, column.spice.resolve("tt"))
+
+
+def test_run_that_dropped_an_initial_condition_is_refused(tmp_path):
+    run = column.spice.Run(tmp_path, "Warning: .ic: non-existent node xtile.xa0_0_doutb", {}, [],
+                           column.spice.resolve("tt"))
+    with pytest.raises(column.spice.MissingFigure, match="dropped an initial condition"):
+        column.Column(table=full({}), controls={}).figures(run, 0, (sizes.load(), None))
+
+
+def test_run_without_waveforms_is_a_missing_figure(tmp_path):
+    run = column.spice.Run(tmp_path, "", {}, [], column.spice.resolve("tt"))
+    with pytest.raises(column.spice.MissingFigure, match="read.txt"):
+        column.Column(table=full({}), controls={}).figures(run, 0, (sizes.load(), None))

@@ -141,15 +141,18 @@ def stored_one(word, bit):
     return (not read.reads_zero(bit)) if word == 0 else read.reads_zero(bit)
 
 
-def wiring_lines(table, words, bits, cell_scale, amplifier_scale, nodes=("dr", "df", "or", "of")):
+def wiring_lines(table, words, bits, cell_scale, amplifier_scale, nodes=("dr", "df", "or", "of"), lumped=False):
     """Capacitors of every read bitline and reference line from the wiring table. A coupling between two modelled
     lines is taken half from each side, and one to a net that does not move during a read goes to VSS. A line's
     coupling to its own amplifier is left to the amplifier's extraction, and a bitline's coupling to the amplifiers
-    that it passes over is spread over their inner nodes."""
+    that it passes over is spread over their inner nodes. lumped puts every coupling to VSS instead, for the
+    comparison of the model's parts."""
     scaled = {"cell_scale": cell_scale, "amplifier_scale": amplifier_scale}
     caps = {}
 
     def add(first, second, value_fF):
+        if lumped and {first, second} != {first, "VSS"}:
+            second = "VSS"
         if value_fF > 0 and first != second:
             key = tuple(sorted((first, second)))
             caps[key] = caps.get(key, 0.0) + value_fF
@@ -225,20 +228,22 @@ def control_lines(controls, amplifier_text, bits):
     return lines
 
 
-def storage_sources(words, bits, schedule):
+def storage_sources(words, bits, schedule, flip=True):
     """Sources of the storage nodes Q that gate the data devices, each at the opposite of its word's value until the
-    testbench's write and at that value after it, as the read testbench sets and writes its cells"""
+    testbench's write and at that value after it, as the read testbench sets and writes its cells, or at that value
+    throughout where flip is false"""
     start = schedule.write_start_ps + schedule.slew_ps
     lines = []
     for word in range(words):
         for bit in range(bits):
             new, old = ("{vdd}", "0") if stored_one(word, bit) else ("0", "{vdd}")
+            old = old if flip else new
             lines.append(f"VQ{word}_{bit} Q{word}_{bit} VSS pwl(0 {old} {start}p {old} {start + schedule.slew_ps}p {new})")
     return lines
 
 
 def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, amplifier_scale=1.0, controls=None,
-                 schedule=None):
+                 schedule=None, flip=True, lumped=False):
     """A tile netlist of the read path alone, with the tile's pins and the flat names of its extracted netlist: every
     read stack and replica stack, the precharge pfets, the 16 amplifiers and the lines' wiring from the table"""
     schedule = schedule or read.Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000))
@@ -262,7 +267,7 @@ def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, ampli
             for track, held_on in enumerate(REPLICA_TRACKS):
                 lines += stack_lines(stack, port, f"REF{port}", wordline, "VDD" if held_on else "VSS",
                                      f"{port}_r{track}_{word}", count)
-    lines += storage_sources(READ_WORDS + (1 if idle else 0), bits, schedule)
+    lines += storage_sources(READ_WORDS + (1 if idle else 0), bits, schedule, flip)
 
     # precharge of every bitline and reference track
     for port in range(PORTS):
@@ -276,7 +281,7 @@ def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, ampli
     for bit in range(bits):
         for port in range(PORTS):
             lines += amplifier_lines(amplifier_text, port, bit)
-    lines += wiring_lines(table, words, bits, cell_scale, amplifier_scale)
+    lines += wiring_lines(table, words, bits, cell_scale, amplifier_scale, lumped=lumped)
     if controls is not None:
         lines += control_lines(controls, amplifier_text, bits)
     return "\n".join(lines + [f".ends {tile['name']}"]) + "\n"
@@ -291,10 +296,14 @@ class Column(spice.Bench):
 
     title = "column model"
 
-    def __init__(self, table=None, controls=None, factors=None):
+    def __init__(self, table=None, controls=None, factors=None, parts=None):
         self.table = table if table is not None else wiring.load()
         self.controls = controls if controls is not None else wiring.load_controls()
         self.factors = factors
+        self.parts = {"controls": True, "flip": True, "lumped": False} | (parts or {})
+        unknown = set(self.parts) - {"controls", "flip", "lumped"}
+        if unknown:
+            raise ValueError(f"the column model has no part {sorted(unknown)[0]}")
 
     def deck(self, candidates):
         raise NotImplementedError("the column model's deck depends on the corner's wiring factor")
@@ -305,12 +314,20 @@ class Column(spice.Bench):
         design, extracted = candidates[0]
         cell_scale, amplifier_scale = wiring.scales(self.table, extracted.cell_height, extracted.amplifier_height)
         text = reduced_tile(design, extracted.cell, extracted.amplifier, self.table, cell_scale, amplifier_scale,
-                            self.controls)
+                            self.controls if self.parts["controls"] else None, flip=self.parts["flip"],
+                            lumped=self.parts["lumped"])
         text, _ = read.scaled(text, read.factor_of(corner.cap, self.factors))
-        return text + read.render(design)
+
+        # drop the storage cells' initial conditions, for which the model's storage sources stand in
+        cells = {f".ic v({q})" for _, q, _ in read.cell_states(design)}
+        body = [line for line in read.render(design).splitlines() if line.split("=")[0] not in cells]
+        return text + "\n".join(body) + "\n"
 
     def figures(self, run, index, candidate):
         design, _ = candidate
+        dropped = [line.strip() for line in run.log.splitlines() if read.IGNORED.search(line)]
+        if dropped:
+            raise spice.MissingFigure(f"ngspice dropped an initial condition: {dropped[0]}")
         try:
             waves = read.read_waveforms(run.folder / read.WAVEFORMS, read.vectors(design))
             schedule = read.Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000))

@@ -19,13 +19,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m toksar.predict",
                                      description="Predict every row of the sizes file from the reduced testbenches "
                                                  "(run), or compare a prediction with sign-off (compare --help)")
-    parser.add_argument("command", choices=["run"])
+    parser.add_argument("command", choices=["run", "offset"])
     parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--output", type=Path, default=FOLDER / "predictions.csv")
     parser.add_argument("--corners", nargs="+", help="locked corners to predict; default: every one")
     parser.add_argument("--workers", type=int)
+    parser.add_argument("--samples", type=int, default=300, help="mismatch samples of the offset command")
     options = parser.parse_args(argv)
+
+    # sample the extracted amplifier's offset, outside CI
+    if options.command == "offset":
+        try:
+            found = rows.offset_sigma(options.sizes, options.folder / "offset_sigma", options.samples,
+                                      options.corners, options.workers)
+        except (rows.PredictError, ValueError, OSError) as error:
+            print(f"predict: {error}", file=sys.stderr)
+            return 1
+        for corner, (sigma, mean) in found.items():
+            print(f"offset_sigma {corner} = {sigma:.4f} mV, offset_mean = {mean:.4f} mV over {options.samples} samples")
+        return 0
 
     # predict and time the whole run
     started = time.monotonic()

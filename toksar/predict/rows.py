@@ -4,6 +4,7 @@ import csv
 import io
 import math
 import os
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -11,6 +12,7 @@ from pathlib import Path
 from toksar import corners as locked, design as sizes, spice
 from toksar.benches import amplifier as amplifier_bench, cell as cell_bench, column
 from toksar.predict import extract
+from toksar.studies import sense_amp
 
 LIMITS = sizes.ROOT / "signoff" / "regfile_2w4r.limits.toml"
 COLUMNS = ["row", "corner", "port", "value", "unit"]
@@ -89,6 +91,19 @@ def predict(designs, corner_names, folder, workers=None, report=None):
                                  workers=workers, report=report)
         collect(results, {"offset_mismatch_off": "offset_mean"}, offset)
     return outcome
+
+
+def offset_sigma(sizes_path, folder, samples, corner_names=None, workers=None):
+    """{corner: (sigma, mean)} in mV of the sizes file's extracted amplifier over samples mismatch draws, in the
+    sense-amplifier study's decks of their own seeds"""
+    design = sizes.load(sizes_path)
+    found = extract.extract(design, Path(folder) / "cells")
+    text = cell_bench.renamed(found.amplifier, design["amplifier"]["name"])
+    figures = {}
+    for corner in corner_names or offset_corners():
+        offsets, _ = sense_amp.sample_offsets(text, corner, samples, Path(folder) / corner, workers=workers)
+        figures[corner] = (statistics.stdev(offsets), statistics.fmean(offsets))
+    return figures
 
 
 def table_text(prediction, command):

@@ -117,7 +117,25 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.studies.pattern_timing --corner C --netlist N --steps 10 50` | runs the pattern at each step and prints each port's SE rise, DOUT delays after SE, slack to the cycle end and error count, and how far the second step moves any crossing; `--waveforms F ...` measures written runs instead |
 | `python -m toksar.studies.wiring_factor` | extracts the tile with the kit's nominal, hrhc and lrlc Magic styles and writes the wiring factors to design/wiring_factor.csv |
 
+| `python -m toksar.wiring` | extracts the tile at 16 and at 8 words with the nominal Magic style and writes each line's wiring, by class of neighbour, per word and per amplifier row to design/wiring.csv, and the control lines' capacitors to design/control_wiring.csv |
+| `python -m toksar.predict run` (or `make predict`) | draws and extracts the sizes file's cell and amplifier, predicts every deterministic row at the nine corners from the reduced testbenches and writes build/predict/predictions.csv |
+| `python -m toksar.predict compare` (or `make compare`) | compares the predictions with a sign-off run's figures at every corner and exits non-zero on a figure outside its tolerance that signoff/pending does not list, or on a stale pending row |
+| `python -m toksar.predict offset --samples 300` | samples the extracted amplifier's offset at tt, ss_cold and ff_hot, outside CI |
+| `python -m toksar.studies.column_parts` | runs the column model with each of its parts left out in turn against a sign-off run's read figures |
+
 The studies and their results are in doc/studies.
+
+### Prediction
+
+The width search predicts every deterministic row from reduced testbenches on each candidate's own extracted cell and amplifier. The storage cell's rows run the sign-off testbenches' templates, the amplifier's offset runs with mismatch off, and the read rows come from a column model of the read path that runs benches/read.sp unchanged (doc/studies/prediction.md). The comparison judges each figure against sign-off's on the extracted netlists.
+
+| Figure | Inside when |
+|---|---|
+| every predicted row | the prediction over sign-off's figure is 0.9 to 1.1 |
+| a figure whose sign-off size is under a tenth of its row's limit (snm_loss, the mismatch-off offset) | the two differ by at most a tenth of the limit (1.5 mV and 0.5 mV) |
+| the reference balance, each port | the two differ by at most 0.01 |
+
+A miss is excused only by a row `toksar:prediction_agreement:ROW.CORNER` of signoff/pending (`reference_balance.CORNER.pK` for the balance). For the committed sizes all 111 figures lie inside, with worst ratios of 0.994 for access_time and 1.012 for sense_swing and a largest balance difference of 0.0033. Over 300 mismatch samples the predicted offset sigma is 1.068 to 1.084 times sign-off's. The offset sigma is compared outside CI only, because two 30-sample estimates differ by about 19% rms from sampling alone.
 
 ## Building and testing
 
@@ -126,7 +144,7 @@ You need the sky130A PDK under $PDK_ROOT, ngspice 45, Magic, Netgen and KLayout 
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment in .venv, installs toksar, renders every netlist and draws every layout into build/ |
-| `make test` | runs the Python tests, then `signoff run signoff/regfile_2w4r.toml`, and prints signoff/pending |
+| `make test` | runs the Python tests, then `signoff run signoff/regfile_2w4r.toml`, then the prediction and its comparison with the sign-off run, and prints signoff/pending |
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 
@@ -145,15 +163,15 @@ pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest,
 
 Each run of the read testbench took 45 to 55 s of ngspice there, and each run of the pattern testbench 90 to 116 s, clean or under the shared_sense_enable fault (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time.
 
-The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the prediction comparison, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
+The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 
 ## Repository
 
 | Path | Content |
 |---|---|
-| toksar/ | the tool, with its testbenches in toksar/benches, netlist templates in toksar/templates and layout generators in toksar/layout |
-| design/ | chosen sizes |
+| toksar/ | the tool, with its testbenches in toksar/benches, the predictions in toksar/predict, netlist templates in toksar/templates and layout generators in toksar/layout |
+| design/ | chosen sizes, the legality table and the tile's wiring tables |
 | benches/ | sign-off testbenches and their post scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | the design-review table and study reports |
-| tests/ | Python tests, own inputs in tests/cases, planted faults in tests/faults |
+| tests/ | Python tests, own inputs in tests/cases, files from elsewhere in tests/fixtures, planted faults in tests/faults |
