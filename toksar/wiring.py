@@ -191,27 +191,9 @@ def flat_lines():
 
 def reduce(text):
     """{table line: {class: fF}} of a flat extraction, with the bitlines' figures the mean of their bits"""
-    text, floating = wiring_factor.uncommented(text)
-    wiring_factor.check_netlist(text)
-    caps = coupling.capacitors(text)
-    nodes = amplifier_nodes(text)
     wanted = flat_lines()
-
-    # refuse a line that ext2spice found floating
-    for line in floating:
-        touched = [net for net in line.split()[1:3] if net.lower() in wanted]
-        if touched:
-            raise WiringError(f"ext2spice notes {touched[0]} as floating: {line!r}")
-
-    # match the lines to the netlist's names, whatever their case
-    names = {}
-    for pair in caps:
-        for net in pair:
-            if net.lower() in wanted and names.setdefault(net.lower(), net) != net:
-                raise WiringError(f"the netlist names {net.lower()} twice ({names[net.lower()]} and {net})")
-    missing = [line for line in wanted if line not in names]
-    if missing:
-        raise WiringError(f"the netlist has no capacitor on {', '.join(missing)}")
+    caps, names = wiring_factor.named_lines(text, wanted)
+    nodes = amplifier_nodes(wiring_factor.uncommented(text)[0])
 
     # sum each flat line's capacitors by class
     flat = {}

@@ -238,11 +238,18 @@ def uncommented(text):
 
 def totals(text, lines=LINES):
     """{line: farads} of every capacitor on each read line, to ground, supplies and signals alike"""
+    caps, names = named_lines(text, lines)
+    return {line: coupling.couplings(caps, names[line])[0] for line in lines}
+
+
+def named_lines(text, lines):
+    """(capacitors, {line: its name in the netlist}) of a flat extraction, refusing a line that ext2spice found
+    floating or that the netlist names twice or not at all"""
     text, floating = uncommented(text)
     check_netlist(text)
     caps = coupling.capacitors(text)
 
-    # refuse a read line that ext2spice found floating
+    # refuse a line that ext2spice found floating
     for line in floating:
         touched = [net for net in line.split()[1:3] if net.lower() in lines]
         if touched:
@@ -257,7 +264,7 @@ def totals(text, lines=LINES):
     missing = [line for line in lines if line not in names]
     if missing:
         raise WiringFactorError(f"the netlist has no capacitor on {', '.join(missing)}")
-    return {line: coupling.couplings(caps, names[line])[0] for line in lines}
+    return caps, names
 
 
 def ratios(nominal, high, low):
