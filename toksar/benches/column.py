@@ -9,7 +9,6 @@ from toksar.layout import rf_precharge
 PORTS = 4
 REPLICA_TRACKS = (True, True, False, False)
 READ_WORDS = 2
-DEVICE = re.compile(r"(?i)^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+.*)$")
 
 
 class ColumnError(ValueError):
@@ -17,13 +16,11 @@ class ColumnError(ValueError):
 
 
 def devices_of(text):
-    """[(name, [drain, gate, source, bulk], model and parameters)] of the kit devices of a subcircuit"""
-    found = []
-    for line in text.splitlines():
-        match = DEVICE.match(line.strip())
-        if match:
-            found.append((match[1], [match[2], match[3], match[4], match[5]], match[6]))
-    return found
+    """[(name, (drain, gate, source, bulk), model and parameters)] of the kit devices of a subcircuit"""
+    try:
+        return netlist.kit_devices(text)
+    except netlist.NetlistError as error:
+        raise ColumnError(str(error)) from None
 
 
 def read_stack(cell_text, port):
@@ -119,7 +116,7 @@ def amplifier_lines(amplifier_text, port, bit):
         if not fields or fields[0].startswith("*") or re.match(r"(?i)^\.(subckt|ends)\b", fields[0]):
             continue
         if fields[0][0] in "Xx":
-            match = DEVICE.match(line.strip())
+            match = netlist.DEVICE.match(line.strip())
             if not match:
                 raise ColumnError(f"amplifier line {line[:60]!r} is not a kit device")
             nets = " ".join(net(name) for name in match.group(2, 3, 4, 5))
