@@ -231,7 +231,7 @@ Review of the read path
    * - 30
      - A prediction that lumps wire capacitance to ground misses the loss of a margin to a neighbouring read.
      - minor
-     - The column model keeps each coupling of a read line between its two nets where the other net moves during a read. Put to VSS instead, the couplings took its sense_swing 3 to 6% high.
+     - The column model keeps each coupling of a read line between its two nets where the other net moves during a read. Put to VSS instead, the couplings took its sense_swing 2.5 to 5.4% high at tt, ss_hot, ff_cold and fs_cold.
      - The comparison on sense_swing (ratios 1.001 to 1.012 at nine corners) and the parts study in doc/studies/prediction.md.
    * - 31
      - DOUT is undefined until its port's first SE, so a pattern that judges an idle port from power-up counts a false error.

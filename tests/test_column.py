@@ -187,3 +187,20 @@ def test_run_without_waveforms_is_a_missing_figure(tmp_path):
     run = column.spice.Run(tmp_path, "", {}, [], column.spice.resolve("tt"))
     with pytest.raises(column.spice.MissingFigure, match="read.txt"):
         column.Column(table=full({}), controls={}).figures(run, 0, (sizes.load(), None))
+
+
+def test_wiring_lines_spread_a_bitlines_coupling_over_the_amplifiers_it_passes():
+    print("spreading 0.8 fF of RBL2's coupling to other amplifiers over the inner nodes of ports 0 and 1")
+    rows = full({("rbl2", "amp_other"): (16, 3, 0.0, 0.8 / 3), ("rbl2", "amp_own"): (16, 3, 0.0, 1.0)})
+    caps = coupling.capacitors("\n".join(column.wiring_lines(rows, 16, 4, 1.0, 1.0)))
+    passed = {pair: value for pair, value in caps.items() if "RBL2_1" in pair}
+    assert len(passed) == 8 and sum(passed.values()) == pytest.approx(0.8e-15)
+    assert ("RBL2_1", "xa1_1_or") in passed and not any("xa2_1" in net for pair in passed for net in pair)
+
+
+def test_lumped_wiring_puts_every_coupling_to_vss():
+    rows = full({("rbl0", "rbl2"): (16, 1, 0.1, 0.0), ("rbl0", "wbl1"): (16, 1, 0.05, 0.0),
+                 ("rbl0", "supply"): (16, 1, 1.0, 0.0)})
+    caps = coupling.capacitors("\n".join(column.wiring_lines(rows, 16, 4, 1.0, 1.0, lumped=True)))
+    assert all("VSS" in pair for pair in caps)
+    assert caps[("RBL0_0", "VSS")] == pytest.approx((16 * 1.0 + 16 * 0.05 + 16 * 0.1) * 1e-15)

@@ -142,9 +142,10 @@ def wiring_lines(table, words, bits, cell_scale, amplifier_scale, nodes=("dr", "
     """Capacitors of every read bitline and reference line from the wiring table. A coupling between two modelled
     lines is taken half from each side, and one to a net that does not move during a read goes to VSS. A line's
     coupling to its own amplifier is left to the amplifier's extraction, and a bitline's coupling to the amplifiers
-    that it passes over is spread over their inner nodes. lumped puts every coupling to VSS instead, for the
-    comparison of the model's parts."""
+    that it passes over is spread over their inner nodes. lumped puts every coupling to VSS instead, whole on each
+    line, for the comparison of the model's parts."""
     scaled = {"cell_scale": cell_scale, "amplifier_scale": amplifier_scale}
+    share = 1.0 if lumped else 0.5
     caps = {}
 
     def add(first, second, value_fF):
@@ -170,7 +171,7 @@ def wiring_lines(table, words, bits, cell_scale, amplifier_scale, nodes=("dr", "
                     whole = wiring.capacitance_fF(table, line_name, net, words=words, **scaled)
                     rest = whole - words * per_word
                     if re.fullmatch(r"rbl\d", net):
-                        spread(owner, [f"RBL{net[3]}_{each}" for each in bit_of], whole / 2)
+                        spread(owner, [f"RBL{net[3]}_{each}" for each in bit_of], whole * share)
                     elif net in ("wbl0", "wbl1"):
                         spread(owner, [f"WBL{net[3]}_{each}" for each in bit_of], whole)
                     elif net in ("rwl_own", "rwl_other"):
@@ -180,7 +181,7 @@ def wiring_lines(table, words, bits, cell_scale, amplifier_scale, nodes=("dr", "
                         add(owner, "VSS", rest)
                     elif net in ("ref_own", "ref_other"):
                         ports = [port] if net == "ref_own" else others
-                        spread(owner, [f"REF{each}" for each in ports], whole / 2)
+                        spread(owner, [f"REF{each}" for each in ports], whole * share)
                     elif net in ("pchb_own", "pchb_other", "se_own", "se_other"):
                         pin = net.split("_")[0].upper()
                         spread(owner, [f"{pin}{each}" for each in ([port] if net.endswith("own") else others)], whole)

@@ -452,8 +452,8 @@ def main(argv=None):
     skipped = ({row for row, _, _ in values} | elsewhere | set(NOT_PREDICTED)) - compared
     notes = [f"not predicted, so not compared: {in_order(skipped, rows)}",
              f"statistical, so not compared here: {in_order(statistical - compared, rows)}",
-             f"the bare pending row {PENDING_ROW} stands for the offset sigma over 300 samples and excuses no miss "
-             f"here",
+             "the offset sigma is compared outside CI over 300 samples (doc/studies/prediction.md)",
+             f"a bare pending row {PENDING_ROW} excuses no miss here",
              f"{OFFSET} is compared with the offset that `signoff sim` finds with mismatch off at "
              f"{', '.join(rows[OFFSET].corners)}",
              f"a figure whose signed-off size is under a tenth of its row's limit is judged by its difference, "

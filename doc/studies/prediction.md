@@ -66,10 +66,10 @@ A schematic column with one bitline, ideal RWL and SE sources and no aggressors 
 | | ss_hot | 0.993 | 1.096 | +0.0026 (port 3) |
 | | ff_cold | 1.020 | 1.057 | +0.0025 (port 3) |
 | | fs_cold | 1.002 | 1.057 | +0.0014 (port 1) |
-| couplings kept between their nets (all put to VSS instead) | tt | 0.994 | 1.040 | -0.0018 (port 2) |
-| | ss_hot | 0.992 | 1.063 | -0.0055 (port 3) |
-| | ff_cold | 1.006 | 1.033 | +0.0009 (port 0) |
-| | fs_cold | 1.001 | 1.032 | -0.0030 (port 3) |
+| couplings kept between their nets (all put to VSS instead) | tt | 0.992 | 1.032 | -0.0020 (port 2) |
+| | ss_hot | 0.992 | 1.054 | -0.0055 (port 3) |
+| | ff_cold | 0.994 | 1.026 | -0.0011 (port 2) |
+| | fs_cold | 0.995 | 1.025 | -0.0032 (port 2) |
 
 Leaving a part out moves the swing, which has the least slack, by up to 10% (the control wiring at ss_hot), and without the storage flip the balance of port 3 leaves its 0.01 band at three of the four corners. The flip matters because ports 2 and 3 are judged on their first read of word 0. Where a cell held 1 before the write, its stack's midpoint was discharged, and the select device shares the bitline's charge with it as the wordline rises. Finding this made the read testbench set its cells at power-up (doc/studies/read_path.md). The wiring of the control lines holds the coupling between the wordlines of ports that read together (5.9 fF from RWL0 to RWL1 of a word) and between the precharge lines, and SE's 14.6 fF to the supplies. Put to VSS, those capacitors slowed the wordline and SE edges, so the swing came out 5 to 10% high. The first model also put the whole of RWL0's and RWL1's coupling to VSS on both lines, which counted it twice.
 
