@@ -148,20 +148,21 @@ You need the sky130A PDK under $PDK_ROOT, ngspice 45, Magic, Netgen and KLayout 
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 
-.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. A run on a clean clone of the pattern-testbench change, restricted to two cores with `taskset -c 0,1`, gave these times and ended in SIGNOFF PASS for regfile_2w4r.
+.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. A run on a clean clone of the prediction change (0a7681b), restricted to two cores with `taskset -c 0,1`, gave these times, ended in SIGNOFF PASS for regfile_2w4r and found all 111 predicted figures inside.
 
 | Part | 2 cores (s) |
 |---|---|
 | system packages | 2 |
-| Python environment | 28 |
+| Python environment | 24 |
 | netlists and layouts | 1 |
-| Python tests | 230 |
-| sign-off: DRC, LVS and extraction | 30 |
-| sign-off: every row at nine corners, with the read and pattern testbenches | 926 |
-| sign-off: six faults | 1,093 |
-| whole run | 2,281 |
+| Python tests | 250 |
+| sign-off: DRC, LVS and extraction | 27 |
+| sign-off: every row at nine corners, with the read and pattern testbenches | 978 |
+| sign-off: six faults | 1,091 |
+| prediction at nine corners and its comparison | 255 |
+| whole run | 2,602 |
 
-Each run of the read testbench took 45 to 55 s of ngspice there, and each run of the pattern testbench 90 to 116 s, clean or under the shared_sense_enable fault (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time.
+The read testbench's runs took 48 to 63 s of ngspice there (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time. The prediction took 245 s of the last part. Its driver starts one worker for each core that the machine has rather than for each core that taskset allows, so its decks shared the two cores eight at a time.
 
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 
