@@ -135,7 +135,7 @@ def amplifier_lines(amplifier_text, port, bit):
 
 def stored_one(word, bit):
     """Q of a word and bit as the read testbench writes it"""
-    return (not read.reads_zero(bit)) if word == 0 else read.reads_zero(bit)
+    return not read.reads_zero(bit, word)
 
 
 def wiring_lines(table, words, bits, cell_scale, amplifier_scale, nodes=("dr", "df", "or", "of"), lumped=False):

@@ -27,10 +27,6 @@ class Extracted:
     amplifier_width: float
     amplifier_height: float
 
-    @property
-    def cell_area(self):
-        return self.cell_width * self.cell_height
-
 
 def subcircuit(text, name, ports):
     """Magic's flat netlist as a subcircuit with the schematic's port order, zero capacitors dropped"""

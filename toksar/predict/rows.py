@@ -6,15 +6,13 @@ import math
 import os
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
 from toksar import corners as locked, design as sizes, spice
 from toksar.benches import amplifier as amplifier_bench, cell as cell_bench, column
-from toksar.predict import extract
+from toksar.predict import compare, extract
 from toksar.studies import sense_amp
 
-LIMITS = sizes.ROOT / "signoff" / "regfile_2w4r.limits.toml"
 COLUMNS = ["row", "corner", "port", "value", "unit"]
 
 # Rows taken from each reduced testbench, with the figure that gives each
@@ -22,23 +20,22 @@ CELL_ROWS = {"butterfly": {"hold_snm": "hold_snm", "read_snm": "read_snm", "snm_
              "write": {"write_time": "write_time", "write_energy": "write_energy"},
              "leakage": {"leakage_per_bit": "leakage_per_bit"}}
 COLUMN_ROWS = {"access_time": "access_time", "sense_swing": "sense_swing"}
-UNITS = {"offset_mismatch_off": "mV", "reference_balance": ""}
 
 
 class PredictError(RuntimeError):
     """A prediction that cannot be made for the committed sizes"""
 
 
-def specification(path=LIMITS):
-    """{row: its table} of the locked limits file"""
-    return {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+def specification():
+    """{row: compare.Row} of the locked limits and the project's own rows, as the comparison reads them"""
+    try:
+        return compare.specification()[1]
+    except compare.CompareError as error:
+        raise PredictError(str(error)) from None
 
 
-def offset_corners(path=LIMITS):
-    rows = specification(path)
-    if "offset_mean" not in rows or not rows["offset_mean"].get("corners"):
-        raise PredictError(f"{Path(path).name} names no corners for offset_mean")
-    return list(rows["offset_mean"]["corners"])
+def offset_corners():
+    return list(specification()[compare.OFFSET].corners)
 
 
 def predict(designs, corner_names, folder, workers=None, report=None):
@@ -89,7 +86,7 @@ def predict(designs, corner_names, folder, workers=None, report=None):
     if chosen and offset:
         results = spice.evaluate(amplifier_bench.Offset(1, levels), amplifiers, offset, folder / "offset",
                                  workers=workers, report=report)
-        collect(results, {"offset_mismatch_off": "offset_mean"}, offset)
+        collect(results, {compare.OFFSET: "offset_mean"}, offset)
     return outcome
 
 
@@ -115,7 +112,7 @@ def table_text(prediction, command):
     writer.writerow(COLUMNS)
     for corner, figures in prediction.items():
         for row, value in figures.items():
-            unit = UNITS.get(row, rows.get(row, {}).get("unit", ""))
+            unit = rows[row].unit
             for port, item in (enumerate(value) if isinstance(value, list) else [("", value)]):
                 if not math.isfinite(item):
                     raise PredictError(f"{row} at {corner} is {item}, not a finite figure")
