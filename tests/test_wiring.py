@@ -313,7 +313,7 @@ def test_controls_refuse_a_netlist_without_a_control_line():
     ("line,fF\nrwl0,1\n", "header"),
     ("net,other,fF\nrwl0_0,vss,abc\n", "not a number"),
     ("net,other,fF\nrwl0_0,dout0_0,1\n", "neither VSS"),
-    ("net,other,fF\nrwl0_0,vss,1\n", "no row for rwl1"),
+    ("net,other,fF\nrwl0_0,vss,1\n", "no capacitor on the control line rwl1"),
 ])
 def test_load_controls_refuses_a_garbled_table(tmp_path, text, message):
     path = tmp_path / "control_wiring.csv"

@@ -214,33 +214,35 @@ def reduce(text):
     return found
 
 
+def control_line(net):
+    """The control line (rwl2, pchb0, se3) of a flat net, or None"""
+    match = CONTROL_NET.fullmatch(net.lower())
+    return f"{match[1]}{match[2]}" if match else None
+
+
+def check_controls(found, source):
+    """Refuse control capacitors that leave a control line without any"""
+    present = {control_line(net) for key in found for net in key} - {None}
+    missing = [line for line in CONTROLS if line not in present]
+    if missing:
+        raise WiringError(f"{source} has no capacitor on the control line {missing[0]}")
+
+
 def controls(text):
     """{(net, other): fF} of every capacitor on a read wordline, precharge line or sense-enable line of the flat
     tile, under its flat names, with its supplies as VSS. Capacitors to the read lines are left to the lines' own
     rows and those to the amplifiers' inner nets to the amplifiers' own extraction, and a net that no column
     model carries is taken as VSS."""
     text, _ = wiring_factor.uncommented(text)
-    caps = coupling.capacitors(text)
-    nodes = amplifier_nodes(text)
+    inner = {net.lower() for net in amplifier_nodes(text)}
     found = {}
-    for (first, second), farads in caps.items():
-        pair = [first.lower(), second.lower()]
-        controls_in = [net for net in pair if CONTROL_NET.fullmatch(net)]
-        if not controls_in:
+    for (first, second), farads in coupling.capacitors(text).items():
+        net, other = sorted((first.lower(), second.lower()), key=lambda name: control_line(name) is None)
+        if control_line(net) is None or READ_LINE.fullmatch(other) or other in inner:
             continue
-        others = [net for net in pair if net not in controls_in] or [pair[1]]
-        other = others[0]
-        if READ_LINE.fullmatch(other) or other in {net.lower() for net in nodes}:
-            continue
-        if len(controls_in) == 2:
-            key = tuple(sorted(pair))
-        else:
-            key = (controls_in[0], other if CONTROL_NET.fullmatch(other) else "vss")
+        key = tuple(sorted((net, other))) if control_line(other) else (net, "vss")
         found[key] = found.get(key, 0.0) + farads * 1e15
-    missing = [line for line in CONTROLS if not any(CONTROL_NET.fullmatch(net)[1] + CONTROL_NET.fullmatch(net)[2] == line
-                                                     for key in found for net in key if CONTROL_NET.fullmatch(net))]
-    if missing:
-        raise WiringError(f"the netlist has no capacitor on the control line {missing[0]}")
+    check_controls(found, "the netlist")
     return dict(sorted(found.items()))
 
 
@@ -267,10 +269,7 @@ def load_controls(path=CONTROL_TABLE):
         if fields[1] != "vss" and not CONTROL_NET.fullmatch(fields[1]):
             raise WiringError(f"{path.name}: {row!r} couples to {fields[1]!r}, neither VSS nor a control line")
         found[(fields[0], fields[1])] = finite(fields[2], "fF", f"{path.name} {fields[0]} to {fields[1]}")
-    lines = {CONTROL_NET.fullmatch(net)[1] + CONTROL_NET.fullmatch(net)[2] for key in found for net in key if net != "vss"}
-    missing = [line for line in CONTROLS if line not in lines]
-    if missing:
-        raise WiringError(f"{path.name} has no row for {missing[0]}")
+    check_controls(found, path.name)
     return found
 
 
