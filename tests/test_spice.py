@@ -110,7 +110,7 @@ def test_decks_hold_at_most_their_count(tmp_path):
     print("running five loads two to a deck at two corners")
     lines = []
     results = spice.evaluate(Loads(), [1000, 2000, 3000, 4000, 5000], ["tt", "ff_hot"], tmp_path, per_deck=2,
-                             report=quiet(lines))
+                             workers=3, report=quiet(lines))
     assert len(lines) == 6
     assert [result.figures["current"] for result in results["ff_hot"]] == pytest.approx([1.2e-3 / k for k in range(1, 6)])
     assert sorted(path.name for path in (tmp_path / "tt").iterdir()) == ["deck000", "deck001", "deck002"]
@@ -132,10 +132,11 @@ def test_seeded_nominal_deck_loads_the_plain_section(tmp_path):
     print("running two equal devices, nominal then with mismatch")
     nominal = spice.evaluate(Pair(), [0, 1], ["tt"], tmp_path / "nominal", seed=7, report=quiet([]))["tt"]
     assert nominal[0].figures["current"] == nominal[1].figures["current"]
-    assert "sky130.lib.spice\" tt\n" in (tmp_path / "nominal" / "tt" / "deck000" / "run.sp").read_text()
+    deck = (tmp_path / "nominal" / "tt" / "deck000" / "run.sp").read_text()
+    assert ".param MC_MM_SWITCH=0\n" in deck and "continuous/models_fet.spice\"\n" in deck and "\n.lib " not in deck
     sampled = spice.evaluate(Pair(), [0, 1], ["tt"], tmp_path / "sampled", seed=7, mismatch=True, report=quiet([]))["tt"]
     assert sampled[0].figures["current"] != sampled[1].figures["current"]
-    assert "sky130.lib.spice\" tt_mm\n" in (tmp_path / "sampled" / "tt" / "deck000" / "run.sp").read_text()
+    assert ".param MC_MM_SWITCH=1\n" in (tmp_path / "sampled" / "tt" / "deck000" / "run.sp").read_text()
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch):

@@ -19,6 +19,9 @@ RETRIES = 32
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
 MEASURE_FAILED = re.compile(r"(?i)^\s*(error: measure\s|\.meas\S*\s.*\sfailed!)")
 PROBLEM = re.compile(r"(?i)^\s*(error|fatal)|aborted|timestep too small|could not find|no such (vector|model)")
+MODELS = ("continuous", "library")
+INCLUDE = re.compile(r"""(?i)^\.inc(?:lude)?\s+(?:"([^"\s]+)"|'([^'\s]+)'|([^"'\s]+))\s*$""")
+KEPT = re.compile(r"parameters_\w+\.spice|models_global\.spice|models_fet\.spice")
 
 
 class SimulationError(RuntimeError):
@@ -97,6 +100,72 @@ def sections():
     return set(re.findall(r"(?m)^\.lib\s+(\S+)", library().read_text(errors="replace")))
 
 
+def model_lines(section, path=None):
+    """The .param lines of a section of the model library and its includes of the continuous FET models, in order.
+
+    Includes are kept only for the continuous folder's parameter files, models_global.spice and models_fet.spice,
+    and are given as absolute paths. The discrete, diode, resistor, capacitor and bipolar models are left out.
+    """
+    path = Path(path).absolute() if path else library().absolute()
+    try:
+        lines = path.read_text(encoding="utf-8").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SimulationError(f"cannot read the model library {path}: {error}") from None
+
+    # find the section's lines
+    name = section.lower()
+    opening = re.compile(rf"(?i)\.lib\s+{re.escape(name)}")
+    start = next((number for number, line in enumerate(lines) if opening.fullmatch(line.strip())), None)
+    if start is None:
+        raise SimulationError(f"{path.name} has no section {section}")
+    body = []
+    for number in range(start + 1, len(lines)):
+        line = lines[number].strip()
+        words = line.lower().split()
+        if words[:1] == [".endl"]:
+            if words[1:] not in ([], [name]):
+                raise SimulationError(f"{path.name} line {number + 1}: section {section} ends with {line!r}")
+            break
+        if words[:1] == [".lib"]:
+            raise SimulationError(f"{path.name} line {number + 1}: {line!r} opens inside section {section}")
+        body.append((number + 1, line))
+    else:
+        raise SimulationError(f"{path.name}: section {section} has no .endl")
+
+    # keep the parameters and the continuous FET includes
+    kept = []
+    fets = False
+    last = ""
+    for number, line in body:
+        if not line or line.startswith("*"):
+            continue
+        where = f"{path.name} line {number}"
+        if line.startswith("+") and last == "param":
+            kept.append(line)
+            continue
+        if re.match(r"(?i)\.param\s+\S", line):
+            kept.append(line)
+            last = "param"
+            continue
+        match = INCLUDE.match(line)
+        if not match:
+            raise SimulationError(f"{where}: cannot read {line!r} in section {section}")
+        last = "include"
+        written = next(group for group in match.groups() if group)
+        target = path.parent / written
+
+        # check dropped files too, so that a broken kit fails here as it would under the full .lib
+        if not target.is_file():
+            raise SimulationError(f"{where}: section {section} includes {written}, which is missing")
+        parts = Path(written).parts
+        if len(parts) >= 2 and parts[-2] == "continuous" and KEPT.fullmatch(parts[-1]):
+            kept.append(f'.include "{target}"')
+            fets = fets or parts[-1] == "models_fet.spice"
+    if not fets:
+        raise SimulationError(f"section {section} of {path.name} includes no continuous/models_fet.spice")
+    return kept
+
+
 def resolve(corner):
     """A Corner from itself or from its name in the locked limits file."""
     if isinstance(corner, locked.Corner):
@@ -107,11 +176,19 @@ def resolve(corner):
         raise SimulationError(f"corner {corner!r} is not in the limits file") from None
 
 
-def header(corner, seed=SEED, mismatch=False):
-    """Model, temperature, supply and seed lines. Mismatch is chosen apart from the seed."""
+def header(corner, seed=SEED, mismatch=False, models=MODELS[0]):
+    """Model, temperature, supply and seed lines. Mismatch is chosen apart from the seed.
+
+    models "continuous" loads only the section's continuous FET models, and "library" the whole section by .lib.
+    """
     section = corner.process + ("_mm" if mismatch else "")
-    return "\n".join([f'.lib "{library()}" {section}', f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
-                      f".option seed={seed}"]) + "\n"
+    if models == "continuous":
+        lines = [f"* continuous FET models of section {section} of {library().name}", *model_lines(section)]
+    elif models == "library":
+        lines = [f'.lib "{library()}" {section}']
+    else:
+        raise ValueError(f"models must be one of {', '.join(MODELS)}, not {models!r}")
+    return "\n".join(lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", f".option seed={seed}"]) + "\n"
 
 
 def run_deck(folder, text, model_check=False):
@@ -133,13 +210,14 @@ def run_deck(folder, text, model_check=False):
     return log, problems
 
 
-def simulate(body, folder, corner, title="toksar run", seed=SEED, mismatch=False, model_check=False):
+def simulate(body, folder, corner, title="toksar run", seed=SEED, mismatch=False, model_check=False,
+             models=MODELS[0]):
     """Run one deck in an emptied folder and return its log, printed values and problems. Never raises on a failed run."""
     folder = Path(folder)
+    lines = header(corner, seed, mismatch, models)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    log, problems = run_deck(folder, f"* {title} at {corner.name}\n{header(corner, seed, mismatch)}{body}\n.end\n",
-                             model_check)
+    log, problems = run_deck(folder, f"* {title} at {corner.name}\n{lines}{body}\n.end\n", model_check)
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
@@ -158,7 +236,7 @@ class _Job:
 
 
 def evaluate(bench, candidates, corners, folder, workers=None, per_deck=PER_DECK, retries=RETRIES, seed=SEED,
-             mismatch=False, report=None):
+             mismatch=False, report=None, models=MODELS[0]):
     """{corner name: [Result of each candidate]} of every candidate at every corner.
 
     Candidates are cut into decks of at most per_deck. A deck that aborts is split in halves, or into the candidates
@@ -170,12 +248,17 @@ def evaluate(bench, candidates, corners, folder, workers=None, per_deck=PER_DECK
         raise SimulationError("ngspice is not on PATH")
     if per_deck < 1 or retries < 0:
         raise ValueError(f"per_deck must be at least 1 and retries at least 0, not {per_deck} and {retries}")
+    if models not in MODELS:
+        raise ValueError(f"models must be one of {', '.join(MODELS)}, not {models!r}")
     chosen = [resolve(corner) for corner in corners]
+
+    # check every corner's section before the first run
     known = sections()
     for corner in chosen:
         section = corner.process + ("_mm" if mismatch else "")
         if section not in known:
             raise SimulationError(f"corner {corner.name} asks for process {section!r}, which the kit does not have")
+        header(corner, seed, mismatch, models)
     report = report or (lambda text: print(text, file=sys.stderr, flush=True))
     workers = workers or os.cpu_count() or 1
     folder = Path(folder)
@@ -193,7 +276,7 @@ def evaluate(bench, candidates, corners, folder, workers=None, per_deck=PER_DECK
     def run(task):
         started = time.monotonic()
         body = bench.deck_at([candidates[index] for index in task.indices], task.corner)
-        outcome = simulate(body, task.folder, task.corner, bench.title, seed, mismatch, bench.model_check)
+        outcome = simulate(body, task.folder, task.corner, bench.title, seed, mismatch, bench.model_check, models)
         return outcome, time.monotonic() - started
 
     def settle(task, outcome):
