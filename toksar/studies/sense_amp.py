@@ -137,10 +137,11 @@ def agrees(sigma, estimate):
     return low <= sigma / estimate <= high
 
 
-def sample_offsets(text, corner, samples, folder, chunks=CHUNKS, workers=None):
-    """Offsets (mV) of samples mismatch draws and their slowest resolve time (ps), in decks with their own seeds"""
+def sample_offsets(text, corner, samples, folder, chunks=CHUNKS, workers=None, levels=None):
+    """Offsets (mV) of samples mismatch draws and their slowest resolve time (ps), in decks with their own seeds,
+    at the sizes file's reference levels unless levels are given"""
     per_chunk = math.ceil(samples / chunks)
-    bench = amplifier_bench.Offset(per_chunk)
+    bench = amplifier_bench.Offset(per_chunk, levels)
 
     def chunk(number):
         result = spice.evaluate_one(bench, [text], corner, Path(folder) / f"seed{number}", workers=1, seed=number,
