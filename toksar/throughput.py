@@ -116,7 +116,7 @@ def main(argv=None):
     candidates = [design for _, design in cell_sizing.candidates(sizes.load())]
     print(f"throughput: {os.cpu_count()} cores, {options.workers} workers, write-time sweep of the cell-sizing study")
 
-    # time the model load alone on a small deck
+    # time one small run with each model header
     print(f"throughput: five-inverter chain at {LOAD_CORNER}, best of {LOAD_REPEATS} runs with each model header")
     seconds = load_times(Path(options.folder) / "load")
     print(f"throughput: chain run took {seconds['continuous']:.2f} s with the continuous models, "
@@ -127,7 +127,7 @@ def main(argv=None):
     library, library_rate = timed("batched full library", candidates, options, options.per_deck, "library")
     single, single_rate = timed("one process each", candidates, options, 1, "continuous")
 
-    # the model headers must agree exactly, and the deck sizes within the shared timestep
+    # check the headers agree exactly and report the deck sizes' difference
     headers = largest_difference(batched, library)
     if headers is None:
         return 1
