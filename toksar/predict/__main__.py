@@ -19,7 +19,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m toksar.predict",
                                      description="Predict every row of the sizes file from the reduced testbenches "
                                                  "(run), or compare a prediction with sign-off (compare --help)")
-    parser.add_argument("command", choices=["run", "offset"])
+    parser.add_argument("command", choices=["run", "offset", "cost"])
     parser.add_argument("--sizes", type=Path, default=sizes.SIZES)
     parser.add_argument("--folder", type=Path, default=FOLDER)
     parser.add_argument("--output", type=Path, default=FOLDER / "predictions.csv")
@@ -38,6 +38,22 @@ def main(argv=None):
             return 1
         for corner, (sigma, mean) in found.items():
             print(f"offset_sigma {corner} = {sigma:.4f} mV, offset_mean = {mean:.4f} mV over {options.samples} samples")
+        return 0
+
+    # measure one candidate's cost, every row run
+    if options.command == "cost":
+        from toksar.predict import evaluate
+        design = sizes.load(options.sizes)
+        evaluator = evaluate.Evaluator(options.folder / "cost", options.corners, options.samples, options.workers or 1,
+                                       report=lambda text: print(text, flush=True), stop=False)
+        found, seconds = evaluate.timed_run(evaluator, design, "today")
+        if found.stage != "done":
+            print(f"predict: the cost run stopped at {found.stage}: {found.failed}", file=sys.stderr)
+            return 1
+        print(f"predict: one candidate at {len(evaluator.corners)} corners with {options.samples} offset samples "
+              f"took {seconds:.0f} s on {evaluator.workers} workers; {found.failed or 'every guard met'}")
+        for line in evaluate.cost_table(found, options.samples, evaluator.offset_corners):
+            print(line)
         return 0
 
     # predict and time the whole run

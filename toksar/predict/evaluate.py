@@ -30,7 +30,10 @@ GUARDS = {
 # Samples of the mean that the offset_mean row takes in sign-off, whose standard error bounds the mismatch-off offset
 MEAN_SAMPLES = 30
 SEARCH_SAMPLES = 60
-SAMPLES_PER_DECK = 30
+
+# One sample a deck, because the samples of a deck share its time steps: 30 samples in one deck cost 2.8 core-s each
+# at tt against 1.3 core-s alone (doc/studies/prediction.md)
+SAMPLES_PER_DECK = 1
 
 # Stages in the order run, each with the rows it predicts
 CELL_BENCHES = (("leakage", cell_bench.Leakage, {"leakage_per_bit": "leakage_per_bit"}),
@@ -38,6 +41,10 @@ CELL_BENCHES = (("leakage", cell_bench.Leakage, {"leakage_per_bit": "leakage_per
                                                      "snm_loss": "snm_loss"}),
                 ("write", cell_bench.ColumnWrite, {"write_time": "write_time", "write_energy": "write_energy"}))
 COLUMN_ROWS = {"access_time": "access_time", "sense_swing": "sense_swing", "reference_balance": "balance"}
+# Corners run first in each stage, where the committed sizes meet their worst: the read path at ss_hot and fs_cold,
+# the write at ss_hot and sf_cold, the SNM and the leakage at fs_hot
+LEADING = ("ss_hot", "fs_cold", "sf_cold", "fs_hot")
+
 STAGES = ("draw",) + tuple(name for name, _, _ in CELL_BENCHES) + ("column", "offset")
 
 
@@ -135,6 +142,8 @@ class Evaluator:
         self.offsets = {}
         offset_corners = list(amplifier_bench.LEVEL_CORNERS)
         self.offset_corners = [corner for corner in offset_corners if corner in self.corners]
+        leading = [corner for corner in self.corners if corner in LEADING]
+        self.groups = [group for group in (leading, [corner for corner in self.corners if corner not in LEADING]) if group]
 
     def evaluate(self, design, name="candidate"):
         found = Evaluation()
@@ -146,14 +155,24 @@ class Evaluator:
             try:
                 return work()
             finally:
-                found.costs[stage] = core_seconds() - started
+                found.costs[stage] = found.costs.get(stage, 0.0) + core_seconds() - started
 
-        def judge(stage, rows):
+        def run(stage, bench, candidate, rows):
+            """Run a stage at the leading corners and then at the rest, judging its rows after each group"""
             found.stage = stage
-            for row in rows:
-                if row in GUARDS and not found.failed:
-                    found.failed = miss(row, [found.figures[corner][row] for corner in self.corners])
-            return not (found.failed and self.stop)
+            done = []
+            for group in self.groups:
+                results = timed(stage, lambda: spice.evaluate(bench, [candidate], group, folder / stage,
+                                                              workers=self.workers, per_deck=1, report=self.report))
+                if not self.collect(found, stage, results, rows, group):
+                    return False
+                done += group
+                for row in rows:
+                    if row in GUARDS and not found.failed:
+                        found.failed = miss(row, [found.figures[corner][row] for corner in done])
+                if found.failed and self.stop:
+                    return False
+            return True
 
         # draw and extract, which a generator may refuse
         found.stage = "draw"
@@ -164,18 +183,11 @@ class Evaluator:
             return found
         found.area_um2 = extracted.cell_width * extracted.cell_height
 
-        # storage cell, cheapest bench first
+        # storage cell, cheapest bench first, then the column model
         for stage, bench, rows in CELL_BENCHES:
-            results = timed(stage, lambda: spice.evaluate(bench(), [extracted.cell], self.corners, folder / stage,
-                                                          workers=self.workers, per_deck=1, report=self.report))
-            if not self.collect(found, stage, results, rows) or not judge(stage, rows):
+            if not run(stage, bench(), extracted.cell, rows):
                 return found
-
-        # column model
-        results = timed("column", lambda: spice.evaluate(column.Column(), [(design, extracted)], self.corners,
-                                                         folder / "column", workers=self.workers, per_deck=1,
-                                                         report=self.report))
-        if not self.collect(found, "column", results, COLUMN_ROWS) or not judge("column", COLUMN_ROWS):
+        if not run("column", column.Column(), (design, extracted), COLUMN_ROWS):
             return found
 
         # offset, once for each amplifier sizing
@@ -198,9 +210,9 @@ class Evaluator:
         found.stage = "done"
         return found
 
-    def collect(self, found, stage, results, rows):
+    def collect(self, found, stage, results, rows, corners):
         """Put a stage's figures into found, or mark it failed where a run did not give them"""
-        for corner in self.corners:
+        for corner in corners:
             result = results[corner][0]
             if not result.feasible:
                 found.stage, found.failed = stage, f"{stage} at {corner}: {result.reason}"
