@@ -1,5 +1,7 @@
 """Column model of the read path"""
 
+import copy
+
 import pytest
 
 from toksar import coupling, design as sizes, netlist, wiring
@@ -142,6 +144,26 @@ def test_reduced_tile_has_the_tiles_pins_and_every_read_stack():
     assert sum(1 for line in text.splitlines() if line.startswith("XP")) == 4 * 8
     sources = [line for line in text.splitlines() if line.startswith("VQ")]
     assert len(sources) == 3 * 4
+
+
+@pytest.mark.parametrize("fingers, w", [(1, 1.5), (2, 0.84)])
+def test_reduced_tile_has_a_precharge_pfet_a_finger_at_the_candidates_size(fingers, w):
+    print(f"rendering the column model with {fingers} precharge fingers of {w} um")
+    design = copy.deepcopy(sizes.load())
+    design["tile"]["device"]["precharge"] |= {"fingers": fingers, "w": w}
+    text = column.reduced_tile(design, CELL, AMPLIFIER, full({}))
+    pfets = [line.split() for line in text.splitlines() if line.startswith("XP")]
+    assert len(pfets) == 4 * 8 * fingers
+    on_pchb0 = [words for words in pfets if words[2] == "PCHB0"]
+    assert len(on_pchb0) == 8 * fingers
+    assert {words[1] for words in on_pchb0} == {f"RBL0_{bit}" for bit in range(4)} | {"REF0"}
+    junctions = column.rf_precharge.junctions(design)
+    for words in pfets:
+        fields = dict(word.split("=") for word in words[6:])
+        assert words[5] == "sky130_fd_pr__pfet_01v8_lvt"
+        assert float(fields["w"]) == w
+        finger = words[0].rsplit("_", 1)[1]
+        assert float(fields["ad"]) == pytest.approx(junctions[f"P{words[2][-1]}_{finger}"]["ad"], rel=1e-3)
 
 
 def test_storage_nodes_flip_at_the_write_to_the_value_the_testbench_writes():

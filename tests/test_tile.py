@@ -1,5 +1,6 @@
 """Tile of 16 words by 4 bits: its layout, its pins and its schematic"""
 
+import copy
 import re
 from collections import Counter
 
@@ -128,9 +129,47 @@ def test_every_bitline_and_reference_line_has_one_precharge_pfet_a_line():
 def test_precharge_junctions_against_hand_calculation():
     # 1.5 um wide, with 0.285 um of diffusion from the gate to each end (contact, its enclosure and gate space)
     found = rf_precharge.junctions(sizes.load())
-    print(found["P0"])
-    assert found["P0"]["ad"] == pytest.approx(1.5 * 0.285)
-    assert found["P0"]["pd"] == pytest.approx(2 * (1.5 + 0.285))
+    print(found["P0_0"])
+    assert sorted(found) == [f"P{port}_0" for port in range(4)]
+    assert found["P0_0"]["ad"] == pytest.approx(1.5 * 0.285)
+    assert found["P0_0"]["pd"] == pytest.approx(2 * (1.5 + 0.285))
+
+
+def two_fingers():
+    design = copy.deepcopy(sizes.load())
+    design["tile"]["device"]["precharge"]["fingers"] = 2
+    return design
+
+
+def test_precharge_schematic_has_one_instance_a_finger():
+    design = two_fingers()
+    found = rf_precharge.junctions(design)
+    pfets = [line.split() for line in subcircuits(netlist.render_tile(design))[rf_precharge.NAME].splitlines()
+             if line.startswith("X")]
+    print(pfets[:2])
+    assert [words[0] for words in pfets] == [f"XP{port}_{finger}" for port in range(4) for finger in range(2)]
+    for words in pfets:
+        port = words[0][2]
+        fields = dict(word.split("=") for word in words[6:])
+        assert words[1:5] == [f"RBL{port}", f"PCHB{port}", "VDD", "VDD"]
+        assert (float(fields["w"]), float(fields["l"])) == (1.5, 0.35)
+        assert float(fields["ad"]) == pytest.approx(found[words[0][1:]]["ad"], rel=1e-3)
+        assert float(fields["ad"]) == pytest.approx(1.5 * 0.14)
+
+
+def test_tile_places_the_taller_precharge_of_two_fingers():
+    design = two_fingers()
+    print("drawing the tile with two precharge fingers")
+    layout, plan = rf_tile.build(design)
+    one = rf_precharge.place(sizes.load(), plan.cell)
+    assert plan.precharge.height == one.height + 4 * (350 + dev.CONTACTED_GAP)
+    assert plan.array_y == plan.precharge_y + plan.precharge.height
+    assert layout.top_cell().bbox().height() == plan.height
+
+    # each PCHB pin lies on its port's track of the precharge cell
+    found = {text: point for text, _, point in dev.top_labels(layout)}
+    for level in plan.precharge.levels:
+        assert found[f"PCHB{level.port}"].y == plan.precharge_y + level.gate_y
 
 
 def test_precharge_pfet_outside_the_legality_table_fails(tmp_path):
@@ -139,6 +178,16 @@ def test_precharge_pfet_outside_the_legality_table_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     with pytest.raises(sizes.DesignError, match="tile precharge"):
+        sizes.load(path)
+
+
+@pytest.mark.parametrize("fingers", ["fingers = 0", "fingers = 1.5", "fingers = true", ""])
+def test_precharge_needs_a_whole_finger_count(tmp_path, fingers):
+    text = sizes.SIZES.read_text()
+    assert text.count("l = 0.35\nfingers = 1\n\n# Read timing") == 1
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace("l = 0.35\nfingers = 1\n\n# Read timing", f"l = 0.35\n{fingers}\n\n# Read timing"))
+    with pytest.raises(sizes.DesignError, match="tile precharge has fingers"):
         sizes.load(path)
 
 

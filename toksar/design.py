@@ -33,9 +33,7 @@ def load(path=SIZES):
         if not amplifier.get("name") or not amplifier.get("device"):
             raise DesignError(f"{path}: [amplifier] needs a name and [amplifier.device.*] tables")
         check_fields(amplifier["device"], AMPLIFIER_MIN_LENGTH, path.name, "amplifier ")
-        for role, device in amplifier["device"].items():
-            if not is_count(device.get("fingers")):
-                raise DesignError(f"{path.name}: amplifier {role} has fingers = {device.get('fingers')!r}, not a whole number of 1 or more")
+        check_fingers(amplifier["device"], path.name, "amplifier ")
     tile = design.get("tile")
     if tile is not None:
         if not tile.get("name") or not tile.get("device"):
@@ -44,6 +42,7 @@ def load(path=SIZES):
             if not is_count(tile.get(key)):
                 raise DesignError(f"{path.name}: tile {key} = {tile.get(key)!r}, not a whole number of 1 or more")
         check_fields(tile["device"], AMPLIFIER_MIN_LENGTH, path.name, "tile ")
+        check_fingers(tile["device"], path.name, "tile ")
     check_devices(design, path.name)
     return design
 
@@ -61,6 +60,12 @@ def check_fields(devices, least_length, source, group=""):
             raise DesignError(f"{source}: {group}{role} has l = {device.get('l')}, under {least_length} um")
         if not device.get("w", 0) >= 0.42:
             raise DesignError(f"{source}: {group}{role} has w = {device.get('w')}, under the kit's 0.42 um")
+
+
+def check_fingers(devices, source, group):
+    for role, device in devices.items():
+        if not is_count(device.get("fingers")):
+            raise DesignError(f"{source}: {group}{role} has fingers = {device.get('fingers')!r}, not a whole number of 1 or more")
 
 
 def check_devices(design, source="the design"):

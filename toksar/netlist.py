@@ -74,7 +74,7 @@ def tile_ports(design):
 
 
 def render_tile(design):
-    """The SPICE text of the tile with the subcircuits of its cells"""
+    """The SPICE text of the tile with the subcircuits of its cells, one precharge instance per finger"""
     tile = design["tile"]
     precharge_junctions = rf_precharge.junctions(design)
 
@@ -85,7 +85,8 @@ def render_tile(design):
         name=tile["name"], words=tile["words"], bits=tile["bits"], ports=tile_ports(design),
         cell=render_cell(design), amplifier=render_amplifier(design), cell_name=design["cell"]["name"],
         amplifier_name=design["amplifier"]["name"], replicas=rf_cell.REPLICAS, columns=rf_tile.REPLICA_COLUMNS,
-        precharge_name=rf_precharge.NAME, device=cell_device(design), precharge=precharge)
+        precharge_name=rf_precharge.NAME, precharge_pfets=rf_precharge.names(design), device=cell_device(design),
+        precharge=precharge)
 
 
 def main(argv=None):

@@ -243,7 +243,8 @@ def storage_sources(words, bits, schedule, flip=True):
 def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, amplifier_scale=1.0, controls=None,
                  schedule=None, flip=True, lumped=False):
     """A tile netlist of the read path alone, with the tile's pins and the flat names of its extracted netlist: every
-    read stack and replica stack, the precharge pfets, the 16 amplifiers and the lines' wiring from the table"""
+    read stack and replica stack, every finger of the precharge pfets, the 16 amplifiers and the lines' wiring from
+    the table"""
     schedule = schedule or read.Schedule(se_delay_ps=round(design["tile"]["read"]["se_delay"] * 1000))
     tile = design["tile"]
     words, bits = tile["words"], tile["bits"]
@@ -267,13 +268,14 @@ def reduced_tile(design, cell_text, amplifier_text, table, cell_scale=1.0, ampli
                                      f"{port}_r{track}_{word}", count)
     lines += storage_sources(READ_WORDS + (1 if idle else 0), bits, schedule, flip)
 
-    # precharge of every bitline and reference track
-    for port in range(PORTS):
-        device = netlist.kit_device(tile["device"]["precharge"], precharge[f"P{port}"])
-        for bit in range(bits):
-            lines.append(f"XP{port}_{bit} RBL{port}_{bit} PCHB{port} VDD VDD {device}")
-        for track in range(len(REPLICA_TRACKS)):
-            lines.append(f"XPR{port}_{track} REF{port} PCHB{port} VDD VDD {device}")
+    # precharge of every bitline and reference track, one pfet a finger
+    for port, pfets in enumerate(rf_precharge.names(design)):
+        for finger, name in enumerate(pfets):
+            device = netlist.kit_device(tile["device"]["precharge"], precharge[name])
+            for bit in range(bits):
+                lines.append(f"XP{port}_{bit}_{finger} RBL{port}_{bit} PCHB{port} VDD VDD {device}")
+            for track in range(len(REPLICA_TRACKS)):
+                lines.append(f"XPR{port}_{track}_{finger} REF{port} PCHB{port} VDD VDD {device}")
 
     # amplifiers and wiring
     for bit in range(bits):

@@ -4,8 +4,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from toksar import design as sizes
 from toksar.layout import devices as dev, rf_cell
-from toksar.layout.devices import box, snap
+from toksar.layout.devices import Gate, Strip, Terminal, box, snap
 
 NAME = "rf_precharge"
 PORTS = 4
@@ -18,36 +19,91 @@ TAP_X = 400
 LI_HALF = dev.LI_WIDTH // 2
 VIA_END = dev.VIA // 2 + dev.VIA_ENCLOSURE_END
 BAND = rf_cell.BAND
+CONTACT_END = dev.DIFF_ENCLOSES_LICON + dev.LICON // 2  # nm from a level's end to the centre of its end contacts
+SPINE_HALF = dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END
+TAP_IMPLANT_HALF = dev.LICON // 2 + dev.TAP_ENCLOSES_LICON_END + dev.IMPLANT_ENCLOSURE
+
+
+class PrechargeError(rf_cell.LayoutError):
+    pass
+
+
+def size_of(design):
+    """(flavour, w, l, fingers) of the precharge pfet, w and l in nm and w per finger"""
+    size = design["tile"]["device"]["precharge"]
+    fingers = size.get("fingers")
+    if not sizes.is_count(fingers):
+        raise PrechargeError(f"the precharge pfet has fingers = {fingers!r}, not a whole number of 1 or more")
+    return size["flavour"], dev.nanometres(size["w"]), dev.nanometres(size["l"]), fingers
+
+
+def strip(port, design, bottom=0, x=0):
+    """A port's fingers from the bottom up: source, gate, drain, gate, source and so on, each gate w wide.
+
+    The strip runs along y, so its x is the level's bottom and its y the diffusion's left edge.
+    """
+    flavour, w, l, fingers = size_of(design)
+    items = [Terminal("VDD", dev.END_LENGTH)]
+    for finger in range(fingers):
+        net = f"RBL{port}" if finger % 2 == 0 else "VDD"
+        length = dev.END_LENGTH if finger == fingers - 1 else dev.CONTACTED_GAP
+        items += [Gate(f"P{port}_{finger}", f"PCHB{port}", flavour, w, l), Terminal(net, length)]
+    return Strip(bottom, x - w // 2, items)
 
 
 @dataclass
 class Level:
     port: int
     x: int
-    bottom: int
-    w: int
-    l: int
+    strip: Strip
 
     @property
-    def gate(self):
-        return self.bottom + dev.END_LENGTH, self.bottom + dev.END_LENGTH + self.l
+    def w(self):
+        return self.strip.gates[0].item.w
+
+    @property
+    def bottom(self):
+        return self.strip.x1
 
     @property
     def top(self):
-        return self.bottom + 2 * dev.END_LENGTH + self.l
+        return self.strip.x2
+
+    @property
+    def left(self):
+        return self.x - self.w // 2
+
+    @property
+    def right(self):
+        return self.x + self.w // 2
+
+    @property
+    def gates(self):
+        """[(bottom, top)] of every finger's gate"""
+        return [(placed.x1, placed.x2) for placed in self.strip.gates]
+
+    @property
+    def contacts(self):
+        """[(net, y)] of every terminal's contact row, from the bottom up"""
+        found = []
+        for index, placed in enumerate(self.strip.terminals):
+            if index == 0:
+                y = placed.x1 + CONTACT_END
+            elif index == len(self.strip.terminals) - 1:
+                y = placed.x2 - CONTACT_END
+            else:
+                y = snap((placed.x1 + placed.x2) // 2)
+            found.append((placed.item.net, y))
+        return found
 
     @property
     def source_y(self):
-        return self.bottom + dev.DIFF_ENCLOSES_LICON + dev.LICON // 2
-
-    @property
-    def drain_y(self):
-        return self.top - dev.DIFF_ENCLOSES_LICON - dev.LICON // 2
+        return self.contacts[0][1]
 
     @property
     def gate_y(self):
-        low, high = self.gate
-        return (low + high) // 2
+        """y of the gate contact and the PCHB track: the middle of the gates"""
+        return snap((self.gates[0][0] + self.gates[-1][1]) // 2)
 
 
 @dataclass
@@ -59,14 +115,18 @@ class Plan:
     levels: list = field(default_factory=list)
 
 
+def stack_x(width):
+    return snap(width - STACK_RIGHT)
+
+
 def place(design, cell=None):
-    """One pfet a port under its bitline, each on a level of its own with a gate line across the cell.
+    """The pfet of each port under its bitline, folded into its fingers on a level of its own, with a gate line
+    across the cell.
 
     cell is the storage cell's plan, whose width and bitline tracks the precharge cell takes; it is built when not given.
     """
+    size_of(design)
     cell = cell or rf_cell.build(design)[1]
-    size = design["tile"]["device"]["precharge"]
-    w, l = dev.nanometres(size["w"]), dev.nanometres(size["l"])
     plan = Plan(design, width=cell.width)
     plan.tracks = rf_cell.read_tracks(rf_cell.middle_shield(cell.strips["latch_n"], cell.strips["latch_p"]))
     columns = {net: snap((x1 + x2) // 2) for net, x1, x2 in plan.tracks}
@@ -74,17 +134,46 @@ def place(design, cell=None):
     # port 0 at the top, nearest the array
     bottom = BOTTOM
     for port in reversed(range(PORTS)):
-        plan.levels.insert(0, Level(port, columns[f"RBL{port}"], bottom, w, l))
+        plan.levels.insert(0, Level(port, columns[f"RBL{port}"], strip(port, design, bottom, columns[f"RBL{port}"])))
         bottom = plan.levels[0].top + LEVEL_GAP
     plan.height = plan.levels[0].top + dev.NWELL_ENCLOSES_PDIFF + TOP_CLEAR
+    check_fit(plan)
     return plan
 
 
+def check_fit(plan):
+    """Refuse a pfet whose diffusion reaches past what its bitline's place in the cell leaves"""
+    tap_implant = TAP_X + TAP_IMPLANT_HALF
+    contact_left = stack_x(plan.width) - dev.LICON // 2
+    for level in plan.levels:
+        name = f"the {level.w / 1000:g} um precharge pfet under RBL{level.port} ({level.left} to {level.right} nm)"
+
+        # n-well edges of the cell
+        if level.left < dev.NWELL_ENCLOSES_PDIFF or level.right > plan.width - dev.NWELL_ENCLOSES_PDIFF:
+            raise PrechargeError(f"{name} does not fit in the {plan.width} nm cell with the n-well's "
+                                 f"{dev.NWELL_ENCLOSES_PDIFF} nm enclosure at its edges")
+
+        # n-well tap beside the lowest pfet
+        if level is plan.levels[-1] and level.left - dev.IMPLANT_ENCLOSURE < tap_implant:
+            raise PrechargeError(f"{name} comes within {dev.IMPLANT_ENCLOSURE} nm of the n-well tap's implant, "
+                                 f"which ends at {tap_implant} nm")
+
+        # gate contact at the right
+        if level.right > contact_left - dev.PC_TO_PDIFF:
+            raise PrechargeError(f"{name} comes within {dev.PC_TO_PDIFF} nm of its gate contact at {contact_left} nm")
+
+
 def junctions(design):
-    """Drain and source areas (um2) and perimeters (um) of each pfet, as drawn: its width by one contacted end"""
-    w = dev.nanometres(design["tile"]["device"]["precharge"]["w"])
-    area, perimeter = w * dev.END_LENGTH / 1e6, 2 * (w + dev.END_LENGTH) / 1e3
-    return {f"P{port}": {"ad": area, "pd": perimeter, "as": area, "ps": perimeter} for port in range(PORTS)}
+    """Drain and source areas (um2) and perimeters (um) of each finger, as drawn, a shared terminal split between
+    its two fingers"""
+    strips = [strip(port, design) for port in range(PORTS)]
+    drains = {placed.item.name: f"RBL{port}" for port, one in enumerate(strips) for placed in one.gates}
+    return dev.drawn_junctions(strips, drains.get, drains, PrechargeError)
+
+
+def names(design):
+    """[[device name of each finger] of each port]"""
+    return [[placed.item.name for placed in strip(port, design).gates] for port in range(PORTS)]
 
 
 def contact_row(canvas, x, y, w):
@@ -108,39 +197,43 @@ def draw(plan):
     canvas = dev.Canvas()
     width, height = plan.width, plan.height
     flavour = plan.design["tile"]["device"]["precharge"]["flavour"]
-    stack_x = snap(width - STACK_RIGHT)
-    strip_end = stack_x - VIA_END - dev.MET_SPACE - VIA_END
+    contact_x = stack_x(width)
+    strip_end = contact_x - VIA_END - dev.MET_SPACE - VIA_END
     gates = []
 
     for level in plan.levels:
-        low, high = level.gate
-        diffusion = box(level.x - level.w // 2, level.bottom, level.x + level.w // 2, level.top)
-        canvas.add("diff", diffusion)
-        gates.append((box(level.x - level.w // 2, low, level.x + level.w // 2, high), flavour))
+        canvas.add("diff", box(level.left, level.bottom, level.right, level.top))
 
-        # gate line to its via stack, which takes it up to the PCHB track across the cell
-        canvas.add("poly", box(level.x - level.w // 2 - dev.POLY_ENDCAP, low, stack_x + dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END, high))
-        dev.poly_contact(canvas, stack_x, level.gate_y)
-        stack(canvas, stack_x, level.gate_y)
+        # gate lines joined by a spine at the via stack, which takes them up to the PCHB track across the cell
+        for low, high in level.gates:
+            gates.append(box(level.left, low, level.right, high))
+            canvas.add("poly", box(level.left - dev.POLY_ENDCAP, low, contact_x + SPINE_HALF, high))
+        canvas.add("poly", box(contact_x - SPINE_HALF, level.gates[0][0], contact_x + SPINE_HALF, level.gates[-1][1]))
+        dev.poly_contact(canvas, contact_x, level.gate_y)
+        stack(canvas, contact_x, level.gate_y)
         track = box(0, level.gate_y - dev.MET3_WIDTH // 2, width, level.gate_y + dev.MET3_WIDTH // 2)
         canvas.add("met3", track)
         canvas.label("met3", f"PCHB{level.port}", width // 2, level.gate_y, track)
 
-        # drain up to the bitline
-        contact_row(canvas, level.x, level.drain_y, level.w)
-        stack(canvas, level.x, level.drain_y, top="met2")
+        for net, y in level.contacts:
+            contact_row(canvas, level.x, y, level.w)
 
-        # source on a VDD strip, which the VDD shields take up
-        contact_row(canvas, level.x, level.source_y, level.w)
-        canvas.add("mcon", dev.square(level.x, level.source_y, dev.MCON // 2))
-        strip = box(VDD_STRIP_START, level.source_y - BAND, strip_end, level.source_y + BAND)
-        canvas.add("met1", strip)
-        for net, x1, x2 in plan.tracks:
-            if net == "VDD":
-                cut, pad = dev.via_pads(snap((x1 + x2) // 2), level.source_y)
-                canvas.add("via", cut)
-                canvas.add("met2", pad)
-    canvas.label("met1", "VDD", VDD_STRIP_START + 200, plan.levels[-1].source_y, strip)
+            # drain up to the bitline
+            if net != "VDD":
+                stack(canvas, level.x, y, top="met2")
+                continue
+
+            # source on a VDD strip, which the VDD shields take up
+            canvas.add("mcon", dev.square(level.x, y, dev.MCON // 2))
+            strip_box = box(VDD_STRIP_START, y - BAND, strip_end, y + BAND)
+            canvas.add("met1", strip_box)
+            for shield, x1, x2 in plan.tracks:
+                if shield == "VDD":
+                    cut, pad = dev.via_pads(snap((x1 + x2) // 2), y)
+                    canvas.add("via", cut)
+                    canvas.add("met2", pad)
+            if level is plan.levels[-1] and y == level.source_y:
+                canvas.label("met1", "VDD", VDD_STRIP_START + 200, y, strip_box)
 
     # n-well tap on the lowest VDD strip, left of port 3's pfet
     lowest = plan.levels[-1]
@@ -157,15 +250,19 @@ def draw(plan):
     cell_box = box(0, 0, width, height)
     well = box(0, lowest.bottom - dev.NWELL_ENCLOSES_PDIFF, width, plan.levels[0].top + dev.NWELL_ENCLOSES_PDIFF)
     canvas.add("nwell", well)
-    pfets = db.Region([gate.enlarged(dev.IMPLANT_ENCLOSURE, dev.END_LENGTH + dev.IMPLANT_ENCLOSURE) for gate, _ in gates])
+    pfets = db.Region([gate.enlarged(dev.IMPLANT_ENCLOSURE, dev.END_LENGTH + dev.IMPLANT_ENCLOSURE) for gate in gates])
     tap_implant = canvas.region("nsdm_wanted").bbox()
     tap_implant = box(tap_implant.left, min(tap_implant.bottom, pfets.bbox().bottom), tap_implant.right, tap_implant.top)
+
+    # a p implant reaching left of the tap's would leave a sliver there, so the tap's then reaches the cell's edge
+    if pfets.bbox().left < tap_implant.left:
+        tap_implant.left = 0
     canvas.put("psdm", db.Region(pfets.bbox()) - db.Region(tap_implant))
     canvas.put("nsdm", db.Region(tap_implant) & db.Region(cell_box))
     del canvas.regions["nsdm_wanted"]
     if dev.is_lvt(flavour) or dev.is_hvt(flavour):
         layer = "lvtn" if dev.is_lvt(flavour) else "hvtp"
-        canvas.put(layer, dev.threshold_layer([gate for gate, _ in gates], cell_box))
+        canvas.put(layer, dev.threshold_layer(gates, cell_box))
     dev.close_npc(canvas)
     return canvas
 
