@@ -92,11 +92,13 @@ def test_a_candidate_that_fails_a_cheap_row_stops_there(design, tmp_path):
     strong = copy.deepcopy(design)
     for role in ("feedback_n", "feedback_p"):
         strong["device"][role].update(w=1.0, l=0.35)
-    evaluator = evaluate.Evaluator(tmp_path, ["ss_hot"], samples=2)
+    evaluator = evaluate.Evaluator(tmp_path, ["tt", "ss_hot"], samples=2)
+    assert evaluator.groups == [["ss_hot"], ["tt"]]
     found = evaluator.evaluate(strong, "strong")
     print(f"evaluate: {found.stage}: {found.failed}; costs {found.costs}")
     assert found.stage == "write" and found.failed.startswith("write_time") and not found.feasible
     assert set(found.costs) == {"draw", "leakage", "butterfly", "write"}
+    assert (tmp_path / "strong" / "write" / "ss_hot").is_dir() and not (tmp_path / "strong" / "write" / "tt").exists()
     assert not (tmp_path / "strong" / "column").exists() and not (tmp_path / "strong" / "offset").exists()
 
 
