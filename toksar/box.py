@@ -5,13 +5,12 @@ import concurrent.futures
 import copy
 import csv
 import dataclasses
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from toksar import design as sizes, devices as legality, netlist
+from toksar import design as sizes, devices as legality, netlist, spice
 from toksar.layout import rf_cell, rf_precharge, rf_sense_amp, rf_tile
 
 ROOT = sizes.ROOT
@@ -296,7 +295,7 @@ def main(argv=None):
     parser.add_argument("step", choices=("sweep",))
     parser.add_argument("--sizes", default=str(sizes.SIZES))
     parser.add_argument("--table", default=str(TABLE))
-    parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
+    parser.add_argument("--workers", type=int, default=min(4, spice.cores()))
     options = parser.parse_args(argv)
     return sweep(options)
 

@@ -227,6 +227,11 @@ def simulate(body, folder, corner, title="toksar run", seed=SEED, mismatch=False
     return Run(folder, log, values, problems, corner)
 
 
+def cores():
+    """The cores that this process may run on, which taskset can make fewer than the machine's"""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 @dataclasses.dataclass
 class _Job:
     corner: locked.Corner
@@ -260,7 +265,7 @@ def evaluate(bench, candidates, corners, folder, workers=None, per_deck=PER_DECK
             raise SimulationError(f"corner {corner.name} asks for process {section!r}, which the kit does not have")
         header(corner, seed, mismatch, models)
     report = report or (lambda text: print(text, file=sys.stderr, flush=True))
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     folder = Path(folder)
     candidates = list(candidates)
     results = {corner.name: [None] * len(candidates) for corner in chosen}

@@ -1,7 +1,6 @@
 """Throughput of the ngspice driver"""
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -110,11 +109,11 @@ def largest_difference(first, second):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default="build/studies/throughput")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=spice.cores())
     parser.add_argument("--per-deck", type=int, default=spice.PER_DECK)
     options = parser.parse_args(argv)
     candidates = [design for _, design in cell_sizing.candidates(sizes.load())]
-    print(f"throughput: {os.cpu_count()} cores, {options.workers} workers, write-time sweep of the cell-sizing study")
+    print(f"throughput: {spice.cores()} cores, {options.workers} workers, write-time sweep of the cell-sizing study")
 
     # time one small run with each model header
     print(f"throughput: five-inverter chain at {LOAD_CORNER}, best of {LOAD_REPEATS} runs with each model header")

@@ -3,7 +3,6 @@
 import csv
 import io
 import math
-import os
 import statistics
 import sys
 from pathlib import Path
@@ -42,7 +41,7 @@ def predict(designs, corner_names, folder, workers=None, report=None):
     """[{corner: {row: value or [value of each port]}} or a reason string] of each candidate sizes dict"""
     report = report or (lambda text: print(text, file=sys.stderr, flush=True))
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or spice.cores()
     outcome = [{corner: {} for corner in corner_names} for _ in designs]
 
     # draw and extract every candidate

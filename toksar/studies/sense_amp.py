@@ -150,7 +150,7 @@ def sample_offsets(text, corner, samples, folder, chunks=CHUNKS, workers=None, l
             raise StudyError(f"offset run at {corner}, seed {number}: {result.reason}")
         return result.figures
 
-    with concurrent.futures.ThreadPoolExecutor(workers or min(chunks, os.cpu_count() or 1)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers or min(chunks, spice.cores())) as pool:
         found = list(pool.map(chunk, range(1, chunks + 1)))
     offsets = [value for figures in found for value in figures["offsets"]][:samples]
     return offsets, max(figures["resolve_time"] for figures in found)

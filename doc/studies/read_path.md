@@ -52,7 +52,7 @@ Each attempt ran the read testbench (`python -m toksar.tile_bench --corner C --n
 | 8 | precharge 1.5 um with the 1.5 ns precharge | all nine | 1.434 (fs_cold) | 84.0 (ss_hot) | 0.47 to 0.50 |
 | 9 | attempt 8 redrawn and extracted (the chosen design) | all nine | 1.407 (ss_hot) | 79.5 (ss_hot) | 0.47 to 0.50 |
 
-Side runs that were not taken are listed here with their figures. With the read stacks at 0.63 um and precharge 1.5 um, SE 0.55 ns gave 30.0 mV and 1.437 ns at ss_hot. Moving SE to 0.75 ns at the sizes of attempt 3 raised the swing at ss_hot to 49.4 mV but took access to 1.706 ns. At the sizes of attempt 6, SE 0.50 ns gave 87.9 mV at ss_hot but 1.590 ns at ff_cold. A 3.0 um precharge at a 1.0 ns precharge gave 89.4 mV at ss_hot. A 2.0 um precharge does not fit under the port-0 bitline beside the cell's edge (the tile then fails DRC), so 1.5 um is the widest that the precharge cell takes.
+Side runs that were not taken are listed here with their figures. With the read stacks at 0.63 um and precharge 1.5 um, SE 0.55 ns gave 30.0 mV and 1.437 ns at ss_hot. Moving SE to 0.75 ns at the sizes of attempt 3 raised the swing at ss_hot to 49.4 mV but took access to 1.706 ns. At the sizes of attempt 6, SE 0.50 ns gave 87.9 mV at ss_hot but 1.590 ns at ff_cold. A 3.0 um precharge at a 1.0 ns precharge gave 89.4 mV at ss_hot. A 2.0 um precharge drawn as one finger did not fit under the port-0 bitline beside the cell's edge (the tile then failed DRC). The precharge generator now folds the pfet into fingers of up to 1.54 um each and refuses a wider finger before drawing (doc/studies/box.md).
 
 ## What limits the window
 
