@@ -114,3 +114,12 @@ def test_the_offset_is_sampled_once_for_a_change_of_the_cell_alone(design, tmp_p
     assert second.cached and "offset" not in second.costs and second.offset == first.offset
     assert not (tmp_path / "wider_forward_n" / "offset").exists()
     assert second.figures["tt"]["write_time"] != first.figures["tt"]["write_time"]
+
+
+def test_a_refused_candidate_is_infeasible_at_the_draw(design, tmp_path):
+    wide = copy.deepcopy(design)
+    wide["amplifier"]["device"]["input"]["fingers"] = 40
+    found = evaluate.Evaluator(tmp_path, ["tt"], samples=2).evaluate(wide, "wide")
+    print(f"evaluate: {found.stage}: {found.failed}")
+    assert found.stage == "draw" and found.failed.startswith("refused: rf_sense_amp cannot be drawn")
+    assert not found.feasible and set(found.costs) == {"draw"} and found.area_um2 is None

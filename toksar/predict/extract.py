@@ -58,10 +58,11 @@ def extract(design, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     found = {}
-    for generator, name, schematic in ((rf_cell, design["cell"]["name"], netlist.render_cell(design)),
-                                       (rf_sense_amp, design["amplifier"]["name"], netlist.render_amplifier(design))):
-        # draw, which refuses a size it cannot draw clean
+    for generator, name, render in ((rf_cell, design["cell"]["name"], netlist.render_cell),
+                                    (rf_sense_amp, design["amplifier"]["name"], netlist.render_amplifier)):
+        # render and draw, either of which refuses a size that cannot be drawn clean
         try:
+            schematic = render(design)
             path, plan = generator.write(folder, design)
         except ValueError as error:
             raise ExtractError(f"{name} cannot be drawn: {error}") from None
