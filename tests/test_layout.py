@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from toksar import design as sizes, netlist
-from toksar.layout import devices as dev, rf_cell
+from toksar.layout import devices as dev, rf_cell, rf_tile
 
 METAL_LABELS = {(67, 5): "li", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
 
@@ -118,6 +118,98 @@ def test_q_pad_off_its_contact_column_fails(monkeypatch):
     monkeypatch.setattr(rf_cell, "Q_PAD_RISE", 10 ** 4)
     with pytest.raises(rf_cell.LayoutError, match="leaves row N's Q contact column"):
         rf_cell.build(sizes.load())
+
+
+# Sizes of the search's box
+
+def resized(**sizes_um):
+    """Today's design with some widths (role=w) or the feedback length (feedback_length=l) changed"""
+    design = copy.deepcopy(sizes.load())
+    for name, value in sizes_um.items():
+        if name == "feedback_length":
+            for role in ("feedback_n", "feedback_p"):
+                design["device"][role]["l"] = value
+        else:
+            design["device"][name]["w"] = value
+    return design
+
+
+def terminal_widths(canvas):
+    """Edge pairs where diffusion outside the gates is narrower than diff/tap.1 allows"""
+    terminals = canvas.region("diff").merged() - canvas.region("poly").merged()
+    return terminals.width_check(rf_cell.DIFF_WIDTH)
+
+
+def test_stepped_lengthens_only_a_plain_terminal_between_unequal_widths():
+    select, data = dev.Gate("S", "RWL0", "nfet_01v8_lvt", 420, 350), dev.Gate("D", "Q", "nfet_01v8_lvt", 840, 350)
+    plain = dev.PLAIN_GAP
+    for first, second in ((select, data), (data, select)):
+        items = rf_cell.stepped([dev.Terminal("A", 285), first, dev.Terminal("B", plain, False), second, dev.Terminal("C", 140)])
+        print(first.w, second.w, items[2].length)
+        assert items[2].length == dev.POLY_DIFF_SPACE + rf_cell.DIFF_WIDTH
+    same = rf_cell.stepped([dev.Terminal("A", 285), data, dev.Terminal("B", plain, False), data, dev.Terminal("C", 140)])
+    contacted = rf_cell.stepped([dev.Terminal("A", 285), select, dev.Terminal("B", plain), data, dev.Terminal("C", 140)])
+    assert same[2].length == plain and contacted[2].length == plain
+
+
+@pytest.mark.parametrize("select, data", [(0.42, 0.84), (0.84, 0.42), (1.5, 0.84), (0.84, 1.5)])
+def test_read_stacks_of_unequal_widths_keep_the_least_diffusion_width(select, data):
+    canvas, plan = rf_cell.build(resized(read_select=select, read_data=data))
+    node = plan.strips["A"].terminals[1]
+    print(f"select {select} um, data {data} um: R0 is {node.x2 - node.x1} nm long")
+    assert node.x2 - node.x1 == dev.POLY_DIFF_SPACE + rf_cell.DIFF_WIDTH
+    assert terminal_widths(canvas).is_empty()
+    for kind in ("on", "off"):
+        assert terminal_widths(rf_cell.draw(plan, kind)).is_empty()
+
+
+def test_read_stacks_of_equal_widths_keep_the_plain_gap():
+    canvas, plan = rf_cell.build(sizes.load())
+    node = plan.strips["A"].terminals[1]
+    assert node.x2 - node.x1 == dev.PLAIN_GAP
+    assert terminal_widths(canvas).is_empty()
+
+
+def tracks_of(plan):
+    return rf_cell.read_tracks(rf_cell.middle_shield(plan.strips["latch_n"], plan.strips["latch_p"]))
+
+
+@pytest.mark.parametrize("length", [0.35, 0.5, 0.7])
+def test_short_feedback_keeps_the_latch_and_the_read_columns(length):
+    _, today = rf_cell.build(sizes.load())
+    _, plan = rf_cell.build(resized(feedback_length=length))
+    nets = [placed.item.net for placed in plan.strips["latch_n"].placed]
+    print(f"L = {length} um: {plan.width} x {plan.height} nm, latch {nets}, shield from {tracks_of(plan)[4][1]} nm")
+    assert not plan.mirrored
+    assert nets == ["S", "Q", "VSS", "S", "Q"]
+    assert tracks_of(plan) == tracks_of(today)
+    assert tracks_of(plan)[4][1] == rf_cell.SHIELD_LEFT
+    assert (plan.width, plan.height) == (today.width, today.height)
+
+
+@pytest.mark.parametrize("length", [1.0, 1.5])
+def test_long_feedback_mirrors_the_latch_and_keeps_the_read_columns(length):
+    _, today = rf_cell.build(sizes.load())
+    design = resized(feedback_length=length)
+    canvas, plan = rf_cell.build(design)
+    nets = [placed.item.net for placed in plan.strips["latch_n"].placed]
+    columns = {net: (x1 + x2) // 2 for net, x1, x2 in tracks_of(plan) if net.startswith("RBL")}
+    before = {net: (x1 + x2) // 2 for net, x1, x2 in tracks_of(today) if net.startswith("RBL")}
+    print(f"L = {length} um: {plan.width} x {plan.height} nm, latch {nets}, read columns {columns} against {before}")
+    assert plan.mirrored
+    assert nets == ["Q", "S", "VSS", "Q", "S"]
+    assert {net: columns[net] for net in ("RBL0", "RBL2")} == {net: before[net] for net in ("RBL0", "RBL2")}
+    assert all(0 <= columns[net] - before[net] <= 20 for net in ("RBL1", "RBL3"))
+    assert plan.middle - tracks_of(plan)[4][1] == today.middle - tracks_of(today)[4][1]
+    assert plan.rows["N"][0] - plan.rows["B"][1] >= rf_cell.CROSSING_GAP
+
+    # the junctions follow the mirrored strips, and the tile takes the cell
+    found = rf_cell.junctions(design)
+    end = dev.END_LENGTH / 1000
+    assert found["FN"]["ad"] == pytest.approx(design["device"]["forward_n"]["w"] * end)
+    assert found["BN"]["ad"] == pytest.approx(design["device"]["feedback_n"]["w"] * end)
+    _, tile = rf_tile.build(design)
+    assert tile.cell.width == plan.width
 
 
 def clean_routes():

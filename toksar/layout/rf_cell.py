@@ -42,6 +42,14 @@ EXTRA_WIDTHS = range(0, 3000, 50)
 LINE_HALF = 70
 VIA_PAD_HALF = dev.VIA // 2 + dev.VIA_ENCLOSURE
 SHIELD_PITCH = LINE_HALF + dev.MET_SPACE + VIA_PAD_HALF
+DIFF_WIDTH = 150  # diff/tap.1
+
+# The precharge cell and the tile's channels expect the read bitlines at the columns that a 0.7 um feedback inverter
+# gives, so the middle shield starts at SHIELD_LEFT (nm) at every feedback length.
+SHIELD_LEFT = 1905
+
+# Least gap between row B and row N of a mirrored latch, whose VSS jog passes over row B's Q contact
+CROSSING_GAP = 2 * (dev.PC_TO_DIFF + dev.LICON + dev.LI_ENCLOSES_LICON_END + dev.LI_SPACE + dev.LI_WIDTH // 2 + dev.GRID)
 
 
 class LayoutError(ValueError):
@@ -70,11 +78,21 @@ def read_port(design, port):
 
 def read_row(design, ports, middle, y):
     """Two read ports mirrored about x = middle, sharing their last terminal"""
-    left, right = read_port(design, ports[0]), read_port(design, ports[1])
+    left, right = stepped(read_port(design, ports[0])), stepped(read_port(design, ports[1]))
     shared = Terminal(left[-1].net, left[-1].length + right[-1].length, left[-1].contacted)
     items = left[:-1] + [shared] + right[-2::-1]
     start = middle - sum(item.l if isinstance(item, Gate) else item.length for item in left[:-1]) - left[-1].length
     return Strip(start, y, items)
+
+
+def stepped(items):
+    """items with each plain terminal between gates of unequal widths made long enough that the wider gate's
+    diffusion, which steps down POLY_DIFF_SPACE before the narrower gate, keeps the least diffusion width"""
+    for index in range(2, len(items) - 2, 2):
+        terminal, before, after = items[index], items[index - 1], items[index + 1]
+        if not terminal.contacted and before.w != after.w:
+            terminal.length = max(terminal.length, dev.POLY_DIFF_SPACE + DIFF_WIDTH)
+    return items
 
 
 @dataclass
@@ -93,6 +111,7 @@ class Plan:
     strips: dict = field(default_factory=dict)
     width: int = 0
     height: int = 0
+    mirrored: bool = False
 
 
 def zone_gap(lower, upper, least):
@@ -142,14 +161,13 @@ def place(design, extra_width=0, extra_height=0):
     bn, fn, bp, fp = g("BN", "Q"), g("FN", "S"), g("BP", "Q"), g("FP", "S")
     w0n, w1n, w0p, w1p = g("W0N", "WWL0"), g("W1N", "WWL1"), g("W0P", "WWLB0"), g("W1P", "WWLB1")
 
-    # x of the latch, the write gates and the read rows; the latch's p strip keeps the n-well's enclosure from the cell edge
+    # x of the latch, the write gates and the read rows; the latch's p strip keeps the n-well's enclosure from the cell
+    # edge, and the latch is mirrored where a long feedback inverter would push the forward gates past SHIELD_LEFT
     left = max(MARGIN, dev.NWELL_ENCLOSES_PDIFF)
+    forward_x = left + dev.END_LENGTH + max(bn.l + dev.gate_gap(bn, fn, True), bp.l + dev.gate_gap(bp, fp, True))
+    plan.mirrored = forward_x > SHIELD_LEFT
     for _ in range(3):
-        xb = left + dev.END_LENGTH
-        xf = xb + max(bn.l + dev.gate_gap(bn, fn, True), bp.l + dev.gate_gap(bp, fp, True))
-        latch_n = [Terminal("S", dev.END_LENGTH), bn, Terminal("VSS", xf - xb - bn.l), fn, Terminal("Q", dev.END_LENGTH)]
-        latch_p = [Terminal("S", dev.END_LENGTH), bp, Terminal("VDD", xf - xb - bp.l), fp, Terminal("Q", dev.END_LENGTH)]
-        latch_right = xf + max(fn.l, fp.l) + dev.END_LENGTH
+        latch_n, latch_p, xf, latch_right = latch_items(bn, fn, bp, fp, left, plan.mirrored)
         write_n = [Terminal("WBL0", dev.END_LENGTH), w0n, Terminal("S", dev.gate_gap(w0n, w1n, True)), w1n, Terminal("WBL1", dev.END_LENGTH)]
         write_p = [Terminal("WBL0", dev.END_LENGTH), w0p, Terminal("S", dev.gate_gap(w0p, w1p, True)), w1p, Terminal("WBL1", dev.END_LENGTH)]
         middle_n = dev.END_LENGTH + w0n.l + write_n[2].length // 2
@@ -157,9 +175,13 @@ def place(design, extra_width=0, extra_height=0):
         write_middle = latch_right + dev.DIFF_SPACE + max(middle_n, middle_p)
         q_end = xf + fn.l + dev.LICON_TO_GATE + dev.LICON // 2
         middle = q_end - Q_OFFSET
+        shield = middle_shield(Strip(left, 0, latch_n), Strip(left, 0, latch_p))
+        tracks = read_tracks(shield)
+        if plan.mirrored:
+            # keep the read rows where an unmirrored latch puts them under the tracks
+            middle += shield[0] - xf
         row = read_row(design, (0, 1), middle, 0)
-        tracks = read_tracks(middle_shield(Strip(left, 0, latch_n), Strip(left, 0, latch_p)))
-        short = max(MARGIN - row.x1, RISER_EDGE + RISER_HALF + dev.MET_SPACE - tracks[0][1])
+        short = max(MARGIN - row.x1, RISER_EDGE + RISER_HALF + dev.MET_SPACE - tracks[0][1], SHIELD_LEFT - shield[0])
         if short <= 0:
             break
         left += short + (-short) % dev.GRID
@@ -196,7 +218,10 @@ def place(design, extra_width=0, extra_height=0):
     upper = [(one.x1, one.x2, one.item.net, dev.POLY_ENDCAP) for one in latch_probe_n.gates]
     upper += [(one.x1, one.x2, one.item.net, PAD_REACH_N) for one in write_probe_n.gates]
     gap_bn = zone_gap(lower, upper, 2 * dev.PC_TO_DIFF + dev.LICON)
-    gap_bn = fet_gap([row_b], [latch_probe_n, write_probe_n], gap_bn) + extra_height
+    gap_bn = fet_gap([row_b], [latch_probe_n, write_probe_n], gap_bn)
+    if plan.mirrored:
+        gap_bn = max(gap_bn, CROSSING_GAP)
+    gap_bn += extra_height
     bottom_n = top_b + gap_bn
     latch_n_strip = Strip(left, bottom_n, latch_n)
     write_n_strip = Strip(write_middle - middle_n, bottom_n, write_n)
@@ -223,6 +248,25 @@ def place(design, extra_width=0, extra_height=0):
     return plan
 
 
+def latch_items(bn, fn, bp, fp, left, mirrored):
+    """Items of the latch's n and p strips from x = left, the x of the forward gates and the right end.
+
+    Mirrored, the forward gates come first, so that a long feedback inverter leaves them, and with them the
+    middle shield and the read bitlines, where a short one does.
+    """
+    if not mirrored:
+        xb = left + dev.END_LENGTH
+        xf = xb + max(bn.l + dev.gate_gap(bn, fn, True), bp.l + dev.gate_gap(bp, fp, True))
+        latch_n = [Terminal("S", dev.END_LENGTH), bn, Terminal("VSS", xf - xb - bn.l), fn, Terminal("Q", dev.END_LENGTH)]
+        latch_p = [Terminal("S", dev.END_LENGTH), bp, Terminal("VDD", xf - xb - bp.l), fp, Terminal("Q", dev.END_LENGTH)]
+        return latch_n, latch_p, xf, xf + max(fn.l, fp.l) + dev.END_LENGTH
+    xf = left + dev.END_LENGTH
+    xb = xf + max(fn.l + dev.gate_gap(fn, bn, True), fp.l + dev.gate_gap(fp, bp, True))
+    latch_n = [Terminal("Q", dev.END_LENGTH), fn, Terminal("VSS", xb - xf - fn.l), bn, Terminal("S", dev.END_LENGTH)]
+    latch_p = [Terminal("Q", dev.END_LENGTH), fp, Terminal("VDD", xb - xf - fp.l), bp, Terminal("S", dev.END_LENGTH)]
+    return latch_n, latch_p, xf, xb + max(bn.l, bp.l) + dev.END_LENGTH
+
+
 def junctions(design):
     """Drain and source areas (um2) and perimeters (um) of each device, as drawn"""
     return dev.drawn_junctions(place(design).strips.values(), DRAINS.get, ROLES, LayoutError)
@@ -232,10 +276,12 @@ def junctions(design):
 
 def middle_shield(latch_n, latch_p):
     """x span of the shield over the latch's S gate column, S's met1 stub and Q's li between the latch rows"""
-    forward_n, forward_p = latch_n.gates[1], latch_p.gates[1]
+    forward_n, forward_p = latch_n.gate("FN"), latch_p.gate("FP")
     stub = forward_p.x2 - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
-    q_li = snap((latch_n.terminals[2].x1 + latch_n.terminals[2].x2) // 2) + dev.LI_WIDTH // 2
-    return min(forward_n.x1, forward_p.x1, stub - MCON_END), max(stub + MCON_END, q_li)
+    q = next(placed for placed in latch_n.terminals if placed.item.net == "Q")
+    q_x = snap((q.x1 + q.x2) // 2)
+    return (min(forward_n.x1, forward_p.x1, stub - MCON_END, q_x - dev.LI_WIDTH // 2),
+            max(stub + MCON_END, q_x + dev.LI_WIDTH // 2))
 
 
 def read_tracks(middle):
@@ -499,15 +545,17 @@ def draw(plan, replica=None):
         canvas.add("poly", box(gate_p.x1, p_bottom - dev.POLY_ENDCAP, gate_p.x2, p_bottom + gate_p.item.w + dev.POLY_ENDCAP))
         canvas.add("poly", box(gate_n.x1, n_top, gate_n.x1 + min(gate_n.item.l, gate_p.item.l), p_bottom))
 
-    # Q contact on the BN/BP column between the rows
-    feedback_n, feedback_p = latch_n.gates[0], latch_p.gates[0]
+    # Q contact on the BN/BP column between the rows, at the end nearer Q's terminals
+    feedback_n, feedback_p = latch_n.gate("BN"), latch_p.gate("BP")
     q_latch_x = feedback_n.x1 + min(feedback_n.item.l, feedback_p.item.l) - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
+    if plan.mirrored:
+        q_latch_x = feedback_n.x1 + dev.POLY_ENCLOSES_LICON + dev.LICON // 2
     q_latch_y = top_n + dev.PC_TO_DIFF + dev.LICON // 2
     canvas.add("poly", dev.poly_landing(q_latch_x, q_latch_y))
     dev.poly_contact(canvas, q_latch_x, q_latch_y)
 
     # S contact on the FP column above row P
-    forward_p = latch_p.gates[1]
+    forward_p = latch_p.gate("FP")
     s_pad_x = forward_p.x2 - dev.POLY_ENCLOSES_LICON - dev.LICON // 2
     s_pad_y = top_p + dev.PC_TO_PDIFF + dev.LICON // 2
     canvas.add("poly", dev.poly_landing(s_pad_x, s_pad_y))
@@ -546,27 +594,40 @@ def draw(plan, replica=None):
     canvas.add("mcon", dev.square(ntap_x, height - RAIL_CONTACT, dev.MCON // 2))
 
     # Q: the latch's drains, the BN/BP contact and the read rows' Q contact
-    q_n, q_p = contact("latch_n", 2), contact("latch_p", 2)
-    canvas.add("li", box(q_n.center().x - li_half, q_pad_y, q_n.center().x + li_half, q_n.top))
-    canvas.add("li", box(q_latch_x - li_half, q_latch_y - li_half, max(q_n.center().x, q_p.center().x) + li_half, q_latch_y + li_half))
+    s_index, q_index = (2, 0) if plan.mirrored else (0, 2)
+    q_n, q_p = contact("latch_n", q_index), contact("latch_p", q_index)
+    if not plan.mirrored:
+        canvas.add("li", box(q_n.center().x - li_half, q_pad_y, q_n.center().x + li_half, q_n.top))
+    q_far = min(q_n.center().x, q_p.center().x) if plan.mirrored else max(q_n.center().x, q_p.center().x)
+    canvas.add("li", box(min(q_latch_x, q_far) - li_half, q_latch_y - li_half, max(q_latch_x, q_far) + li_half, q_latch_y + li_half))
     canvas.add("li", box(q_n.center().x - li_half, q_n.bottom, q_n.center().x + li_half, q_latch_y + li_half))
     canvas.add("li", box(q_p.center().x - li_half, q_latch_y - li_half, q_p.center().x + li_half, q_p.top))
 
     # S: the latch's and the write gates' shared terminals, joined in met1 between the rows
-    s_end_n, s_end_p = contact("latch_n", 0), contact("latch_p", 0)
+    s_end_n, s_end_p = contact("latch_n", s_index), contact("latch_p", s_index)
     s_write_n, s_write_p = contact("write_n", 1), contact("write_p", 1)
     s_y = q_latch_y
     strap(canvas, s_end_n, s_end_p, s_y)
     strap(canvas, s_write_n, s_write_p, s_y)
     for x in (s_end_n.center().x, s_write_n.center().x):
         canvas.add("mcon", dev.square(x, s_y, dev.MCON // 2))
-    band = box(s_end_n.center().x - MCON_END, s_y - dev.MCON // 2 - dev.MET1_ENCLOSES_MCON,
+    band = box(min(s_end_n.center().x, s_pad_x) - MCON_END, s_y - dev.MCON // 2 - dev.MET1_ENCLOSES_MCON,
                s_write_n.center().x + MCON_END, s_y + dev.MCON // 2 + dev.MET1_ENCLOSES_MCON)
     canvas.add("met1", band)
     canvas.add("mcon", dev.square(s_pad_x, s_pad_y, dev.MCON // 2))
     stub = box(s_pad_x - MCON_END, band.top - 1, s_pad_x + MCON_END, s_pad_y + dev.MCON // 2 + dev.MET1_ENCLOSES_MCON)
     canvas.add("met1", stub)
     canvas.label("met1", "S", snap((s_end_n.center().x + s_pad_x) // 2), s_y)
+
+    # join a mirrored latch's Q to row B's data gate in poly from the BN column, because Q's li would cross
+    # the VSS jog, which runs over row B's Q contact (CROSSING_GAP leaves the strap room below row N)
+    if plan.mirrored:
+        data = row_b.gates[2]
+        strap_bottom = q_pad_y + dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END
+        strap_top = strap_bottom + dev.LICON
+        canvas.add("poly", box(data.x1, top_b, data.x2, strap_top))
+        canvas.add("poly", box(data.x1, strap_bottom, feedback_n.x2, strap_top))
+        canvas.add("poly", box(feedback_n.x1, strap_bottom, feedback_n.x2, bottom_n))
 
     # write bitlines: join each bitline's two contacts in li between the rows
     for index in (0, 2):
