@@ -116,3 +116,71 @@ def test_other_finger_counts_draw(role, fingers):
     _, plan = rf_sense_amp.build(design)
     print(f"{role} with {fingers} fingers: {plan.width} x {plan.height} nm")
     assert set(rf_sense_amp.junctions(design)) == set(rf_sense_amp.names(design))
+
+
+def sized(role, **fields):
+    design = copy.deepcopy(sizes.load())
+    design["amplifier"]["device"][role].update(fields)
+    return design
+
+
+@pytest.mark.parametrize("fingers, rows", [(4, 1), (5, 2), (8, 2)])
+def test_input_pair_folds_into_a_second_row(fingers, rows):
+    design = sized("input", fingers=fingers)
+    _, plan = rf_sense_amp.build(design)
+    keys = [key for key in plan.strips if key.endswith("pair")]
+    gates = [placed.item.name for key in keys for placed in plan.strips[key].gates]
+    print(f"input with {fingers} fingers: rows {keys}, {plan.width} x {plan.height} nm")
+    assert len(keys) == rows
+    assert sorted(gates) == sorted(name for name, role in rf_sense_amp.names(design).items() if role == "input")
+    found = rf_sense_amp.junctions(design)
+    for name, junction in found.items():
+        assert junction == pytest.approx(found[rf_sense_amp.mirrored_name(name)]), name
+
+
+def test_folded_pair_junctions_cover_the_drawn_diffusion():
+    design = sized("input", fingers=7)
+    canvas, _ = rf_sense_amp.build(design)
+    devices = design["amplifier"]["device"]
+    found = rf_sense_amp.junctions(design)
+    drawn = canvas.region("diff").merged().area() / 1e6
+    channels = sum(devices[role]["w"] * devices[role]["l"] for role in rf_sense_amp.names(design).values())
+    terminals = sum(one["ad"] + one["as"] for one in found.values())
+    print(f"drawn {drawn:.4f} um2, channels {channels:.4f} um2, junctions {terminals:.4f} um2")
+    assert drawn == pytest.approx(channels + terminals, abs=1e-4)
+
+
+def test_input_pair_past_two_rows_is_refused():
+    with pytest.raises(rf_sense_amp.AmplifierError, match="9 fingers does not fit in two rows.*at most 4 fingers a side") as refused:
+        rf_sense_amp.place(sized("input", fingers=9))
+    print(f"input with 9 fingers: {refused.value}")
+
+
+@pytest.mark.parametrize("role", ["latch_n", "latch_p", "reset", "output_n", "output_p"])
+def test_second_finger_of_a_latch_or_nand_device_is_refused(role):
+    with pytest.raises(rf_sense_amp.AmplifierError, match=f"{role} has 2 fingers") as refused:
+        rf_sense_amp.place(sized(role, fingers=2))
+    print(f"{role} with 2 fingers: {refused.value}")
+    rf_sense_amp.place(sized(role, fingers=1))
+
+
+@pytest.mark.parametrize("width", [0.96, 1.0, 1.12, 1.26, 2.9, 3.0])
+def test_latch_drain_contacts_clear_the_or_link(width):
+    _, plan = rf_sense_amp.build(sized("latch_n", w=width))
+    strip = plan.strips["n1_right"]
+    column = strip.contact_column(1, narrow=True)
+    li_bottom = column[0].bottom - dev.LI_ENCLOSES_LICON_END
+    link_top = plan.levels["or_link"] + dev.MCON // 2
+    print(f"latch_n {width} um: n1 at {plan.levels['n1']} nm, DF li {li_bottom - link_top} nm above the OR link")
+    assert li_bottom - link_top >= dev.LI_SPACE
+
+
+def test_latch_row_stays_put_at_todays_width():
+    _, plan = rf_sense_amp.build(sizes.load())
+    assert plan.levels["n1"] == plan.levels["c3_contact"] + dev.LICON // 2 + dev.PC_TO_DIFF + 55
+
+
+def test_minimum_input_pair_of_the_planted_fault_still_draws():
+    _, plan = rf_sense_amp.build(sized("input", w=0.42, fingers=1))
+    print(f"input 0.42 um x 1: {plan.width} x {plan.height} nm")
+    assert [placed.item.name for placed in plan.strips["pair"].gates] == ["IR0", "IF0"]

@@ -97,6 +97,12 @@ def place(design):
         raise AmplifierError("the sizes file has no [amplifier] section")
     devices = design["amplifier"]["device"]
 
+    # refuse a second finger of a latch, reset or NAND device, which neither these rows nor the netlist have
+    for role, size in devices.items():
+        if role not in ("tail", "input") and size["fingers"] != 1:
+            raise AmplifierError(f"{role} has {size['fingers']} fingers, but the latch, reset and NAND rows "
+                                 f"draw one finger of each device")
+
     def gate(name, net, role):
         size = devices[role]
         return Gate(name, net, size["flavour"], dev.nanometres(size["w"]), dev.nanometres(size["l"]))
@@ -116,14 +122,23 @@ def place(design):
 
     # input pair as two mirror-image halves sharing TAIL in the middle, so that DR and DF see the same
     # diffusion and wiring; the kit's mismatch model has no gradient for a common centroid to cancel
+    def pair_row(first, count):
+        terminal = "TAIL" if count % 2 == 0 else "DR"
+        half = [Terminal(terminal, dev.END_LENGTH)]
+        for finger in range(first, first + count):
+            one = gate(f"IR{finger}", "RBL", "input")
+            terminal = "DR" if terminal == "TAIL" else "TAIL"
+            half += [one, Terminal(terminal, gap(one, one) // 2 if finger == first + count - 1 else gap(one, one))]
+        return half[:-1] + [Terminal("TAIL", 2 * half[-1].length)] + mirrored(half)[1:]
+
+    # fold the pair into a second row above the bars when one row would reach the bar contacts
     count = devices["input"]["fingers"]
-    terminal = "TAIL" if count % 2 == 0 else "DR"
-    half = [Terminal(terminal, dev.END_LENGTH)]
-    for finger in range(count):
-        one = gate(f"IR{finger}", "RBL", "input")
-        terminal = "DR" if terminal == "TAIL" else "TAIL"
-        half += [one, Terminal(terminal, gap(one, one) // 2 if finger == count - 1 else gap(one, one))]
-    pair_items = half[:-1] + [Terminal("TAIL", 2 * half[-1].length)] + mirrored(half)[1:]
+    most = max((side for side in range(1, count + 1) if pair_clears_bars(pair_row(0, side), centre)), default=0)
+    if count > 2 * most:
+        raise AmplifierError(f"the input pair of {count} fingers does not fit in two rows, because a row clears "
+                             f"the RBL and REF bar contacts with at most {most} fingers a side")
+    pair_items = pair_row(0, count) if count <= most else pair_row(0, count - count // 2)
+    upper_items = pair_row(count - count // 2, count // 2) if count > most else None
 
     # latch pfets and resets, RBL side ending 135 nm left of the centre
     sdr, sor, pr = gate("SDR", "SE", "reset"), gate("SOR", "SE", "reset"), gate("PR", "OF", "latch_p")
@@ -176,12 +191,19 @@ def place(design):
     levels["or_link"] = levels["c3_contact"] + 200
     levels["of_link"] = levels["c3_contact"] - 200
     levels["n1"] = levels["c3_contact"] + dev.LICON // 2 + dev.PC_TO_DIFF + 55
+
+    # raise narrower latch nfets, whose centred DR and DF contacts sit lower, until their li clears the OR link
+    lowest = Strip(0, 0, n1_items).contact_column(len(n1_items) // 2, narrow=True)[0].bottom - dev.LI_ENCLOSES_LICON_END
+    levels["n1"] = max(levels["n1"], levels["or_link"] + dev.MCON // 2 + dev.LI_SPACE - lowest)
     top = levels["n1"] + heights["n1"]
     levels["drain_bus"] = top + 300
     levels["pair"] = levels["drain_bus"] + 350
     top = levels["pair"] + heights["pair"]
     levels["bars"] = top + dev.PC_TO_DIFF + dev.LICON // 2 + 25
     levels["tail_bus"] = levels["bars"] + LEVEL
+    if upper_items:
+        levels["upper_pair"] = 2 * levels["bars"] - top
+        levels["tail_bus"] = levels["upper_pair"] + heights["pair"] + 300
     levels["tail"] = levels["tail_bus"] + 300
     top = levels["tail"] + heights["tail"]
     levels["se_top"] = top + dev.PC_TO_DIFF + dev.LICON // 2 + 80  # clears the li of the TAIL contacts below
@@ -191,6 +213,10 @@ def place(design):
     plan.strips = {
         "tail": Strip(centre - length(tail_items) // 2, levels["tail"], tail_items),
         "pair": Strip(centre - length(pair_items) // 2, levels["pair"], pair_items),
+    }
+    if upper_items:
+        plan.strips["upper_pair"] = Strip(centre - length(upper_items) // 2, levels["upper_pair"], upper_items)
+    plan.strips |= {
         "n1_left": Strip(n1_left, levels["n1"], n1_items),
         "n1_right": Strip(2 * centre - n1_left - length(n1_items), levels["n1"], mirrored(n1_items)),
         "p1_left": Strip(p1_left, levels["p1"], p1_items),
@@ -205,6 +231,15 @@ def place(design):
         if strip.x1 < dev.NWELL_ENCLOSES_PDIFF or strip.x2 > WIDTH - dev.NWELL_ENCLOSES_PDIFF:
             raise AmplifierError(f"the {key} strip ({strip.x1} to {strip.x2} nm) does not fit in {WIDTH} nm")
     return plan
+
+
+def pair_clears_bars(items, centre):
+    """Whether the outer contact columns of a pair row keep their li clear of the li of the bar contacts"""
+    strip = Strip(centre - length(items) // 2, 0, items)
+    left = strip.contact_column(0, narrow=True)[0].left
+    right = strip.contact_column(len(strip.terminals) - 1, narrow=True)[0].right
+    reach = BAR_CONTACT - dev.LICON // 2 - dev.LI_SPACE
+    return left >= centre - reach and right <= centre + reach
 
 
 def junctions(design):
@@ -312,8 +347,8 @@ def draw(plan):
 
     # DR and DF buses between the pair and the latch
     for net in ("DR", "DF"):
-        xs = [drawing.li_to(column, levels["drain_bus"]) for column in drawing.contacts_of(net, ["pair", "n1_left", "n1_right",
-                                                                                                "p1_left", "p1_right"])]
+        keys = ["pair", "upper_pair", "n1_left", "n1_right", "p1_left", "p1_right"]
+        xs = [drawing.li_to(column, levels["drain_bus"]) for column in drawing.contacts_of(net, keys)]
         drawing.bus(xs, levels["drain_bus"])
 
     # OR and OF between the latch rows, crossing to the other side's gate column
@@ -414,15 +449,23 @@ def draw_gates(drawing):
     drawing.bus([x, plan.centre], y)
     canvas.add("mcon", dev.square(x, y, dev.MCON // 2))
 
-    # input pair: each half's gates up to its own bar
-    pair = strips["pair"]
+    # input pair: each half's gates up to its own bar, and those of an upper row down to it
+    rows = [strips[key] for key in ("pair", "upper_pair") if key in strips]
     y = levels["bars"]
     for net, side in (("RBL", -1), ("REF", 1)):
-        gates = [placed for placed in pair.gates if placed.item.net == net]
-        for placed in gates:
-            gate_box(pair, placed, above=y - pair.y - placed.item.w)
+        gates = []
+        for row in rows:
+            for placed in row.gates:
+                if placed.item.net != net:
+                    continue
+                if row.y < y:
+                    gate_box(row, placed, above=y - row.y - placed.item.w)
+                else:
+                    gate_box(row, placed, below=row.y - y)
+                gates.append(placed)
         x = plan.centre + side * BAR_CONTACT
-        canvas.add("poly", box(min(x - HALF_LANDING, gates[0].x1), y - HALF_LANDING, max(x + HALF_LANDING, gates[-1].x2), y + HALF_LANDING))
+        canvas.add("poly", box(min(x - HALF_LANDING, min(placed.x1 for placed in gates)), y - HALF_LANDING,
+                               max(x + HALF_LANDING, max(placed.x2 for placed in gates)), y + HALF_LANDING))
         drawing.poly_contact(x, y)
         drawing.bar_contact[net] = x
 
