@@ -94,9 +94,9 @@ These are the figures of `signoff run` on the extracted tile, with 264 DOUT valu
 
 ## The sizing tool
 
-toksar simulates through one driver, toksar.spice.evaluate. It takes a testbench, a list of candidates and a list of corners, loads the PDK's models once for each deck, and places many candidates in one deck as independent circuits (40 by default). Decks run in a pool of workers that share the cores, each ngspice run with one thread, its own folder and a fixed seed. Mismatch is chosen apart from the seed, so a seeded nominal run loads the plain model section. A deck that ngspice aborts is split, and a candidate whose measure is empty is rerun alone, until the failing candidate stands alone. That candidate is returned as infeasible with the log line that condemned it, and the rest of its deck is kept. The number of reruns of each deck is limited by a count.
+toksar simulates through one driver, toksar.spice.evaluate. It takes a testbench, a list of candidates and a list of corners, loads the PDK's models once for each deck from the corner section's parameter files and continuous FET models only (a run of a five-inverter chain takes 0.17 s with them against 3.79 s with the whole library, doc/studies/driver.md), and places many candidates in one deck as independent circuits (40 by default). Decks run in a pool of workers that share the cores, each ngspice run with one thread, its own folder and a fixed seed. Mismatch is chosen apart from the seed, so a seeded nominal run loads the plain model section. A deck that ngspice aborts is split, and a candidate whose measure is empty is rerun alone, until the failing candidate stands alone. That candidate is returned as infeasible with the log line that condemned it, and the rest of its deck is kept. The number of reruns of each deck is limited by a count.
 
-Every device in the sizes file must be a legal point of design/legality.csv, a table of the (flavour, W, L) points that simulate at every corner with the model check on and with current rising in W. toksar.design refuses any other point.
+Every device in the sizes file must be a legal point of design/legality.csv, a table of the (flavour, W, L) points that simulate at every corner with the model check on and with current rising in W. toksar.design refuses any other point. The sizes file's `[search]` section is the search's box, the range of every size that the width search moves, and every layout generator draws each size clean or refuses it before drawing (doc/studies/box.md).
 
 | Command | What it does |
 |---|---|
@@ -108,7 +108,7 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.benches` (or `make benches`) | renders the generated testbenches benches/write.sp, benches/leakage.sp, benches/offset.sp, benches/read.sp and benches/pattern.sp from their templates |
 | `python -m toksar.studies.sense_amp` | estimates the amplifier's offset sigma from the kit's mismatch parameters of the input pair, budgets it device by device, and samples it 300 times at tt, ss_cold and ff_hot |
 | `python -m toksar.studies.snm_port_trend` | compares the SNM against the number of read ports with the analytic model |
-| `python -m toksar.throughput` | measures the driver's batched rate against one ngspice process for each evaluation |
+| `python -m toksar.throughput` | times the model load with the continuous header and the full library, and measures the driver's batched rate with each header against one ngspice process for each evaluation |
 | `python -m toksar.coupling NETLIST NET ...` | prints each net's extracted capacitance and its largest couplings to signal nets, and fails when one reaches 2% |
 | `python -m toksar.studies.tile_timing` | times one transient of the extracted tile with ngspice's default solver and with KLU |
 | `python -m toksar.benches.read --corner C --netlist N` | runs the read testbench on a tile netlist at one corner and prints its figures, as sign-off does through the bench's command |
@@ -116,11 +116,12 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.benches.pattern --corner C --netlist N` | runs the pattern testbench on a tile netlist at one corner and prints its error count, as sign-off does |
 | `python -m toksar.studies.pattern_timing --corner C --netlist N --steps 10 50` | runs the pattern at each step and prints each port's SE rise, DOUT delays after SE, slack to the cycle end and error count, and how far the second step moves any crossing; `--waveforms F ...` measures written runs instead |
 | `python -m toksar.studies.wiring_factor` | extracts the tile with the kit's nominal, hrhc and lrlc Magic styles and writes the wiring factors to design/wiring_factor.csv |
-
 | `python -m toksar.wiring` | extracts the tile at 16 and at 8 words with the nominal Magic style and writes each line's wiring, by class of neighbour, per word and per amplifier row to design/wiring.csv, and the control lines' capacitors to design/control_wiring.csv |
 | `python -m toksar.predict run` (or `make predict`) | draws and extracts the sizes file's cell and amplifier, predicts every deterministic row at the nine corners from the reduced testbenches and writes build/predict/predictions.csv |
 | `python -m toksar.predict compare` (or `make compare`) | compares the predictions with a sign-off run's figures at every corner and exits non-zero on a figure outside its tolerance that signoff/pending does not list, or on a stale pending row |
 | `python -m toksar.predict offset --samples 300` | samples the extracted amplifier's offset at tt, ss_cold and ff_hot, outside CI |
+| `python -m toksar.predict cost --samples 60` | predicts one candidate, the sizes file, at every corner with every row run and prints the core-seconds of each stage and the trials an hour that they allow on eight cores |
+| `python -m toksar.box sweep` | draws the fixed points of the search's box, signs each drawn one off for DRC and LVS through signoff/box.toml and writes doc/studies/box.csv |
 | `python -m toksar.studies.column_parts` | runs the column model with each of its parts left out in turn against a sign-off run's read figures |
 
 The studies and their results are in doc/studies.
