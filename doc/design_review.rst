@@ -274,13 +274,13 @@ Review of the search and prediction plan
    * - 36
      - The generators draw some legal sizes DRC-dirty instead of refusing them, and a wider precharge pfet loads PCHB.
      - serious
-     - A candidate that a generator refuses is infeasible in the prediction. The column model takes the precharge pfet's width and junctions from the sizes file, and the sweep of the search's box through DRC and LVS waits for the search, which states the box.
-     - Waits for the generator sweep of the search's box (pending row toksar:width_search).
+     - The sizes file states the search's box. Each generator draws a size clean or refuses it before drawing, with the rule or fit that fails: the precharge pfet is folded into fingers of up to 1.54 um, the storage cell lengthens a read stack's node between devices of unequal width and mirrors its latch at long feedback lengths, and the amplifier folds its input pair into two rows and raises its latch nfets clear of the OR link's li. The column model builds the precharge from the candidate's fingers and width, so PCHB carries their gates. A candidate that a generator refuses is infeasible.
+     - The generator sweep of the box, `python -m toksar.box sweep` (tests/test_box.py), which signs off every drawn point for DRC and LVS through signoff/box.toml and holds doc/studies/box.csv. tests/test_evaluate.py (a refused candidate is infeasible at the draw).
    * - 37
      - The search cannot reach a chosen point in one hour with blind batches of candidates.
      - serious
-     - One prediction of one candidate at nine corners took about 410 core-seconds, of which 199 s were the column model. The order of evaluation and the search's batches wait for the search.
-     - The cost in doc/studies/prediction.md. A timed `make size` waits for the search (pending row toksar:width_search).
+     - toksar.predict.evaluate takes one candidate at a time: the storage cell's rows cheapest first (leakage, butterfly, write), then the column model, then the offset, each at its leading corners first, and stops at the first guard missed. The offset is sampled once for each amplifier sizing, one sample a deck, because a deck's samples share its time steps. The models load from the corner section's continuous files only. A full candidate costs 474 to 579 core-s (50 to 61 trials an hour on eight cores), one with a cached offset 207 to 268 and one stopped after the storage cell 73 to 98.
+     - `python -m toksar.predict cost` (doc/studies/prediction.md, "Cost"). tests/test_evaluate.py (the stop after a failed write at its leading corner, the offset cache for a change of the cell alone). A timed `make size` waits for the search (pending row toksar:width_search).
    * - 38
      - With the first read timed, access depends on the state that the operating point gives each output latch.
      - serious

@@ -31,8 +31,8 @@ GUARDS = {
 MEAN_SAMPLES = 30
 SEARCH_SAMPLES = 60
 
-# One sample a deck, because the samples of a deck share its time steps: 30 samples in one deck cost 2.8 core-s each
-# at tt against 1.3 core-s alone (doc/studies/prediction.md)
+# One sample a deck, because the samples of a deck share its time steps: 30 samples in one deck cost 3.6 core-s each
+# at tt against 1.6 to 2.0 core-s at one to ten a deck (doc/studies/prediction.md)
 SAMPLES_PER_DECK = 1
 
 # Stages in the order run, each with the rows it predicts

@@ -87,11 +87,38 @@ All three are inside 10%. With 300 samples on each side the standard error of ea
 
 ## Cost
 
-One prediction of one candidate at nine corners took 152 s on three workers in the run above, with other simulations sharing the machine. Its decks took 199 s of one core for the column model (nine decks of 18 to 26 s), 96 s for the write testbench, 57 s for the butterflies, 40 s for leakage and 17 s for the three offset decks, about 410 core-seconds in all. Drawing and extracting the cell and amplifier took about 1 s. The column model costs about a third of the tile's read testbench, which ran 45 to 55 s a corner. CI's time for the prediction and comparison is in the README.
+`python -m toksar.predict cost --samples 60 --workers 1` predicts the sizes file at the nine corners the way the search will predict a candidate, with every row run and one worker, and measures the processor seconds of each stage from the process and its finished children. The search takes one candidate a worker, so one worker gives its cost exactly. Two runs on this machine gave these figures. The first ran on the evaluation code of commit e1af7ce with one sample a deck, while the generators were being changed and other sign-off runs loaded the machine. The second ran on commit 529ee20 with the test suite running beside it, on a lighter load. The spread between them, about 20% on every stage alike, is the machine's and not the code's.
+
+| Stage | First run (core-s) | Second run (core-s) | Share |
+|---|---|---|---|
+| drawing and extraction of the cell and amplifier | 0.7 | 1.1 | 0.2% |
+| leakage, nine operating points | 1.3 | 1.9 | 0.3% |
+| butterfly pairs, nine corners | 10.6 | 14.2 | 2 to 3% |
+| column write, nine corners | 60.3 | 81.2 | 13 to 14% |
+| column model, nine corners | 134.4 | 169.5 | 28 to 29% |
+| offset, 60 samples and the mismatch-off run at tt, ss_cold and ff_hot | 266.7 | 310.8 | 54 to 56% |
+| total | 474.0 | 578.7 | |
+
+One offset sample costs 1.5 to 1.7 core-s at one corner, so the offset is about half of a full candidate. Before the continuous model header, a run of the same command on the full library (the evaluation code of commit e1af7ce on commit 0471aa2, 30 samples a deck) took 819 core-s, with 35 s for leakage alone and 2.8 core-s an offset sample.
+
+| Candidate | Core-s | Trials an hour on eight cores |
+|---|---|---|
+| every row run | 474 to 579 | 50 to 61 |
+| every row run, offset cached (a change of the cell or the tile alone) | 207 to 268 | 107 to 139 |
+| stopped after the storage cell's rows | 73 to 98 | 293 to 395 |
+| refused by a generator | about 1 | |
+
+An hour on eight cores therefore buys about 50 candidates that run every row, or about 300 that stop after the storage cell. A search that starts from the signed-off sizes and keeps an amplifier sizing across many trials lies between, so it can reach a chosen point within the hour only if most of its trials stop early or reuse an offset.
+
+toksar.predict.evaluate orders the work to make the most of these. The storage cell's rows run first, cheapest first (leakage, butterfly, write), then the column model, then the offset, and a candidate stops at the first row whose worst figure misses its guard band. Each stage runs first at its leading corners, where the committed sizes meet their worst (ss_hot, fs_cold, sf_cold and fs_hot), and the other five corners run only when those pass, so a candidate that fails the write or the read at a slow corner costs less than half of the stage. The offset is sampled once for each distinct amplifier sizing and reference level, and the next candidate with the same amplifier takes it from the cache. Every offset deck holds samples of one candidate alone.
+
+Samples go one to a deck, because the samples of a deck share its time steps. `python -m toksar.studies.offset_decks` times 30 samples at tt in decks of 1 to 30 on one worker. On a quiet machine it gave 2.02, 1.57, 1.71, 1.96 and 3.64 core-s a sample for 1, 2, 5, 10 and 30 a deck, and a repeat of 1 and 2 a deck gave 1.77 to 1.81 and 1.66 to 1.77. One to ten a deck are alike within the machine's spread, and 30 a deck costs twice as much. With the continuous header a deck loads its models in well under a second, so a deck of one sample loses nothing to the load.
 
 ## Limits
 
 - The column model's control wiring is that of the committed tile under the tile's names. It scales with neither the cell nor the amplifier, so a candidate of another width is predicted with the committed control lines.
+- The precharge's gates on PCHB follow the candidate's fingers and width, but its wiring does not. An extraction of the tile with two fingers of 1.5 um gave 16.11 fF of PCHB0 wiring against the 13.29 fF of design/control_wiring.csv, and 0.69 fF more on RBL0 and 2.8 fF more on REF0, which the model lacks.
+- A candidate's offset is sampled at the sizes file's reference levels, not at the REF level that its own column model shows at SE, so that a change of the cell alone keeps the amplifier's cached offset.
 - The parts of design/wiring.csv follow the limits in doc/studies/wiring.md. The wordline couplings scale with the cell's height, although they follow its width.
 - The storage nodes are ideal sources. The model has no storage latches, write gates or write wordline loads, because the read testbench writes only before its first cycle.
 - read_energy is not predicted, and neither is the reference level at SE that the offset testbench takes from the read testbench.
