@@ -121,6 +121,7 @@ Every device in the sizes file must be a legal point of design/legality.csv, a t
 | `python -m toksar.predict compare` (or `make compare`) | compares the predictions with a sign-off run's figures at every corner and exits non-zero on a figure outside its tolerance that signoff/pending does not list, or on a stale pending row |
 | `python -m toksar.predict offset --samples 300` | samples the extracted amplifier's offset at tt, ss_cold and ff_hot, outside CI |
 | `python -m toksar.predict cost --samples 60` | predicts one candidate, the sizes file, at every corner with every row run and prints the core-seconds of each stage and the trials an hour that they allow on eight cores |
+| `python -m toksar.studies.offset_decks` | times 30 offset samples of the extracted amplifier at tt in decks of 1 to 30 samples on one worker |
 | `python -m toksar.box sweep` | draws the fixed points of the search's box, signs each drawn one off for DRC and LVS through signoff/box.toml and writes doc/studies/box.csv |
 | `python -m toksar.studies.column_parts` | runs the column model with each of its parts left out in turn against a sign-off run's read figures |
 
@@ -128,7 +129,7 @@ The studies and their results are in doc/studies.
 
 ### Prediction
 
-The width search predicts every deterministic row from reduced testbenches on each candidate's own extracted cell and amplifier. The storage cell's rows run the sign-off testbenches' templates, the amplifier's offset runs with mismatch off, and the read rows come from a column model of the read path that runs benches/read.sp unchanged (doc/studies/prediction.md). The comparison judges each figure against sign-off's on the extracted netlists.
+The width search predicts every deterministic row from reduced testbenches on each candidate's own extracted cell and amplifier. The storage cell's rows run the sign-off testbenches' templates, the amplifier's offset runs with mismatch off, and the read rows come from a column model of the read path that runs benches/read.sp unchanged (doc/studies/prediction.md). The comparison judges each figure against sign-off's on the extracted netlists. The search will evaluate one candidate at a time through toksar.predict.evaluate, the storage cell's rows first, then the column model, then the offset once for each amplifier sizing, and stop at the first guard band that a row misses. A candidate that runs every row costs 474 to 579 core-seconds (doc/studies/prediction.md, "Cost").
 
 | Figure | Inside when |
 |---|---|
