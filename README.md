@@ -164,7 +164,9 @@ pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest,
 | prediction at nine corners and its comparison | 255 |
 | whole run | 2,602 |
 
-The read testbench's runs took 48 to 63 s of ngspice there (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time. The prediction took 245 s of the last part. Its driver starts one worker for each core that the machine has rather than for each core that taskset allows, so its decks shared the two cores eight at a time.
+The read testbench's runs took 48 to 63 s of ngspice there (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time. The prediction took 245 s of the last part. Its driver then started one worker for each core that the machine has rather than for each core that taskset allows, so its decks shared the two cores eight at a time. It now starts one for each core that the process may use.
+
+A later run on a clean clone of 843e636, with the search's box, the continuous model header and the evaluation of one candidate, on eight cores, took 1,769 s in all: 328 s of Python tests (751 passed and 4 expected failures, the box's sweep of 43 points through DRC and LVS among them), 1,355 s of sign-off, which ended in SIGNOFF PASS for regfile_2w4r, and 55 s for the prediction and its comparison, with all 111 figures inside.
 
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 
