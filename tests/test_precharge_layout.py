@@ -88,21 +88,17 @@ def test_p_implant_left_of_the_taps_takes_the_tap_implant_to_the_edge(cell):
         assert (canvas.region("psdm") & canvas.region("nsdm")).is_empty()
 
 
-def test_pfet_near_its_gate_contact_is_refused(monkeypatch, cell):
+@pytest.mark.parametrize("constant, fits, refused, message", [
     # port 3's 1.5 um pfet ends at 4180 nm, which needs the contact's licon at 4415 nm or further right
-    monkeypatch.setattr(rf_precharge, "STACK_RIGHT", 1280)
-    rf_precharge.draw(rf_precharge.place(with_precharge(), cell))
-    monkeypatch.setattr(rf_precharge, "STACK_RIGHT", 1285)
-    with pytest.raises(rf_precharge.PrechargeError, match="under RBL3 .* within 235 nm of its gate contact at 4410 nm"):
-        rf_precharge.place(with_precharge(), cell)
-
-
-def test_lowest_pfet_near_the_n_well_tap_is_refused(monkeypatch, cell):
+    ("STACK_RIGHT", 1280, 1285, "under RBL3 .* within 235 nm of its gate contact at 4410 nm"),
     # port 3's 1.5 um pfet starts at 2680 nm, 125 nm right of the tap's implant with the tap at 2225 nm
-    monkeypatch.setattr(rf_precharge, "TAP_X", 2225)
+    ("TAP_X", 2225, 2230, "under RBL3 .* n-well tap's implant, which ends at 2560 nm"),
+])
+def test_pfet_near_its_gate_contact_or_the_tap_is_refused(monkeypatch, cell, constant, fits, refused, message):
+    monkeypatch.setattr(rf_precharge, constant, fits)
     rf_precharge.draw(rf_precharge.place(with_precharge(), cell))
-    monkeypatch.setattr(rf_precharge, "TAP_X", 2230)
-    with pytest.raises(rf_precharge.PrechargeError, match="under RBL3 .* n-well tap's implant, which ends at 2560 nm"):
+    monkeypatch.setattr(rf_precharge, constant, refused)
+    with pytest.raises(rf_precharge.PrechargeError, match=message):
         rf_precharge.place(with_precharge(), cell)
 
 

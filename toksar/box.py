@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from toksar import design as sizes, devices as legality, netlist, spice
-from toksar.layout import rf_cell, rf_precharge, rf_sense_amp, rf_tile
+from toksar.layout import rf_cell, rf_tile
 
 ROOT = sizes.ROOT
 CONFIG = "signoff/box.toml"
@@ -162,7 +162,7 @@ def legalised(design, box, changes):
         if is_legal(device, device["w"]):
             continue
         start = size.values.index(min(size.values, key=lambda value: abs(value - device["w"])))
-        toward = range(start, -1, -1) if start == len(size.values) - 1 or changes.get(size) == size.greatest else range(start, len(size.values))
+        toward = range(start, -1, -1) if start > len(size.values) // 2 else range(start, len(size.values))
         for index in toward:
             if is_legal(device, size.values[index]):
                 device["w"] = size.values[index]
@@ -227,13 +227,8 @@ def draw(design, folder):
     except sizes.DesignError as error:
         return f"illegal: {error}"
     try:
-        for name, text in ((design["cell"]["name"], netlist.render_cell(design)),
-                           (design["amplifier"]["name"], netlist.render_amplifier(design)),
-                           (design["tile"]["name"], netlist.render_tile(design))):
-            (folder / "cells" / f"{name}.spice").write_text(text)
-        for generator in (rf_cell, rf_sense_amp, rf_precharge, rf_tile):
-            generator.write(folder / "gds", design)
-        rf_cell.write_replicas(folder / "gds", design)
+        netlist.write_all(folder / "cells", design)
+        rf_tile.write_all(folder / "gds", design)
     except rf_cell.LayoutError as error:
         shutil.rmtree(folder / "gds")
         return f"refused by the generator: {error}"

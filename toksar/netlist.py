@@ -89,16 +89,23 @@ def render_tile(design):
         precharge=precharge)
 
 
+def write_all(folder, design):
+    """Render the cell, amplifier and tile schematics into folder; [path]"""
+    found = []
+    for name, text in ((design["cell"]["name"], render_cell(design)),
+                       (design["amplifier"]["name"], render_amplifier(design)),
+                       (design["tile"]["name"], render_tile(design))):
+        path = Path(folder) / f"{name}.spice"
+        path.write_text(text)
+        found.append(path)
+    return found
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else sizes.ROOT / "build" / "cells"
     folder.mkdir(parents=True, exist_ok=True)
-    design = sizes.load()
-    for name, text in ((design["cell"]["name"], render_cell(design)),
-                       (design["amplifier"]["name"], render_amplifier(design)),
-                       (design["tile"]["name"], render_tile(design))):
-        path = folder / f"{name}.spice"
-        path.write_text(text)
+    for path in write_all(folder, sizes.load()):
         print(f"wrote {path}")
 
 

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from toksar import design as sizes
-from toksar.layout import rf_cell, rf_precharge, rf_sense_amp, rf_tile
+from toksar.layout import rf_tile
 
 
 def main(argv=None):
@@ -14,11 +14,8 @@ def main(argv=None):
     folder = Path(argv[0])
     folder.mkdir(parents=True, exist_ok=True)
     design = sizes.load()
-    for generator in (rf_cell, rf_sense_amp, rf_precharge, rf_tile):
-        path, plan = generator.write(folder, design)
-        print(f"wrote {path} ({plan.width / 1000:g} x {plan.height / 1000:g} um)")
-    for path in rf_cell.write_replicas(folder, design):
-        print(f"wrote {path}")
+    for path, plan in rf_tile.write_all(folder, design):
+        print(f"wrote {path}" + (f" ({plan.width / 1000:g} x {plan.height / 1000:g} um)" if plan else ""))
 
 
 if __name__ == "__main__":

@@ -310,3 +310,10 @@ def write(folder, design):
     path = folder / f"{plan.name}.gds"
     layout.write(str(path))
     return path, plan
+
+
+def write_all(folder, design):
+    """Draw the cell, amplifier, precharge, tile and replica cells into folder; [(path, plan or None)]"""
+    drawn = [generator.write(folder, design) for generator in (rf_cell, rf_sense_amp, rf_precharge)]
+    drawn.append(write(folder, design))
+    return drawn + [(path, None) for path in rf_cell.write_replicas(folder, design)]
