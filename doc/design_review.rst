@@ -295,7 +295,7 @@ Review of the search and prediction plan
      - Port 3's bitline carries more wiring than port 0's because it passes over three amplifiers, and the wiring table goes stale after a search.
      - minor
      - design/wiring.csv splits each line's wiring into a part per word and a part per amplifier row, from extractions of the tile at 16 and 8 words, and the column model scales them by the candidate's cell and amplifier heights. `python -m toksar.wiring` regenerates it from the drawn tile.
-     - tests/test_wiring.py (a fresh extraction of the committed layout gives back the table within 0.5%). `python -m toksar.wiring --check 4 12` (tiles of 4 and 12 words within 0.055%). The extracted tile with a taller amplifier waits for the search.
+     - tests/test_wiring.py (a fresh extraction of the committed layout gives back the table within 0.5%). `python -m toksar.wiring --check 4 12` (tiles of 4 and 12 words within 0.081%). The extracted tile with a taller amplifier waits for the search.
    * - 41
      - A rerun of the search reproduces its trials only for one process at one batch size.
      - minor
@@ -306,3 +306,8 @@ Review of the search and prediction plan
      - minor
      - The survivor is a stronger weak inverter that meets every row, and nothing is weakened to catch it. The search's guard on write time will refuse it.
      - The next review's draw.
+   * - 43
+     - The precharge cell alone failed LVS: its three VSS shields were unjoined inside it.
+     - minor
+     - A met1 VSS strap along its top edge joins them.
+     - rf_precharge in both sign-off configurations. tests/test_precharge_layout.py.

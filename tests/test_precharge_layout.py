@@ -2,6 +2,7 @@
 
 import copy
 
+import klayout.db as db
 import pytest
 
 from toksar import design as sizes
@@ -93,6 +94,8 @@ def test_p_implant_left_of_the_taps_takes_the_tap_implant_to_the_edge(cell):
     ("STACK_RIGHT", 1280, 1285, "under RBL3 .* within 235 nm of its gate contact at 4410 nm"),
     # port 3's 1.5 um pfet starts at 2680 nm, 125 nm right of the tap's implant with the tap at 2225 nm
     ("TAP_X", 2225, 2230, "under RBL3 .* n-well tap's implant, which ends at 2560 nm"),
+    # port 0's drain pad reaches 4905 nm and needs the VSS strap to start at 5045 nm or higher
+    ("TOP_CLEAR", 295, 290, "up to 4905 nm, comes within 140 nm of the VSS strap, which starts at 5040 nm"),
 ])
 def test_pfet_near_its_gate_contact_or_the_tap_is_refused(monkeypatch, cell, constant, fits, refused, message):
     monkeypatch.setattr(rf_precharge, constant, fits)
@@ -100,6 +103,24 @@ def test_pfet_near_its_gate_contact_or_the_tap_is_refused(monkeypatch, cell, con
     monkeypatch.setattr(rf_precharge, constant, refused)
     with pytest.raises(rf_precharge.PrechargeError, match=message):
         rf_precharge.place(with_precharge(), cell)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3])
+def test_vss_shields_are_joined_by_the_strap_along_the_top_edge(fingers, cell):
+    plan = rf_precharge.place(with_precharge(fingers=fingers, w=0.84), cell)
+    canvas = rf_precharge.draw(plan)
+    strap = canvas.region("met1").merged().interacting(db.Region(dev.square(plan.width // 2, plan.height - 1, 1)))
+    print(f"strap {strap.bbox()}, vias {[cut.bbox() for cut in canvas.region('via').each()]}")
+    assert strap.bbox() == db.Box(0, plan.height - rf_cell.RAIL, plan.width, plan.height)
+    shields = [box_ for net, x1, x2 in plan.tracks if net == "VSS" for box_ in [db.Box(x1, 0, x2, plan.height)]]
+    assert len(shields) == 3
+    for shield in shields:
+        cuts = canvas.region("via") & db.Region(shield) & strap
+        assert cuts.count() == 1
+
+    # the strap touches no other met2 track through a via
+    others = db.Region([db.Box(x1, 0, x2, plan.height) for net, x1, x2 in plan.tracks if net != "VSS"])
+    assert (canvas.region("via") & strap & others).is_empty()
 
 
 @pytest.mark.parametrize("fingers", [0, 1.5, "2", True, None])

@@ -19,6 +19,7 @@ TAP_X = 400
 LI_HALF = dev.LI_WIDTH // 2
 VIA_END = dev.VIA // 2 + dev.VIA_ENCLOSURE_END
 BAND = rf_cell.BAND
+STRAP = rf_cell.RAIL  # nm of the VSS strap along the top edge, as wide as the storage row's VSS rail that it meets
 CONTACT_END = dev.DIFF_ENCLOSES_LICON + dev.LICON // 2  # nm from a level's end to the centre of its end contacts
 SPINE_HALF = dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END
 TAP_IMPLANT_HALF = dev.LICON // 2 + dev.TAP_ENCLOSES_LICON_END + dev.IMPLANT_ENCLOSURE
@@ -162,6 +163,13 @@ def check_fit(plan):
         if level.right > contact_left - dev.PC_TO_PDIFF:
             raise PrechargeError(f"{name} comes within {dev.PC_TO_PDIFF} nm of its gate contact at {contact_left} nm")
 
+    # VSS strap along the top edge, above the highest contact row's met1
+    _, y = plan.levels[0].contacts[-1]
+    reach = y + max(VIA_END, BAND)
+    if reach + dev.MET_SPACE > plan.height - STRAP:
+        raise PrechargeError(f"the met1 of the highest precharge contact row, up to {reach} nm, comes within "
+                             f"{dev.MET_SPACE} nm of the VSS strap, which starts at {plan.height - STRAP} nm")
+
 
 def junctions(design):
     """Drain and source areas (um2) and perimeters (um) of each finger, as drawn, a shared terminal split between
@@ -245,6 +253,15 @@ def draw(plan):
         canvas.add("met2", line)
         if net.startswith("RBL") or net == "VSS":
             canvas.label("met2", net, (x1 + x2) // 2, height // 2, line)
+
+    # VSS strap along the top edge, which joins the VSS shields inside the cell and in the tile meets the storage
+    # row's VSS rail
+    canvas.add("met1", box(0, height - STRAP, width, height))
+    for net, x1, x2 in plan.tracks:
+        if net == "VSS":
+            cut, pad = dev.via_pads(snap((x1 + x2) // 2), height - STRAP // 2)
+            canvas.add("via", cut)
+            canvas.add("met2", pad)
 
     # implants, well and threshold layer
     cell_box = box(0, 0, width, height)

@@ -49,7 +49,7 @@ rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit gro
 | DOUT0_b to DOUT3_b | read data of each port and bit |
 | VDD, VSS | 1.2 V and ground |
 
-The tile is signed off for DRC, LVS and extraction, and for its read path and its write-and-read pattern on the extracted netlist at every corner.
+The tile is signed off for DRC, LVS and extraction, and for its read path and its write-and-read pattern on the extracted netlist at every corner. Its precharge cell, rf_precharge, is signed off for DRC and LVS on its own as well, against its subcircuit in the tile's netlist.
 
 ### Read timing
 

@@ -34,13 +34,13 @@ Each generator either draws a size clean or refuses it before it draws anything,
 |---|---|---|
 | storage cell | every width of the box at every feedback length. Where the read stack's two devices differ in width, their uncontacted node is lengthened from 210 to 225 nm, so that the wider device's diffusion keeps 150 nm beside the narrower gate (diff/tap.1). At feedback lengths of 1.0 and 1.5 um the latch is mirrored, so the forward gates stay under the VDD shield and the read bitline tracks keep their columns (6.865 x 10.38 um and 7.365 x 10.38 um, against 5.78 x 9.76 um) | wordline tracks or bitline columns that do not fit in the generator's extra height or width |
 | sense amplifier | up to four input fingers a side in one row, and five to eight in two rows above and below the RBL and REF bars (19.61 um tall at 2.5 um a finger, against 16.96 um). The latch nfets are raised until DF's li clears the OR link by 170 nm (li.3) | an input pair of nine or more fingers, and more than one finger of a latch, reset or NAND device, which the rows draw one finger each |
-| precharge | fingers of up to 1.54 um each, stacked as source, gate, shared drain, gate and source on each port's level, 630 nm more a finger | a finger that breaks the n-well's 180 nm enclosure at the cell's edges (1.56 um and wider), a pfet too close to the n-well tap's implant or to its gate contact, and a finger count that is not a whole number of 1 or more |
+| precharge | fingers of up to 1.54 um each, stacked as source, gate, shared drain, gate and source on each port's level, 630 nm more a finger, under a met1 VSS strap that joins the VSS shields along the top edge | a finger that breaks the n-well's 180 nm enclosure at the cell's edges (1.56 um and wider), a pfet too close to the n-well tap's implant or to its gate contact, a highest contact row within 140 nm of the VSS strap, and a finger count that is not a whole number of 1 or more |
 | tile | the cells above by abutment, with the amplifiers and the precharge at their drawn heights | what its cells refuse |
 
 The sweeps behind these generators went past the fixed points below. On the storage cell, 661 points were drawn and signed off: every grid width of the eight devices with the rest at today's sizes, the five feedback lengths, 21 mixtures and 218 points of the mirrored latch. 659 were clean and 2 were illegal in the legality table. On the amplifier, 1,231 points were swept (every nfet role over the 63 legal widths of 0.96 to 3.0 um and its fingers, every pfet role over its range, and 17 mixtures). All 1,042 drawn points were clean and 189 were refused for second fingers of the latch and NAND nfets. On the precharge, 14 points of one to four fingers were clean and 4 were refused. Those sweeps were run by scripts that are not committed, on the shared working tree while the other generators were still being changed, so they support the rules above but are not a record of the committed generators. The fixed points below are, and tests/test_box.py runs them again.
 
 ## The fixed points
 
-`python -m toksar.box sweep` draws a fixed list of points and signs each drawn one off for DRC and LVS through signoff/box.toml, a sign-off configuration of its own that runs sign-off's DRC (the kit's KLayout deck and Magic's full rules) and LVS on the storage cell, the amplifier and the tile with its precharge and replica cells. The list holds today's sizes, each size at its least and at its greatest with the rest at today's, every size at its least, every size at its greatest, and mixtures of the cell's ends with the amplifier's. Where a mixture leaves a device on an illegal width, that width moves inwards to the nearest legal one and the point's name says so. The sweep writes doc/studies/box.csv, and tests/test_box.py runs the sweep again and holds the fresh table to the committed one.
+`python -m toksar.box sweep` draws a fixed list of points and signs each drawn one off for DRC and LVS through signoff/box.toml, a sign-off configuration of its own that runs sign-off's DRC (the kit's KLayout deck and Magic's full rules) and LVS on the storage cell, the amplifier, the precharge cell on its own and the tile with its replica cells. The list holds today's sizes, each size at its least and at its greatest with the rest at today's, every size at its least, every size at its greatest, and mixtures of the cell's ends with the amplifier's. Where a mixture leaves a device on an illegal width, that width moves inwards to the nearest legal one and the point's name says so. The sweep writes doc/studies/box.csv, and tests/test_box.py runs the sweep again and holds the fresh table to the committed one.
 
-SWEEP
+The last sweep was run on the commit after c8a5e7a, which draws the precharge's VSS strap, with four workers on eight cores. It drew all 43 points, each clean in DRC and LVS of the storage cell, the amplifier, the precharge cell and the tile, and refused none, in 4 minutes. doc/studies/box.csv is its table.

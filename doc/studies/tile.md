@@ -13,7 +13,7 @@ rf_tile_16x4 holds 16 words of four storage cells, the reference column of its f
 
 ## Floorplan
 
-The tile has eight columns at the cell's pitch: the four bits, then two columns of rf_replica_on and two of rf_replica_off. Odd words are mirrored, so a word shares its VDD rail with the word below or above and its VSS rail with the other. The precharge row lies under word 0. Below it, the amplifiers of port 0 sit under the bits, then those of ports 1, 2 and 3, each row with a channel above it.
+The tile has eight columns at the cell's pitch: the four bits, then two columns of rf_replica_on and two of rf_replica_off. Odd words are mirrored, so a word shares its VDD rail with the word below or above and its VSS rail with the other. The precharge row lies under word 0. A met1 VSS strap along the top edge of the precharge cell joins the cell's three VSS shields, and in the tile it meets the VSS rail of word 0. Below it, the amplifiers of port 0 sit under the bits, then those of ports 1, 2 and 3, each row with a channel above it.
 
 Read bitlines and reference lines run vertically on met2, wordlines horizontally on met3. RBL0 of each bit jogs in met2 in channel 0 to the RBL pin of its amplifier. RBL1 to RBL3 rise to met4 in channel 0, pass over the amplifiers above their own, and come down in their own channel. Each met4 bitline runs between two VSS shields of met4, which are tied to the VSS track of every channel.
 
@@ -54,14 +54,14 @@ Coupling of each read bitline, from `signoff extract` of the cell (`python -m to
 
 Every bitline now couples under 2% to every other bitline, which tests/test_coupling.py holds. The 2% bound is not met for every signal net. Each bitline couples 2.7 to 3.3% to its own port's read wordline, mostly through the select device's drain contact beside its gate and the wordline's pad, which every read stack and replica stack has alike. RBL2 couples 2.05% to S and 2.44% to Q, because it runs over the read rows' Q gates and near the S gate column. That test is listed as an expected failure with these figures.
 
-In the tile, each word's wordline is its own net, so a bitline's coupling to any one signal net is far smaller. From `signoff extract` of the tile:
+In the tile, each word's wordline is its own net, so a bitline's coupling to any one signal net is far smaller. From `signoff extract` of the tile with the precharge cell's VSS strap:
 
 | Port | RBL total (fF) | Worst signal net of an RBL | REF total (fF) | REF over the mean RBL | Worst signal net of REF |
 |---|---|---|---|---|---|
-| 0 | 43.1 to 43.4 | RBL2 of the bit, 0.77% | 184.3 | 4.26 | REF2, 0.70% |
-| 1 | 50.3 to 50.5 | RBL3 of the bit, 1.04% | 205.6 | 4.08 | REF3, 0.97% |
-| 2 | 55.1 to 55.3 | RBL0 of the bit, 0.60% | 223.6 | 4.04 | REF0, 0.58% |
-| 3 | 58.2 to 58.4 | RBL1 of the bit, 0.90% | 232.2 | 3.98 | REF1, 0.86% |
+| 0 | 43.2 to 43.4 | RBL2 of the bit, 0.77% | 184.5 | 4.25 | REF2, 0.70% |
+| 1 | 50.3 to 50.5 | RBL3 of the bit, 1.04% | 205.7 | 4.08 | REF3, 0.97% |
+| 2 | 55.1 to 55.3 | RBL0 of the bit, 0.60% | 223.7 | 4.05 | REF0, 0.58% |
+| 3 | 58.2 to 58.4 | RBL1 of the bit, 0.90% | 232.3 | 3.98 | REF1, 0.86% |
 
 These totals are wiring only. The bitlines of ports 1 to 3 carry more wire because they pass over the amplifiers above theirs. tests/test_coupling.py extracts the tile and holds every bitline and reference line under 2% to every signal net, and each reference line between 3.5 and 4.5 times the wiring of its port's mean bitline.
 

@@ -49,26 +49,26 @@ The part per word of each line and class is its difference between the two tiles
 | ref0 to ref3 | 4 (k + 1) | each of REFk's four replica tracks runs beside the amplifier rows of ports 0 to k-1 down to channel k, and the line drops into the four amplifiers of port k |
 | wbl0, wbl1 | 0 | the write bitlines end at the bottom of the array |
 
-The write bitlines have only 0.008 fF (wbl0) and 0.006 fF (wbl1) outside the array, so their part per word is their 16-word figure divided by 16. The run stops if that remainder exceeds 1% of a write bitline's wiring. Before the table is written, the run checks that it gives back each line's 16-word total within 0.01%.
+The write bitlines have only 0.011 fF (wbl0) and 0.010 fF (wbl1) outside the array, so their part per word is their 16-word figure divided by 16. The run stops if that remainder exceeds 1% of a write bitline's wiring. Before the table is written, the run checks that it gives back each line's 16-word total within 0.01%.
 
 ## Results
 
-These figures are from `python -m toksar.wiring --check 4 12`, run from the repository root on 2026-12-23 with Magic 8.3.629 and the sky130A tech file under $PDK_ROOT. Each extraction took 1.3 to 2.9 s.
+These figures are from `python -m toksar.wiring --check 4 12`, run from the repository root on 2026-12-24, after the precharge cell's VSS strap was drawn, with Magic 8.3.629 and the sky130A tech file under $PDK_ROOT. Each extraction took 2.3 to 6.5 s, on a machine that was running a sign-off at the same time.
 
 | Line | Amplifiers | Per word (fF) | Per amplifier (fF) | 16 words (fF) | Outside the array (fF) | Total (fF) | Supply (fF) |
 |---|---|---|---|---|---|---|---|
-| rbl0 | 1 | 2.486 | 3.539 | 39.78 | 3.54 | 43.32 | 36.75 |
-| rbl1 | 2 | 2.585 | 4.525 | 41.36 | 9.05 | 50.41 | 42.82 |
-| rbl2 | 3 | 2.612 | 4.494 | 41.79 | 13.48 | 55.27 | 47.41 |
-| rbl3 | 4 | 2.499 | 4.583 | 39.99 | 18.33 | 58.32 | 51.34 |
-| ref0 | 4 | 9.755 | 7.060 | 156.07 | 28.24 | 184.31 | 161.63 |
-| ref1 | 8 | 10.127 | 5.449 | 162.03 | 43.59 | 205.61 | 181.06 |
-| ref2 | 12 | 10.152 | 5.096 | 162.43 | 61.16 | 223.59 | 200.88 |
-| ref3 | 16 | 9.801 | 4.713 | 156.81 | 75.41 | 232.23 | 210.90 |
-| wbl0 | 0 | 2.810 | 0 | 44.96 | 0 | 44.96 | 12.05 |
-| wbl1 | 0 | 2.500 | 0 | 40.01 | 0 | 40.01 | 8.26 |
+| rbl0 | 1 | 2.486 | 3.576 | 39.78 | 3.58 | 43.36 | 36.79 |
+| rbl1 | 2 | 2.585 | 4.535 | 41.36 | 9.07 | 50.43 | 42.84 |
+| rbl2 | 3 | 2.612 | 4.501 | 41.79 | 13.50 | 55.29 | 47.43 |
+| rbl3 | 4 | 2.499 | 4.588 | 39.99 | 18.35 | 58.34 | 51.36 |
+| ref0 | 4 | 9.755 | 7.097 | 156.07 | 28.39 | 184.46 | 161.78 |
+| ref1 | 8 | 10.127 | 5.459 | 162.03 | 43.67 | 205.70 | 181.14 |
+| ref2 | 12 | 10.152 | 5.103 | 162.44 | 61.23 | 223.67 | 200.95 |
+| ref3 | 16 | 9.801 | 4.719 | 156.81 | 75.50 | 232.31 | 210.99 |
+| wbl0 | 0 | 2.810 | 0 | 44.96 | 0 | 44.96 | 12.06 |
+| wbl1 | 0 | 2.501 | 0 | 40.01 | 0 | 40.01 | 8.26 |
 
-The array gives every bitline 2.49 to 2.61 fF a word, so port 3's bitline carries 15 fF more than port 0's because of its 18.33 fF outside the array against 3.54 fF. Each reference line carries 3.9 times a bitline's wiring per word. The totals of the read lines agree with the nominal figures of design/wiring_factor.csv, averaged over the bits, within 0.005 fF.
+The array gives every bitline 2.49 to 2.61 fF a word, so port 3's bitline carries 15 fF more than port 0's because of its 18.35 fF outside the array against 3.58 fF. Each reference line carries 3.9 times a bitline's wiring per word. The totals of the read lines agree with the nominal figures of design/wiring_factor.csv, averaged over the bits, within 0.006 fF.
 
 The largest signal classes at 16 words, in fF:
 
@@ -85,7 +85,7 @@ The largest signal classes at 16 words, in fF:
 
 The write bitlines of a bit couple 14.63 fF to each other. wbl0 couples 6.92 fF to S and 4.75 fF to its own write wordlines, and wbl1 4.24 fF to S and 6.23 fF to its own write wordlines.
 
-The same run drew and extracted tiles of 4 and 12 words to test the split. The table gives each line's total at 4 words within 0.055% (wbl0) and at 12 words within 0.006%, and no class is off by more than 0.008 fF.
+The same run drew and extracted tiles of 4 and 12 words to test the split. The table gives each line's total at 4 words within 0.081% (wbl1) and at 12 words within 0.009%, and no class is off by more than 0.011 fF (wbl1 to the supplies at 4 words).
 
 ## Using the table
 

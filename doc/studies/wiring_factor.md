@@ -4,11 +4,11 @@ The locked corners select the kit's passive models through their res and cap set
 
 | Corners | cap setting | Magic style | Factor |
 |---|---|---|---|
-| ss_cold, ss_hot | high | ngspice(hrhc) | 1.267 |
+| ss_cold, ss_hot | high | ngspice(hrhc) | 1.268 |
 | ff_cold, ff_hot | low | ngspice(lrlc) | 0.970 |
 | tt and the skewed corners | none | ngspice() | 1 |
 
-You read the two factors in Python with `toksar.studies.wiring_factor.factors()`, which returns `{"high": 1.267, "low": 0.970}` and raises an error when the table is missing, lacks one of the 20 lines, or holds a garbled, non-finite or non-positive value.
+You read the two factors in Python with `toksar.studies.wiring_factor.factors()`, which returns `{"high": 1.268, "low": 0.970}` and raises an error when the table is missing, lacks one of the 20 lines, or holds a garbled, non-finite or non-positive value.
 
 ## Method
 
@@ -20,36 +20,36 @@ For each of the 16 read bitlines (rbl0_0 to rbl3_3, port then bit) and the four 
 
 ## Results
 
-These figures are from `python -m toksar.studies.wiring_factor`, run from the repository root on 2026-12-23, after the tile was redrawn at the sizes of doc/studies/read_path.md, with Magic 8.3.629 and the sky130A tech file under $PDK_ROOT. The three extractions took about 3 s each.
+These figures are from `python -m toksar.studies.wiring_factor`, run from the repository root on 2026-12-24, after the precharge cell's VSS strap was drawn, with Magic 8.3.629 and the sky130A tech file under $PDK_ROOT. The study took 20 s in all.
 
 | Line | Nominal (fF) | hrhc (fF) | lrlc (fF) | High ratio | Low ratio |
 |---|---|---|---|---|---|
-| rbl0_0 | 43.14 | 54.66 | 44.20 | 1.267 | 1.025 |
-| rbl0_1 | 43.38 | 54.90 | 44.40 | 1.266 | 1.024 |
-| rbl0_2 | 43.38 | 54.90 | 44.40 | 1.266 | 1.024 |
-| rbl0_3 | 43.38 | 54.90 | 44.40 | 1.266 | 1.024 |
-| rbl1_0 | 50.31 | 63.02 | 49.83 | 1.253 | 0.990 |
-| rbl1_1 | 50.45 | 63.13 | 49.95 | 1.251 | 0.990 |
-| rbl1_2 | 50.45 | 63.13 | 49.95 | 1.251 | 0.990 |
-| rbl1_3 | 50.45 | 63.13 | 49.96 | 1.251 | 0.990 |
-| rbl2_0 | 55.11 | 67.91 | 53.85 | 1.232 | 0.977 |
-| rbl2_1 | 55.32 | 68.13 | 54.03 | 1.231 | 0.977 |
-| rbl2_2 | 55.32 | 68.13 | 54.03 | 1.231 | 0.977 |
-| rbl2_3 | 55.33 | 68.13 | 54.03 | 1.231 | 0.977 |
-| rbl3_0 | 58.22 | 71.03 | 56.50 | 1.220 | 0.970 |
-| rbl3_1 | 58.35 | 71.12 | 56.61 | 1.219 | 0.970 |
-| rbl3_2 | 58.35 | 71.12 | 56.61 | 1.219 | 0.970 |
-| rbl3_3 | 58.35 | 71.13 | 56.61 | 1.219 | 0.970 |
-| ref0 | 184.31 | 231.50 | 187.37 | 1.256 | 1.017 |
-| ref1 | 205.61 | 258.97 | 208.32 | 1.259 | 1.013 |
-| ref2 | 223.59 | 279.65 | 227.81 | 1.251 | 1.019 |
-| ref3 | 232.23 | 289.58 | 239.62 | 1.247 | 1.032 |
+| rbl0_0 | 43.17 | 54.73 | 44.23 | 1.268 | 1.024 |
+| rbl0_1 | 43.42 | 54.97 | 44.43 | 1.266 | 1.023 |
+| rbl0_2 | 43.42 | 54.97 | 44.43 | 1.266 | 1.023 |
+| rbl0_3 | 43.42 | 54.97 | 44.43 | 1.266 | 1.023 |
+| rbl1_0 | 50.33 | 63.07 | 49.85 | 1.253 | 0.990 |
+| rbl1_1 | 50.47 | 63.18 | 49.97 | 1.252 | 0.990 |
+| rbl1_2 | 50.47 | 63.18 | 49.97 | 1.252 | 0.990 |
+| rbl1_3 | 50.47 | 63.18 | 49.97 | 1.252 | 0.990 |
+| rbl2_0 | 55.13 | 67.96 | 53.86 | 1.233 | 0.977 |
+| rbl2_1 | 55.34 | 68.18 | 54.04 | 1.232 | 0.976 |
+| rbl2_2 | 55.34 | 68.18 | 54.04 | 1.232 | 0.976 |
+| rbl2_3 | 55.34 | 68.18 | 54.05 | 1.232 | 0.977 |
+| rbl3_0 | 58.25 | 71.08 | 56.52 | 1.220 | 0.970 |
+| rbl3_1 | 58.37 | 71.18 | 56.63 | 1.219 | 0.970 |
+| rbl3_2 | 58.37 | 71.18 | 56.63 | 1.219 | 0.970 |
+| rbl3_3 | 58.37 | 71.18 | 56.64 | 1.220 | 0.970 |
+| ref0 | 184.46 | 231.79 | 187.50 | 1.257 | 1.016 |
+| ref1 | 205.69 | 259.19 | 208.38 | 1.260 | 1.013 |
+| ref2 | 223.67 | 279.86 | 227.87 | 1.251 | 1.019 |
+| ref3 | 232.31 | 289.80 | 239.70 | 1.247 | 1.032 |
 
 The nominal totals agree with those that `signoff extract` gives for the tile (doc/studies/tile.md) to the figures listed there, which confirms that the labels name the right nets.
 
-The slow corners take the largest high ratio (1.267, rbl0_0) and the fast corners the smallest low ratio (0.970, the port-3 bitlines). A single factor per corner is applied to every line, so each corner takes the end of the spread that is harder for its own check. More wiring slows the read at the slow corners, and less wiring leaves a line more easily moved by coupling and by the amplifier's kick at the fast corners.
+The slow corners take the largest high ratio (1.268, rbl0_0) and the fast corners the smallest low ratio (0.970, the port-3 bitlines). A single factor per corner is applied to every line, so each corner takes the end of the spread that is harder for its own check. More wiring slows the read at the slow corners, and less wiring leaves a line more easily moved by coupling and by the amplifier's kick at the fast corners.
 
-Note that the lrlc style raises rather than lowers the capacitance of the port 0 bitlines (by 2.4 to 2.5%) and of every reference line (by 1.3 to 3.2%). The rise is in the capacitance to the supply shields beside the lines, while the capacitance to signal nets falls (on the tile of the earlier sizes, rbl0_0 had 33.8 fF to VDD and VSS at nominal and 36.2 fF in lrlc, and 6.0 fF and 4.4 fF to signal nets). The nominal style and the corner styles use different fits for sidewall capacitance. For met2 the nominal style uses 50 / (d + 0.3) and lrlc 37.61 / (d + 0.14), with d the spacing in um. The lrlc fit is the larger of the two below a spacing of about 0.35 um. The fast corners still take 0.970 for every line, so those lines are modelled with less wiring than the lrlc style itself gives them. If the fast-corner checks must follow each line's own style instead, you will have to read the per-line ratios from design/wiring_factor.csv.
+Note that the lrlc style raises rather than lowers the capacitance of the port 0 bitlines (by 2.3 to 2.4%) and of every reference line (by 1.3 to 3.2%). The rise is in the capacitance to the supply shields beside the lines, while the capacitance to signal nets falls (on the tile of the earlier sizes, rbl0_0 had 33.8 fF to VDD and VSS at nominal and 36.2 fF in lrlc, and 6.0 fF and 4.4 fF to signal nets). The nominal style and the corner styles use different fits for sidewall capacitance. For met2 the nominal style uses 50 / (d + 0.3) and lrlc 37.61 / (d + 0.14), with d the spacing in um. The lrlc fit is the larger of the two below a spacing of about 0.35 um. The fast corners still take 0.970 for every line, so those lines are modelled with less wiring than the lrlc style itself gives them. If the fast-corner checks must follow each line's own style instead, you will have to read the per-line ratios from design/wiring_factor.csv.
 
 Every run also notes 768 capacitors as floating (`$ **FLOATING` in the netlist). Each of them joins an internal node to VSS, and none touches a read line, which the study checks.
 
