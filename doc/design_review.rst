@@ -311,3 +311,8 @@ Review of the search and prediction plan
      - minor
      - A met1 VSS strap along its top edge joins them.
      - rf_precharge in both sign-off configurations. tests/test_precharge_layout.py.
+   * - 44
+     - The README allowed a later SE, a longer read wordline and any driver, which fail.
+     - serious
+     - The README names the drivers, requires their timing and names what fails.
+     - README, "Read timing". No testbench runs another timing.

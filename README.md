@@ -17,6 +17,8 @@ rf_cell_2w4r is an asymmetric latch. A strong forward inverter drives the output
 
 The sizes and device flavours are held in design/regfile_2w4r.toml, together with the runs that chose them. The schematic netlist (build/cells/rf_cell_2w4r.spice) is rendered from that file by a jinja2 template, and the layout (build/gds/rf_cell_2w4r.gds) is drawn from the same file by a klayout.db generator. Bitlines run vertically on met2 and wordlines horizontally on met3, so cells abut into a tile, and a cell abuts a mirrored copy of itself above or below. Every read bitline runs between two supply tracks of met2, so it couples under 2% of its capacitance to any other bitline.
 
+The write time holds with each write bitline driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 2 x 3.0/0.35 um on a bitline of 16 cells, whose input edge ends 400 ps before the write wordline starts to rise, and with WWL and WWLB switched by sources with 50 ps edges (benches/write.sp). With the kit's standard-cell inverter sky130_fd_sc_hd__inv_16 on the write bitlines and wordlines, the write at sf_cold misses 600 ps. No project testbench runs that driver.
+
 ## The sense amplifier
 
 rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. While SE is low, four pfets hold both latch outputs and both drains of the input pair at VDD. When SE rises, the clocked tail draws current through the pair, and the side whose gate is higher pulls its drain and then its latch output down first. The cross-coupled latch regenerates the difference to full swing. Two NAND gates form an SR latch on the outputs, so DOUT follows a decision and holds it while SE is low. Each read port has its own SE, so the amplifiers of an idle port keep their last DOUT.
@@ -31,7 +33,7 @@ rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. Whil
 
 Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair, which gives about three quarters of its variance, and of the latch's nfets, which give most of the rest. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
 
-The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 8.93, 8.77 and 9.45 mV and the mean offset -0.96, -1.01 and -1.51 mV, so the sense margin is (78.0 - 1.51) / 9.45 = 8.09 sigmas against a goal of 5 (`signoff run`).
+The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 8.93, 8.77 and 9.45 mV and the mean offset -0.96, -1.01 and -1.51 mV, so the sense margin is (77.9 - 1.51) / 9.45 = 8.08 sigmas against a goal of 5 (the sign-off run of 4e44475 on a clean clone).
 
 The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers stack under each bit of the tile. VSS runs along the top and bottom edges and VDD across the middle. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
 
@@ -53,16 +55,41 @@ The tile is signed off for DRC, LVS and extraction, and for its read path and it
 
 ### Read timing
 
-A read cycle has a precharge phase, with PCHB of the port low, and an evaluate phase. The read wordline rises after PCHB, and SE must rise 0.45 ns later at the inputs of equal drivers (0.50 to 0.53 ns at the tile's pins in the read testbench). The read wordline may fall 200 ps after SE has risen, and SE stays high until DOUT has settled, which the access time bounds. Write bitlines may change only while the read bitlines precharge, and write wordlines pulse in the evaluate phase. DOUT of a port is undefined until that port's first SE.
+A read cycle has a precharge phase, with PCHB of the port low, and an evaluate phase. The read figures below hold with the drivers and the load of the read testbench (benches/read.sp), each driver fed by a source with 50 ps edges:
+
+| Pin | Driver or load |
+|---|---|
+| PCHB0 to PCHB3 | inverter, nfet_01v8 2 x 1.0/0.15 um, pfet_01v8_lvt 2 x 2.0/0.35 um |
+| RWLk_w | inverter, nfet_01v8 2 x 1.0/0.15 um, pfet_01v8_lvt 2 x 3.0/0.35 um |
+| SE0 to SE3 | inverter, nfet_01v8 2 x 1.0/0.15 um, pfet_01v8_lvt 2 x 3.0/0.35 um |
+| DOUTk_b | load inverter, nfet_01v8 1.0/0.15 um, pfet_01v8_lvt 1.0/0.35 um |
+
+The timing is a requirement at the drivers' inputs. The read wordline's driver input switches 0.1 ns after the precharge driver's, the only gap that has been run. SE's driver input must switch 0.45 ns after RWL's, and RWL's driver input must switch back 200 ps after SE's, so the read wordline must fall then and not later. SE stays high until DOUT has settled, which the access time bounds. Write bitlines may change only while the read bitlines precharge, and write wordlines pulse in the evaluate phase. DOUT of a port is undefined until that port's first SE.
+
+At the tile's pins this timing puts SE 50% after RWL 50% by the delays below, the se_delay that the read testbench printed for each port in the sign-off run of 4e44475 on a clean clone. They are the result of the timing at the drivers' inputs, not a window in which SE may rise.
+
+| Corner | SE delay at the pins, the four ports (ns) |
+|---|---|
+| tt | 0.506 to 0.517 |
+| ss_cold | 0.516 to 0.531 |
+| ss_hot | 0.516 to 0.530 |
+| ff_cold | 0.496 to 0.505 |
+| ff_hot | 0.498 to 0.507 |
+| fs_cold | 0.495 to 0.503 |
+| fs_hot | 0.498 to 0.507 |
+| sf_cold | 0.518 to 0.532 |
+| sf_hot | 0.518 to 0.531 |
+
+Other timings and drivers fail. A later SE or a longer read wordline makes the first read at ff_cold miss 1.5 ns, and a read wordline held through the evaluate phase returns wrong data at sf_cold, because at the cold corners the amplifier is still deciding when the wordline falls and a wordline that stays on lowers both of its inputs further. The kit's standard-cell inverters are too weak to drive SE at 1.2 V: with sky130_fd_sc_hd__inv_16 on RWL and SE, the read at ss_cold and sf_cold misses 1.5 ns. The project's testbenches run only the timing and drivers above, so no run kept here shows these failures.
 
 | Figure | Limit | Worst of nine corners | Corner |
 |---|---|---|---|
-| access_time, RWL 50% to DOUT 50% | 1.5 ns at most | 1.466 ns | fs_cold |
-| sense_swing, the smaller signed margin at SE 50% | 75 mV at least | 78.0 mV | ss_hot |
+| access_time, RWL 50% to DOUT 50% | 1.5 ns at most | 1.465 ns | fs_cold |
+| sense_swing, the smaller signed margin at SE 50% | 75 mV at least | 77.9 mV | ss_hot |
 | reference balance | 0.45 to 0.55 | 0.474 to 0.496 | ss_cold and ff_cold |
 | read_energy, one bitline with its amplifier | stretch, no limit | 143.9 fJ | fs_hot |
 
-These are the figures of the read testbench on the extracted tile from the nine-corner run in "Power-up state of the storage cells" of doc/studies/read_path.md. The testbench sets every output latch at power-up to the value opposite its port's first read and every storage cell to the value opposite the one it writes, and times every read. The first read after power-up is the slowest, because the amplifier's tail node has charged up while SE was low. It takes up to 97 ps longer than a later read (port 0 at ff_cold), and the later reads alone give 1.407 ns at ss_hot. sense_swing and the balance are taken on the later reads of word 0, whose margins are the smaller. The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
+These are the figures of the read testbench on the extracted tile in the same sign-off run of 4e44475. doc/studies/read_path.md gives the runs that chose the read path. The testbench sets every output latch at power-up to the value opposite its port's first read and every storage cell to the value opposite the one it writes, and times every read. The first read after power-up is the slowest, because the amplifier's tail node has charged up while SE was low. It takes up to 97 ps longer than a later read (port 0 at ff_cold), and the later reads alone give 1.407 ns at ss_hot. sense_swing and the balance are taken on the later reads of word 0, whose margins are the smaller. The testbench (benches/read.sp, rendered by `python -m toksar.benches`) runs through `python -m toksar.benches.read`, which scales every extracted capacitor on the read bitlines and reference lines by the wiring factor of the corner (doc/studies/wiring_factor.md) before it runs ngspice, and measures the waveforms that the deck writes.
 
 ### Write-and-read pattern
 
@@ -167,6 +194,8 @@ pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest,
 The read testbench's runs took 48 to 63 s of ngspice there (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time. The prediction took 245 s of the last part. Its driver then started one worker for each core that the machine has rather than for each core that taskset allows, so its decks shared the two cores eight at a time. It now starts one for each core that the process may use.
 
 A later run on a clean clone of 843e636, with the search's box, the continuous model header and the evaluation of one candidate, on eight cores, took 1,769 s in all: 328 s of Python tests (751 passed and 4 expected failures, the box's sweep of 43 points through DRC and LVS among them), 1,355 s of sign-off, which ended in SIGNOFF PASS for regfile_2w4r, and 55 s for the prediction and its comparison, with all 111 figures inside.
+
+The run on a clean clone of 4e44475, with the precharge cell signed off on its own, on eight cores, took 3,393 s in all: 695 s of Python tests (755 passed and 4 expected failures), 2,515 s of sign-off, which ended in SIGNOFF PASS for regfile_2w4r, and 118 s for the prediction and its comparison, with all 111 figures inside. Its Python tests and sign-off took about twice as long as those of 843e636, which ran nearly the same work. The run was not repeated, so the part of the rise that the machine's speed on that day caused is not known, and the two-core time of that commit was not measured.
 
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 

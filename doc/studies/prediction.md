@@ -11,7 +11,7 @@ which writes build/predict/predictions.csv, and you compare it with a sign-off r
 | Row | Reduced testbench |
 |---|---|
 | hold_snm, read_snm, snm_loss | the butterfly pair of the extracted cell (toksar.benches.cell.Butterfly) |
-| write_time, write_energy | the extracted cell on its 16-cell write bitline with the kit driver, the template of benches/write.sp |
+| write_time, write_energy | the extracted cell on its 16-cell write bitline with the write testbench's driver, an inverter of kit devices (nfet_01v8 2 x 2.0/0.15 um, pfet_01v8_lvt 2 x 3.0/0.35 um), the template of benches/write.sp |
 | leakage_per_bit | the operating point of the extracted cell with both values, the template of benches/leakage.sp |
 | offset with mismatch off | the extracted amplifier in the template of benches/offset.sp, at tt, ss_cold and ff_hot |
 | offset sigma | 300 mismatch samples of the extracted amplifier, outside CI (`python -m toksar.predict offset --samples 300`) |
@@ -29,7 +29,7 @@ The column model is a netlist of the tile's read path with the tile's pins and t
 - the wiring of every bitline and reference line from design/wiring.csv (doc/studies/wiring.md), each coupling kept between its two nets where the other net moves during a read (neighbouring bitlines, write bitlines, read wordlines, REF, PCHB, SE, DOUT and the inner nodes of the amplifiers that a bitline passes over) and put to VSS otherwise;
 - the capacitors of the read wordlines, precharge lines and sense-enable lines from design/control_wiring.csv, less what the flattened amplifiers carry on SE.
 
-The read testbench supplies the kit drivers with their tile loads, the coupling's aggressors, the wiring factor of the corner, the cycle with a preceding read of the opposite value, and the latches set opposite their first read. A candidate's cell height scales the parts per word of design/wiring.csv and its amplifier's height the parts per amplifier row. The model's storage sources stand in for the testbench's initial conditions on the cells, and a run in which ngspice drops any other initial condition is refused.
+The read testbench supplies its drivers, inverters of kit devices whose sizes the README gives under "Read timing", with their tile loads, the coupling's aggressors, the wiring factor of the corner, the cycle with a preceding read of the opposite value, and the latches set opposite their first read. A candidate's cell height scales the parts per word of design/wiring.csv and its amplifier's height the parts per amplifier row. The model's storage sources stand in for the testbench's initial conditions on the cells, and a run in which ngspice drops any other initial condition is refused.
 
 ## Comparison with sign-off
 
@@ -53,7 +53,7 @@ The worst ratio of each row is 1.000 for every cell row, 0.994 for access_time (
 
 ## What the column model had to carry
 
-A schematic column with one bitline, ideal RWL and SE sources and no aggressors read 116 mV and 1.19 ns at ss_hot against sign-off's 79.5 mV and 1.41 ns. The model's first run at nine corners, on the extracted cell and amplifier with the kit drivers and the tabled line wiring but without the control lines' wiring or the storage flip, read 89.3 mV at ss_hot against the 79.5 mV that sign-off gave before the read testbench set its cells, and the balance of port 3 was 0.016 high. `python -m toksar.studies.column_parts` runs the finished model with one part left out at a time. These are its figures against the sign-off figures of the previous section.
+A schematic column with one bitline, ideal RWL and SE sources and no aggressors read 116 mV and 1.19 ns at ss_hot against sign-off's 79.5 mV and 1.41 ns. The model's first run at nine corners, on the extracted cell and amplifier with the read testbench's drivers and the tabled line wiring but without the control lines' wiring or the storage flip, read 89.3 mV at ss_hot against the 79.5 mV that sign-off gave before the read testbench set its cells, and the balance of port 3 was 0.016 high. `python -m toksar.studies.column_parts` runs the finished model with one part left out at a time. These are its figures against the sign-off figures of the previous section.
 
 | Part left out | Corner | access_time ratio | sense_swing ratio | Balance, largest difference |
 |---|---|---|---|---|

@@ -14,7 +14,7 @@ The testbench writes word 0 with Q = 0 in bits 0 and 1 and Q = 1 in bits 2 and 3
 | DOUTk_b | load inverter, nfet_01v8 1.0/0.15 um, pfet_01v8_lvt 1.0/0.35 um |
 | WBL, WWL, WWLB | ideal sources with 50 ps edges |
 
-A cycle is 3.5 ns: 1.5 ns of precharge, then the read wordline's driver input falls 0.1 ns after that of the precharge driver. The SE driver's input falls the sizes file's se_delay (0.45 ns) after the wordline's, at every corner. The read wordline falls 200 ps after SE rises, because the amplifier's latch holds its decision once SE is high and a longer wordline only discharges a read-1 bitline further than the precharge can restore. The testbench runs three read cycles after the write. Every output latch is set at power-up, by .ic on DOUT and DOUTB, to the value opposite its port's first read. Each of the twelve reads therefore moves every DOUT of its port, and the first read of each port drives two DOUTs high and two low.
+A cycle is 3.5 ns: 1.5 ns of precharge, then the read wordline's driver input falls 0.1 ns after that of the precharge driver. The SE driver's input falls the sizes file's se_delay (0.45 ns) after the wordline's, at every corner. The wordline driver's input switches back 200 ps after the SE driver's. The wordline is not held longer because at the cold corners the amplifier is still deciding then: while the wordline stays on, both the read bitline and the reference line keep falling, so the input pair's common mode drops and the decision slows, or comes too late. The testbench runs three read cycles after the write. Every output latch is set at power-up, by .ic on DOUT and DOUTB, to the value opposite its port's first read. Each of the twelve reads therefore moves every DOUT of its port, and the first read of each port drives two DOUTs high and two low.
 
 At the slow corners (cap = high) every extracted capacitor on a read bitline or reference line is multiplied by the high wiring factor, and at the fast corners (cap = low) by the low one, both from the kit's Magic extraction styles as doc/studies/wiring_factor.md describes. The other corners keep the nominal extraction.
 
@@ -58,7 +58,7 @@ Side runs that were not taken are listed here with their figures. With the read 
 
 Attempt 0 failed for three reasons that the sizes alone did not show. A read-1 bitline that stayed selected to the end of its cycle fell to about 0.5 V, and a 1.0 um precharge pfet could not restore it in 1 ns at the slow corners, so the next read 0 started 60 to 100 mV under the reference line. The wordline driver of one 2.0 um pfet took about 300 ps to raise the wordline at ss_hot. And at the fast cold corners, where the read stacks discharge a bitline about five times as fast as at ss_hot, a long SE delay leaves both inputs of the amplifier low (RBL near 0.45 V and REF near 0.75 V at sf_cold in attempt 4). The nfet input pair then conducts weakly, and DOUT took up to 1.76 ns.
 
-The SE delay is therefore bounded on both sides. Below about 0.45 ns, port 3's bitline at ss_hot has not fallen far enough. Above about 0.5 ns, the input common mode at ff_cold and sf_cold is too low for the amplifier to resolve inside the access time. The chosen design has 4.5 mV of swing to spare at ss_hot. Its access time has 34 ps to spare at fs_cold once the first read after power-up is timed, and 93 ps at ss_hot on the later reads alone.
+The SE delay is therefore bounded on both sides. Below about 0.45 ns, port 3's bitline at ss_hot has not fallen far enough. Above about 0.5 ns, the input common mode at ff_cold and sf_cold is too low for the amplifier to resolve inside the access time. The read wordline's fall bounds the read in the same way. A wordline that stays on longer than 200 ps after SE, timed at the drivers' inputs, goes on lowering both inputs of the amplifier while it decides at the cold corners: the first read at ff_cold then misses 1.5 ns, and a wordline held through the evaluate phase returns wrong data at sf_cold. The project's testbenches run only the chosen timing, so no run of the chosen design kept here shows these two failures. In the sign-off run of 4e44475 on a clean clone, the chosen design has 2.9 mV of swing to spare at ss_hot. Its access time has 35 ps to spare at fs_cold once the first read after power-up is timed, and 93 ps at ss_hot on the later reads alone.
 
 ## Chosen design
 
