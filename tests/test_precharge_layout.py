@@ -112,7 +112,7 @@ def test_vss_shields_are_joined_by_the_strap_along_the_top_edge(fingers, cell):
     strap = canvas.region("met1").merged().interacting(db.Region(dev.square(plan.width // 2, plan.height - 1, 1)))
     print(f"strap {strap.bbox()}, vias {[cut.bbox() for cut in canvas.region('via').each()]}")
     assert strap.bbox() == db.Box(0, plan.height - rf_cell.RAIL, plan.width, plan.height)
-    shields = [box_ for net, x1, x2 in plan.tracks if net == "VSS" for box_ in [db.Box(x1, 0, x2, plan.height)]]
+    shields = [db.Box(x1, 0, x2, plan.height) for net, x1, x2 in plan.tracks if net == "VSS"]
     assert len(shields) == 3
     for shield in shields:
         cuts = canvas.region("via") & db.Region(shield) & strap

@@ -64,7 +64,7 @@ A read cycle has a precharge phase, with PCHB of the port low, and an evaluate p
 | SE0 to SE3 | inverter, nfet_01v8 2 x 1.0/0.15 um, pfet_01v8_lvt 2 x 3.0/0.35 um |
 | DOUTk_b | load inverter, nfet_01v8 1.0/0.15 um, pfet_01v8_lvt 1.0/0.35 um |
 
-The timing is a requirement at the drivers' inputs. The read wordline's driver input switches 0.1 ns after the precharge driver's, the only gap that has been run. SE's driver input must switch 0.45 ns after RWL's, and RWL's driver input must switch back 200 ps after SE's, so the read wordline must fall then and not later. SE stays high until DOUT has settled, which the access time bounds. Write bitlines may change only while the read bitlines precharge, and write wordlines pulse in the evaluate phase. DOUT of a port is undefined until that port's first SE.
+The timing is a requirement at the drivers' inputs. The read wordline's driver input switches 0.1 ns after the precharge driver's, as in the read testbench. SE's driver input must switch 0.45 ns after RWL's, and RWL's driver input must switch back 200 ps after SE's, so the read wordline must fall then and not later. SE stays high until DOUT has settled, which the access time bounds. Write bitlines may change only while the read bitlines precharge, and write wordlines pulse in the evaluate phase. DOUT of a port is undefined until that port's first SE.
 
 At the tile's pins this timing puts SE 50% after RWL 50% by the delays below, the se_delay that the read testbench printed for each port in the sign-off run of 4e44475 on a clean clone. They are the result of the timing at the drivers' inputs, not a window in which SE may rise.
 
