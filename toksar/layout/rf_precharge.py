@@ -201,6 +201,15 @@ def stack(canvas, x, y, top="met3"):
     dev.via_stack(canvas, x, y, "met1", top)
 
 
+def shield_vias(canvas, tracks, net, y):
+    """A via at y from met1 up to each met2 shield of net, with its met2 pad; the met1 under it is the caller's"""
+    for shield, x1, x2 in tracks:
+        if shield == net:
+            cut, pad = dev.via_pads(snap((x1 + x2) // 2), y)
+            canvas.add("via", cut)
+            canvas.add("met2", pad)
+
+
 def draw(plan):
     canvas = dev.Canvas()
     width, height = plan.width, plan.height
@@ -235,11 +244,7 @@ def draw(plan):
             canvas.add("mcon", dev.square(level.x, y, dev.MCON // 2))
             strip_box = box(VDD_STRIP_START, y - BAND, strip_end, y + BAND)
             canvas.add("met1", strip_box)
-            for shield, x1, x2 in plan.tracks:
-                if shield == "VDD":
-                    cut, pad = dev.via_pads(snap((x1 + x2) // 2), y)
-                    canvas.add("via", cut)
-                    canvas.add("met2", pad)
+            shield_vias(canvas, plan.tracks, "VDD", y)
             if level is plan.levels[-1] and y == level.source_y:
                 canvas.label("met1", "VDD", VDD_STRIP_START + 200, y, strip_box)
 
@@ -257,11 +262,7 @@ def draw(plan):
     # VSS strap along the top edge, which joins the VSS shields inside the cell and in the tile meets the storage
     # row's VSS rail
     canvas.add("met1", box(0, height - STRAP, width, height))
-    for net, x1, x2 in plan.tracks:
-        if net == "VSS":
-            cut, pad = dev.via_pads(snap((x1 + x2) // 2), height - STRAP // 2)
-            canvas.add("via", cut)
-            canvas.add("met2", pad)
+    shield_vias(canvas, plan.tracks, "VSS", height - STRAP // 2)
 
     # implants, well and threshold layer
     cell_box = box(0, 0, width, height)

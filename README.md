@@ -80,7 +80,7 @@ At the tile's pins this timing puts SE 50% after RWL 50% by the delays below, th
 | sf_cold | 0.518 to 0.532 |
 | sf_hot | 0.518 to 0.531 |
 
-Other timings and drivers fail. A later SE or a longer read wordline makes the first read at ff_cold miss 1.5 ns, and a read wordline held through the evaluate phase returns wrong data at sf_cold, because at the cold corners the amplifier is still deciding when the wordline falls and a wordline that stays on lowers both of its inputs further. The kit's standard-cell inverters are too weak to drive SE at 1.2 V: with sky130_fd_sc_hd__inv_16 on RWL and SE, the read at ss_cold and sf_cold misses 1.5 ns. The project's testbenches run only the timing and drivers above, so no run kept here shows these failures.
+Other timings and drivers fail. A later SE or a longer read wordline makes the first read at ff_cold miss 1.5 ns, and a read wordline held through the evaluate phase returns wrong data at sf_cold (doc/studies/read_path.md, "What limits the window"). The kit's standard-cell inverters are too weak to drive SE at 1.2 V: with sky130_fd_sc_hd__inv_16 on RWL and SE, the read at ss_cold and sf_cold misses 1.5 ns. The project's testbenches run only the timing and drivers above, so no run kept here shows these failures.
 
 | Figure | Limit | Worst of nine corners | Corner |
 |---|---|---|---|

@@ -34,7 +34,7 @@ Each generator either draws a size clean or refuses it before it draws anything,
 |---|---|---|
 | storage cell | every width of the box at every feedback length. Where the read stack's two devices differ in width, their uncontacted node is lengthened from 210 to 225 nm, so that the wider device's diffusion keeps 150 nm beside the narrower gate (diff/tap.1). At feedback lengths of 1.0 and 1.5 um the latch is mirrored, so the forward gates stay under the VDD shield and the read bitline tracks keep their columns (6.865 x 10.38 um and 7.365 x 10.38 um, against 5.78 x 9.76 um) | wordline tracks or bitline columns that do not fit in the generator's extra height or width |
 | sense amplifier | up to four input fingers a side in one row, and five to eight in two rows above and below the RBL and REF bars (19.61 um tall at 2.5 um a finger, against 16.96 um). The latch nfets are raised until DF's li clears the OR link by 170 nm (li.3) | an input pair of nine or more fingers, and more than one finger of a latch, reset or NAND device, which the rows draw one finger each |
-| precharge | fingers of up to 1.54 um each, stacked as source, gate, shared drain, gate and source on each port's level, 630 nm more a finger, under a met1 VSS strap that joins the VSS shields along the top edge | a finger that breaks the n-well's 180 nm enclosure at the cell's edges (1.56 um and wider), a pfet too close to the n-well tap's implant or to its gate contact, a highest contact row within 140 nm of the VSS strap, and a finger count that is not a whole number of 1 or more |
+| precharge | fingers of up to 1.54 um each, stacked as source, gate, shared drain, gate and source on each port's level, 630 nm more a finger | a finger that breaks the n-well's 180 nm enclosure at the cell's edges (1.56 um and wider), a pfet too close to the n-well tap's implant or to its gate contact, a highest contact row within 140 nm of the VSS strap along the top edge, and a finger count that is not a whole number of 1 or more |
 | tile | the cells above by abutment, with the amplifiers and the precharge at their drawn heights | what its cells refuse |
 
 The sweeps behind these generators went past the fixed points below. On the storage cell, 661 points were drawn and signed off: every grid width of the eight devices with the rest at today's sizes, the five feedback lengths, 21 mixtures and 218 points of the mirrored latch. 659 were clean and 2 were illegal in the legality table. On the amplifier, 1,231 points were swept (every nfet role over the 63 legal widths of 0.96 to 3.0 um and its fingers, every pfet role over its range, and 17 mixtures). All 1,042 drawn points were clean and 189 were refused for second fingers of the latch and NAND nfets. On the precharge, 14 points of one to four fingers were clean and 4 were refused. Those sweeps were run by scripts that are not committed, on the shared working tree while the other generators were still being changed, so they support the rules above but are not a record of the committed generators. The fixed points below are, and tests/test_box.py runs them again.

@@ -58,7 +58,7 @@ Side runs that were not taken are listed here with their figures. With the read 
 
 Attempt 0 failed for three reasons that the sizes alone did not show. A read-1 bitline that stayed selected to the end of its cycle fell to about 0.5 V, and a 1.0 um precharge pfet could not restore it in 1 ns at the slow corners, so the next read 0 started 60 to 100 mV under the reference line. The wordline driver of one 2.0 um pfet took about 300 ps to raise the wordline at ss_hot. And at the fast cold corners, where the read stacks discharge a bitline about five times as fast as at ss_hot, a long SE delay leaves both inputs of the amplifier low (RBL near 0.45 V and REF near 0.75 V at sf_cold in attempt 4). The nfet input pair then conducts weakly, and DOUT took up to 1.76 ns.
 
-The SE delay is therefore bounded on both sides. Below about 0.45 ns, port 3's bitline at ss_hot has not fallen far enough. Above about 0.5 ns, the input common mode at ff_cold and sf_cold is too low for the amplifier to resolve inside the access time. The read wordline's fall bounds the read in the same way. A wordline that stays on longer than 200 ps after SE, timed at the drivers' inputs, goes on lowering both inputs of the amplifier while it decides at the cold corners: the first read at ff_cold then misses 1.5 ns, and a wordline held through the evaluate phase returns wrong data at sf_cold. The project's testbenches run only the chosen timing, so no run of the chosen design kept here shows these two failures. In the sign-off run of 4e44475 on a clean clone, the chosen design has 2.9 mV of swing to spare at ss_hot. Its access time has 35 ps to spare at fs_cold once the first read after power-up is timed, and 93 ps at ss_hot on the later reads alone.
+The SE delay is therefore bounded on both sides. Below about 0.45 ns, port 3's bitline at ss_hot has not fallen far enough. Above about 0.5 ns, the input common mode at ff_cold and sf_cold is too low for the amplifier to resolve inside the access time. The read wordline's fall bounds the read in the same way, for the reason that "Testbench" gives: with the wordline on longer than 200 ps after SE, timed at the drivers' inputs, the first read at ff_cold misses 1.5 ns, and with the wordline held through the evaluate phase the read returns wrong data at sf_cold. The project's testbenches run only the chosen timing, so no run of the chosen design kept here shows these two failures. In the sign-off run of 4e44475 on a clean clone, the chosen design has 2.9 mV of swing to spare at ss_hot. Its access time has 35 ps to spare at fs_cold once the first read after power-up is timed, and 93 ps at ss_hot on the later reads alone.
 
 ## Chosen design
 
