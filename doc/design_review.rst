@@ -316,3 +316,8 @@ Review of the search and prediction plan
      - serious
      - The README names the drivers, requires their timing and names what fails.
      - README, "Read timing". No testbench runs another timing.
+   * - 45
+     - Against the other write bitline's opposite edge, writes at sf_cold missed 600 ps on mismatch samples.
+     - serious
+     - The write testbench switches the idle bitline against the data; the README's driver has three pfets.
+     - Row write_time_mismatch_corners, nine corners.

@@ -46,6 +46,41 @@ def test_write_time_is_the_slower_port_in_both_orders(tmp_path):
         assert abs(result.figures["write_energy_p0d0"]) < 0.05
 
 
+def coupled_cell(coupling):
+    """The switched cell of 100 kOhm on both ports, with a capacitor between its two write bitlines"""
+    return switched_cell((100e3, 100e3)).replace(".ends switched", f"CC WBL0 WBL1 {coupling}\n.ends switched")
+
+
+def test_idle_bitline_against_the_data_slows_every_write(tmp_path):
+    # 16 cells of 10 fF between the bitlines keep the written bitline moving when WWL rises, because the idle
+    # bitline switches the other way; an idle bitline that switched the same way would leave the coupling uncharged
+    # and the write as fast as without it
+    results = spice.evaluate_one(cell_bench.ColumnWrite(), [switched_cell((100e3, 100e3)), coupled_cell(10e-15)],
+                                 TT, tmp_path, workers=1)
+    plain, coupled = (result.figures for result in results)
+    print(plain, coupled, sep="\n")
+    assert all(result.feasible for result in results)
+    for column in ("p0d1", "p0d0", "p1d1", "p1d0"):
+        assert coupled[f"write_time_{column}"] > plain[f"write_time_{column}"] + 20
+    # the written bitline is still rising when WWL does, and its driver draws much of its charge after that; for a
+    # write of 0 the idle bitline rises as late, but its driver's supply is not counted, so under 2% of that is drawn
+    for port in (0, 1):
+        assert coupled[f"write_energy_p{port}d1"] > 50
+        assert abs(coupled[f"write_energy_p{port}d0"]) < 0.02 * coupled[f"write_energy_p{port}d1"]
+
+
+def test_idle_bitline_starts_at_the_written_value():
+    text = cell_bench.ColumnWrite().render([("cell", PORTS.split(), "", "")], "cell")
+    # port 0 writes 1: its driver's input falls and the idle port's driver's input rises, so WBL1 falls
+    assert "vdin_c0p0d1 din_c0p0d1 0 pwl(0 {vdd} 50p {vdd} 100p 0)" in text
+    assert "vidle_c0p0d1 idle_c0p0d1 0 pwl(0 0 50p 0 100p {vdd})" in text
+    assert "xdrv1_c0p0d1 idle_c0p0d1 wbl1_c0p0d1 vdrvidle_c0p0d1 0 wbl_driver" in text
+    # port 1 writes 0: WBL1 falls and WBL0 rises
+    assert "vdin_c0p1d0 din_c0p1d0 0 pwl(0 0 50p 0 100p {vdd})" in text
+    assert "vidle_c0p1d0 idle_c0p1d0 0 pwl(0 {vdd} 50p {vdd} 100p 0)" in text
+    assert "xdrv0_c0p1d0 idle_c0p1d0 wbl0_c0p1d0 vdrvidle_c0p1d0 0 wbl_driver" in text
+
+
 def test_write_that_never_flips_prints_the_window(tmp_path):
     bench = cell_bench.ColumnWrite()
     results = spice.evaluate_one(bench, [switched_cell((100e3, 100e3), threshold=5)], TT, tmp_path, workers=1)

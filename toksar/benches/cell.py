@@ -132,7 +132,6 @@ def _write_column(ports, index, port, data, words):
     high, low = "{vdd}", "0"
     column = {"key": key, "port": port, "data": data,
               "old_input": high if data else low, "new_input": low if data else high,
-              "idle_input": "high" if data else "0",
               "old_s": low if data else high, "old_q": high if data else low,
               "s_edge": "rise" if data else "fall", "s_level": 0.9 if data else 0.1,
               "q_edge": "fall" if data else "rise", "q_level": 0.1 if data else 0.9}
@@ -160,7 +159,8 @@ class CellBench(spice.Bench):
 
 
 class ColumnWrite(CellBench):
-    """Write both values through every write port of each candidate cell on a loaded write bitline.
+    """Write both values through every write port of each candidate cell on a loaded write bitline, with the idle
+    port's bitline switching the other way at the same time.
 
     A candidate is a .subckt text. Figures are write_time (ps) and write_energy (fJ), the worst column, and the
     same of each column under its key (p0d1 is port 0 writing a 1).

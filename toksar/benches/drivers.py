@@ -14,7 +14,7 @@ class Driver:
     n_width: float = 2.0
     n_length: float = 0.15
     p_flavour: str = "pfet_01v8_lvt"
-    p_fingers: int = 2
+    p_fingers: int = 3
     p_width: float = 3.0
     p_length: float = 0.35
 

@@ -17,7 +17,7 @@ rf_cell_2w4r is an asymmetric latch. A strong forward inverter drives the output
 
 The sizes and device flavours are held in design/regfile_2w4r.toml, together with the runs that chose them. The schematic netlist (build/cells/rf_cell_2w4r.spice) is rendered from that file by a jinja2 template, and the layout (build/gds/rf_cell_2w4r.gds) is drawn from the same file by a klayout.db generator. Bitlines run vertically on met2 and wordlines horizontally on met3, so cells abut into a tile, and a cell abuts a mirrored copy of itself above or below. Every read bitline runs between two supply tracks of met2, so it couples under 2% of its capacitance to any other bitline.
 
-The write time holds with each write bitline driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 2 x 3.0/0.35 um on a bitline of 16 cells, whose input edge ends 400 ps before the write wordline starts to rise, and with WWL and WWLB switched by sources with 50 ps edges (benches/write.sp). With the kit's standard-cell inverter sky130_fd_sc_hd__inv_16 on the write bitlines and wordlines, the write at sf_cold misses 600 ps. No project testbench runs that driver.
+The write time holds with each write bitline driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 3 x 3.0/0.35 um on a bitline of 16 cells, whose input edge ends 400 ps before the write wordline starts to rise, with WWL and WWLB switched by sources with 50 ps edges, and with the other write port's bitline of the bit switching the other way at the same time, as a write of the opposite value through that port to another word in the same cycle moves it (benches/write.sp). The two write bitlines run side by side through the cell and couple 0.91 fF a cell in sign-off's extraction, more than either has to VSS (0.65 fF), so that edge makes the written bitline's driver charge twice the coupling. With pfet_01v8_lvt 2 x 3.0/0.35 um in the driver, a write against the other port's opposite edge misses 600 ps on local-mismatch samples at sf_cold. With the kit's standard-cell inverter sky130_fd_sc_hd__inv_16 on the write bitlines and wordlines, the write at sf_cold misses 600 ps. No project testbench runs that driver.
 
 ## The sense amplifier
 

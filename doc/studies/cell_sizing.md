@@ -79,7 +79,7 @@ Write gates of 0.84 um write a 1 at sf_cold only with a high-threshold feedback 
 
 ## Resizing for the loaded write bitline
 
-The ideal-bitline sweep misses two loads that sign-off's write testbench (benches/write.sp) carries: a bitline driven by an inverter of kit devices (nfet_01v8 2 x 2.0/0.15 um, pfet_01v8_lvt 2 x 3.0/0.35 um) with 15 further cells on it, and the wiring of S and Q after extraction. Magic's extraction of the cell with the 0.84 um forward inverter put 2.68 fF of wiring on S and 2.20 fF on Q, 0.43 fF of it between them. With it, the write of a 1 at sf_cold took 614 ps after extraction against 419 ps on the schematic, and the write of a 0 took 522 ps. The write of a 1 is set by how fast the write gate charges S against the feedback nfet, and the write of a 0 by how fast the forward pfet charges Q.
+The ideal-bitline sweep misses two loads that sign-off's write testbench (benches/write.sp) carries: a bitline driven by an inverter of kit devices with 15 further cells on it, and the wiring of S and Q after extraction. In the runs of this section the inverter was nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 2 x 3.0/0.35 um, and the idle port's bitline held still. Magic's extraction of the cell with the 0.84 um forward inverter put 2.68 fF of wiring on S and 2.20 fF on Q, 0.43 fF of it between them. With it, the write of a 1 at sf_cold took 614 ps after extraction against 419 ps on the schematic, and the write of a 0 took 522 ps. The write of a 1 is set by how fast the write gate charges S against the feedback nfet, and the write of a 0 by how fast the forward pfet charges Q.
 
 Run `cell-sizing loaded` is `python -m toksar.studies.cell_sizing loaded --workers 8 --corners tt,ss_cold,ss_hot,sf_cold,sf_hot`. It starts from the ideal-bitline choice (forward inverter 0.84 um, write gates 1.68 um) and applies each change of the list. It simulates the write testbench of sign-off on the schematic with junctions, with that wiring added inside the cell (2.25 fF from S and 1.77 fF from Q to VSS, and 0.43 fF between them). It prints the write time of a 1 and of a 0 through port 0, and the write energy. Its output:
 

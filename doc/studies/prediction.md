@@ -11,7 +11,7 @@ which writes build/predict/predictions.csv, and you compare it with a sign-off r
 | Row | Reduced testbench |
 |---|---|
 | hold_snm, read_snm, snm_loss | the butterfly pair of the extracted cell (toksar.benches.cell.Butterfly) |
-| write_time, write_energy | the extracted cell on its 16-cell write bitline with the write testbench's driver, an inverter of kit devices (nfet_01v8 2 x 2.0/0.15 um, pfet_01v8_lvt 2 x 3.0/0.35 um), the template of benches/write.sp |
+| write_time, write_energy | the extracted cell on its 16-cell write bitline with the write testbench's driver, an inverter of kit devices (nfet_01v8 2 x 2.0/0.15 um, pfet_01v8_lvt 3 x 3.0/0.35 um), and the other port's bitline switching the other way, the template of benches/write.sp |
 | leakage_per_bit | the operating point of the extracted cell with both values, the template of benches/leakage.sp |
 | offset with mismatch off | the extracted amplifier in the template of benches/offset.sp, at tt, ss_cold and ff_hot |
 | offset sigma | 300 mismatch samples of the extracted amplifier, outside CI (`python -m toksar.predict offset --samples 300`) |
