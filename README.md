@@ -19,6 +19,20 @@ The sizes and device flavours are held in design/regfile_2w4r.toml, together wit
 
 The write time holds with each write bitline driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 3 x 3.0/0.35 um on a bitline of 16 cells, whose input edge ends 400 ps before the write wordline starts to rise, with WWL and WWLB switched by sources with 50 ps edges, and with the other write port's bitline of the bit switching the other way at the same time, as a write of the opposite value through that port to another word in the same cycle moves it (benches/write.sp). The two write bitlines run side by side through the cell and couple 0.91 fF a cell in sign-off's extraction, more than either has to VSS (0.65 fF), so that edge makes the written bitline's driver charge twice the coupling. With pfet_01v8_lvt 2 x 3.0/0.35 um in the driver, a write against the other port's opposite edge misses 600 ps on local-mismatch samples at sf_cold. With the kit's standard-cell inverter sky130_fd_sc_hd__inv_16 on the write bitlines and wordlines, the write at sf_cold misses 600 ps. No project testbench runs that driver.
 
+Sign-off runs the specification's write_time_mismatch over its 30 samples at tt only, so signoff/regfile_2w4r.toml adds the row write_time_mismatch_corners, with the same limit and samples at every corner. In the sign-off run of 4c968b5 the slowest column at every corner, nominal and in the slowest sample, is port 1 writing a 0, which waits for the forward pfet to charge Q:
+
+| Corner | write_time (ps) | slowest of 30 mismatch samples (ps) |
+|---|---|---|
+| tt | 428.0 | 445.2 |
+| ss_cold | 500.1 | 537.0 |
+| ss_hot | 530.6 | 553.8 |
+| ff_cold | 337.9 | 350.0 |
+| ff_hot | 388.2 | 397.7 |
+| sf_cold | 518.5 | 567.5 |
+| sf_hot | 522.8 | 550.6 |
+| fs_cold | 348.3 | 357.8 |
+| fs_hot | 408.3 | 416.4 |
+
 ## The sense amplifier
 
 rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. While SE is low, four pfets hold both latch outputs and both drains of the input pair at VDD. When SE rises, the clocked tail draws current through the pair, and the side whose gate is higher pulls its drain and then its latch output down first. The cross-coupled latch regenerates the difference to full swing. Two NAND gates form an SR latch on the outputs, so DOUT follows a decision and holds it while SE is low. Each read port has its own SE, so the amplifiers of an idle port keep their last DOUT.
@@ -107,17 +121,17 @@ DATA and DOUT are hex digits whose bit b is the level of WBL_b and DOUT_b, so th
 
 | Corner | errors | farthest judged DOUT from its rail (mV) | idle_excursion_mv | run time (s) | errors under shared_sense_enable |
 |---|---|---|---|---|---|
-| tt | 0 | 0.5 | 15.9 | 95.3 | 51 |
-| ss_cold | 0 | 1.5 | 11.1 | 85.9 | 89 |
-| ss_hot | 0 | 7.2 | 14.6 | 91.4 | 95 |
-| ff_cold | 0 | 3.5 | 17.5 | 84.6 | 39 |
-| ff_hot | 0 | 2.4 | 17.5 | 81.6 | 43 |
-| sf_cold | 0 | 1.2 | 9.5 | 85.6 | 77 |
-| sf_hot | 0 | 0.4 | 13.4 | 85.9 | 77 |
-| fs_cold | 0 | 0.5 | 17.9 | 88.2 | 56 |
-| fs_hot | 0 | 9.4 | 17.4 | 70.2 | 109 |
+| tt | 0 | 0.5 | 15.9 | 123.9 | 51 |
+| ss_cold | 0 | 1.5 | 11.1 | 121.4 | 89 |
+| ss_hot | 0 | 7.2 | 14.6 | 123.6 | 95 |
+| ff_cold | 0 | 3.5 | 17.4 | 126.4 | 33 |
+| ff_hot | 0 | 2.4 | 17.5 | 111.2 | 43 |
+| sf_cold | 0 | 1.2 | 9.5 | 128.2 | 77 |
+| sf_hot | 0 | 0.4 | 13.4 | 120.2 | 77 |
+| fs_cold | 0 | 0.5 | 17.9 | 126.7 | 56 |
+| fs_hot | 0 | 8.7 | 17.4 | 113.2 | 102 |
 
-These are the figures of `signoff run` on the extracted tile, with 264 DOUT values judged at each corner. idle_excursion_mv was added after that run and was computed from the same run's waveforms. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too. Port 0 fails as well, because SE0 then drives sixteen amplifiers and rises about four times slower, so its DOUTs come late or, at ss_cold and ss_hot, not at all (doc/studies/pattern_timing.md).
+These are the figures of the sign-off run of 4c968b5 on the extracted tile, with 264 DOUT values judged at each corner. The run times are ngspice's (simulation_time_s), with eight runs sharing eight cores while the Python tests ran beside them at low priority. The shared_sense_enable fault gives every amplifier SE0, so an idle port's amplifiers fire with port 0 and a reading port's fire only when port 0 reads too. Port 0 fails as well, because SE0 then drives sixteen amplifiers and rises about four times slower, so its DOUTs come late or, at ss_cold and ss_hot, not at all (doc/studies/pattern_timing.md).
 
 ## The sizing tool
 
