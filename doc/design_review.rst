@@ -320,4 +320,4 @@ Review of the search and prediction plan
      - Against the other write bitline's opposite edge, writes at sf_cold missed 600 ps on mismatch samples.
      - serious
      - The write testbench switches the idle bitline against the data; the README's driver has three pfets.
-     - Row write_time_mismatch_corners, nine corners.
+     - Row write_time_mismatch_corners at the slow corners.

@@ -19,7 +19,7 @@ The sizes and device flavours are held in design/regfile_2w4r.toml, together wit
 
 The write time holds with each write bitline driven by an inverter of nfet_01v8 2 x 2.0/0.15 um and pfet_01v8_lvt 3 x 3.0/0.35 um on a bitline of 16 cells, whose input edge ends 400 ps before the write wordline starts to rise, with WWL and WWLB switched by sources with 50 ps edges, and with the other write port's bitline of the bit switching the other way at the same time, as a write of the opposite value through that port to another word in the same cycle moves it (benches/write.sp). The two write bitlines run side by side through the cell and couple 0.91 fF a cell in sign-off's extraction, more than either has to VSS (0.65 fF), so that edge makes the written bitline's driver charge twice the coupling. With pfet_01v8_lvt 2 x 3.0/0.35 um in the driver, a write against the other port's opposite edge misses 600 ps on local-mismatch samples at sf_cold. With the kit's standard-cell inverter sky130_fd_sc_hd__inv_16 on the write bitlines and wordlines, the write at sf_cold misses 600 ps. No project testbench runs that driver.
 
-Sign-off runs the specification's write_time_mismatch over its 30 samples at tt only, so signoff/regfile_2w4r.toml adds the row write_time_mismatch_corners, with the same limit and samples at every corner. In the sign-off run of 4c968b5 the slowest column at every corner, nominal and in the slowest sample, is port 1 writing a 0, which waits for the forward pfet to charge Q:
+Sign-off runs the specification's write_time_mismatch over its 30 samples at tt only, so signoff/regfile_2w4r.toml adds the row write_time_mismatch_corners, with the same limit and samples at ss_cold, ss_hot, sf_cold and sf_hot. In the sign-off run of 4c968b5 the row also ran at the four fast corners, and the table gives their samples from that run. There the slowest column at every corner, nominal and in the slowest sample, is port 1 writing a 0, which waits for the forward pfet to charge Q:
 
 | Corner | write_time (ps) | slowest of 30 mismatch samples (ps) |
 |---|---|---|
@@ -191,25 +191,19 @@ You need the sky130A PDK under $PDK_ROOT, ngspice 45, Magic, Netgen and KLayout 
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 
-.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. A run on a clean clone of the prediction change (0a7681b), restricted to two cores with `taskset -c 0,1`, gave these times, ended in SIGNOFF PASS for regfile_2w4r and found all 111 predicted figures inside.
+.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. Two runs on clean clones of d9761cc ran at the same time, one restricted to two cores with `taskset -c 0,1` and one to the other six. Both ended in SIGNOFF PASS for regfile_2w4r, passed 757 Python tests with 4 expected failures, and found all 111 predicted figures inside.
 
-| Part | 2 cores (s) |
-|---|---|
-| system packages | 2 |
-| Python environment | 24 |
-| netlists and layouts | 1 |
-| Python tests | 250 |
-| sign-off: DRC, LVS and extraction | 27 |
-| sign-off: every row at nine corners, with the read and pattern testbenches | 978 |
-| sign-off: six faults | 1,091 |
-| prediction at nine corners and its comparison | 255 |
-| whole run | 2,602 |
+| Part | 2 cores (s) | 6 cores (s) |
+|---|---|---|
+| system packages | 3 | 4 |
+| Python environment | 31 | 28 |
+| netlists and layouts | 1 | 1 |
+| Python tests | 676 | 412 |
+| sign-off | 3,231 | 1,758 |
+| prediction at nine corners and its comparison | 128 | 71 |
+| whole run | 4,070 | 2,274 |
 
-The read testbench's runs took 48 to 63 s of ngspice there (simulation_time_s in their output). The tile's testbenches and the two faults that rerun them take most of the sign-off time. The prediction took 245 s of the last part. Its driver then started one worker for each core that the machine has rather than for each core that taskset allows, so its decks shared the two cores eight at a time. It now starts one for each core that the process may use.
-
-A later run on a clean clone of 843e636, with the search's box, the continuous model header and the evaluation of one candidate, on eight cores, took 1,769 s in all: 328 s of Python tests (751 passed and 4 expected failures, the box's sweep of 43 points through DRC and LVS among them), 1,355 s of sign-off, which ended in SIGNOFF PASS for regfile_2w4r, and 55 s for the prediction and its comparison, with all 111 figures inside.
-
-The run on a clean clone of 4e44475, with the precharge cell signed off on its own, on eight cores, took 3,393 s in all: 695 s of Python tests (755 passed and 4 expected failures), 2,515 s of sign-off, which ended in SIGNOFF PASS for regfile_2w4r, and 118 s for the prediction and its comparison, with all 111 figures inside. Its Python tests and sign-off took about twice as long as those of 843e636, which ran nearly the same work. The run was not repeated, so the part of the rise that the machine's speed on that day caused is not known, and the two-core time of that commit was not measured.
+Of the sign-off on two cores, every row at nine corners took 1,990 s and the six faults 1,240 s. The read testbench's runs took 54 to 61 s of ngspice (simulation_time_s in their output). The two-core run went past the hour that CI is allowed. In that commit write_time_mismatch_corners ran at all nine corners, and the write testbench ran 279 times, for 2,145 s of ngspice runs. The row now leaves out the four fast corners, which are 120 of those runs.
 
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 
