@@ -191,19 +191,19 @@ You need the sky130A PDK under $PDK_ROOT, ngspice 45, Magic, Netgen and KLayout 
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 
-.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. Two runs on clean clones of d9761cc ran at the same time, one restricted to two cores with `taskset -c 0,1` and one to the other six. Both ended in SIGNOFF PASS for regfile_2w4r, passed 757 Python tests with 4 expected failures, and found all 111 predicted figures inside.
+.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. These are the times of two runs on clean clones: of 975c448 restricted to two cores with `taskset -c 0,1` and no other run beside it, and of 3a1f34d, which differs from it only in this README, on eight cores. Both ended in SIGNOFF PASS for regfile_2w4r, passed 757 Python tests with 4 expected failures, and found all 111 predicted figures inside.
 
-| Part | 2 cores (s) | 6 cores (s) |
+| Part | 2 cores (s) | 8 cores (s) |
 |---|---|---|
 | system packages | 3 | 4 |
-| Python environment | 31 | 28 |
+| Python environment | 25 | 33 |
 | netlists and layouts | 1 | 1 |
-| Python tests | 676 | 412 |
-| sign-off | 3,231 | 1,758 |
-| prediction at nine corners and its comparison | 128 | 71 |
-| whole run | 4,070 | 2,274 |
+| Python tests | 556 | 402 |
+| sign-off | 2,618 | 1,380 |
+| prediction at nine corners and its comparison | 134 | 60 |
+| whole run | 3,337 | 1,880 |
 
-Of the sign-off on two cores, every row at nine corners took 1,990 s and the six faults 1,240 s. The read testbench's runs took 54 to 61 s of ngspice (simulation_time_s in their output). The two-core run went past the hour that CI is allowed. In that commit write_time_mismatch_corners ran at all nine corners, and the write testbench ran 279 times, for 2,145 s of ngspice runs. The row now leaves out the four fast corners, which are 120 of those runs. A run on a clean clone of 975c448, which leaves them out, on two cores with no other run beside it, took 3,337 s in all: 556 s of Python tests (757 passed and 4 expected failures), 2,618 s of sign-off (every row 1,348 s, the six faults 1,270 s), which ended in SIGNOFF PASS for regfile_2w4r, and 134 s for the prediction and its comparison, with all 111 figures inside.
+Of the sign-off on two cores, every row took 1,348 s and the six faults 1,270 s. write_time_mismatch_corners leaves out the four fast corners to keep the two-core run within the hour; its entry in signoff/regfile_2w4r.toml gives their figures.
 
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 
