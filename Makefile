@@ -7,7 +7,7 @@ CONFIG := signoff/regfile_2w4r.toml
 PREDICT := build/predict
 OFFSET_CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists layouts benches test pytest signoff predict compare clean
+.PHONY: all netlists layouts rules benches test pytest signoff predict compare clean
 
 all: $(VENV)/installed netlists layouts
 
@@ -25,14 +25,18 @@ netlists:
 layouts:
 	$(PY) -m toksar.layout build/gds
 
+# Check the drawn layouts for the front-end rules that sign-off's deck leaves out
+rules:
+	$(PY) -m toksar.layout.rules build/gds/*.gds
+
 # Render the generated sign-off testbenches, which are committed
 benches:
 	$(PY) -m toksar.benches benches
 
 # Build, run the tests and sign off, each timed, then show what stays open
 test: $(VENV)/installed
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlists layouts || status=$$?; \
-	echo "test: netlists and layouts took $$(( $$(date +%s) - start )) s"; exit $$status
+	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory netlists layouts rules || status=$$?; \
+	echo "test: netlists, layouts and rules took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; $(PY) -m pytest -q tests || status=$$?; \
 	echo "test: python tests took $$(( $$(date +%s) - start )) s"; exit $$status
 	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \

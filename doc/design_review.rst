@@ -321,3 +321,8 @@ Review of the search and prediction plan
      - serious
      - The write testbench switches the idle bitline against the data; the README's driver has three pfets.
      - Row write_time_mismatch_corners at the slow corners.
+   * - 46
+     - Diffusion that steps down within 250 nm of the wider of two gates breaks poly.7, as between the amplifier's reset and latch pfets and in read stacks of unequal widths. A substrate tap whose psdm ends on the cell's edge breaks psd.5a. Sign-off's DRC reports neither.
+     - serious
+     - Diffusion between gates of unequal widths is 325 nm long. The amplifier's taps sit 125 nm inside its top and bottom edges.
+     - `make rules` in make test and on every point of the box sweep. Fault entries amplifier_taps_on_the_rails and stepped_gap_ignores_widths. tests/test_rules.py.

@@ -12,9 +12,10 @@ import klayout.db as db
 import pytest
 
 from toksar import design as sizes, netlist
-from toksar.layout import devices as dev, rf_cell, rf_tile
+from toksar.layout import devices as dev, rf_cell, rf_tile, rules
 
 METAL_LABELS = {(67, 5): "li", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
+DIFF_WIDTH = 150  # diff/tap.1
 
 
 @pytest.fixture(scope="module")
@@ -137,30 +138,36 @@ def resized(**sizes_um):
 def terminal_widths(canvas):
     """Edge pairs where diffusion outside the gates is narrower than diff/tap.1 allows"""
     terminals = canvas.region("diff").merged() - canvas.region("poly").merged()
-    return terminals.width_check(rf_cell.DIFF_WIDTH)
+    return terminals.width_check(DIFF_WIDTH)
 
 
-def test_stepped_lengthens_only_a_plain_terminal_between_unequal_widths():
+def source_drain_markers(canvas):
+    """poly.7 markers of a canvas, from the project's own rule check"""
+    return rules.source_drain(canvas.region("diff").merged(), canvas.region("poly").merged())
+
+
+def test_gate_gap_steps_only_between_unequal_widths():
     select, data = dev.Gate("S", "RWL0", "nfet_01v8_lvt", 420, 350), dev.Gate("D", "Q", "nfet_01v8_lvt", 840, 350)
-    plain = dev.PLAIN_GAP
+    stepped = dev.SOURCE_DRAIN + dev.POLY_DIFF_SPACE
     for first, second in ((select, data), (data, select)):
-        items = rf_cell.stepped([dev.Terminal("A", 285), first, dev.Terminal("B", plain, False), second, dev.Terminal("C", 140)])
-        print(first.w, second.w, items[2].length)
-        assert items[2].length == dev.POLY_DIFF_SPACE + rf_cell.DIFF_WIDTH
-    same = rf_cell.stepped([dev.Terminal("A", 285), data, dev.Terminal("B", plain, False), data, dev.Terminal("C", 140)])
-    contacted = rf_cell.stepped([dev.Terminal("A", 285), select, dev.Terminal("B", plain), data, dev.Terminal("C", 140)])
-    assert same[2].length == plain and contacted[2].length == plain
+        for contacted in (False, True):
+            print(first.w, second.w, contacted, dev.gate_gap(first, second, contacted))
+            assert dev.gate_gap(first, second, contacted) == stepped
+    assert dev.gate_gap(data, data, False) == dev.PLAIN_GAP
+    assert dev.gate_gap(data, data, True) == dev.CONTACTED_GAP
 
 
 @pytest.mark.parametrize("select, data", [(0.42, 0.84), (0.84, 0.42), (1.5, 0.84), (0.84, 1.5)])
-def test_read_stacks_of_unequal_widths_keep_the_least_diffusion_width(select, data):
+def test_read_stacks_of_unequal_widths_keep_the_source_drain_length(select, data):
     canvas, plan = rf_cell.build(resized(read_select=select, read_data=data))
     node = plan.strips["A"].terminals[1]
     print(f"select {select} um, data {data} um: R0 is {node.x2 - node.x1} nm long")
-    assert node.x2 - node.x1 == dev.POLY_DIFF_SPACE + rf_cell.DIFF_WIDTH
+    assert node.x2 - node.x1 == dev.SOURCE_DRAIN + dev.POLY_DIFF_SPACE
     assert terminal_widths(canvas).is_empty()
+    assert source_drain_markers(canvas).is_empty()
     for kind in ("on", "off"):
         assert terminal_widths(rf_cell.draw(plan, kind)).is_empty()
+        assert source_drain_markers(rf_cell.draw(plan, kind)).is_empty()
 
 
 def test_read_stacks_of_equal_widths_keep_the_plain_gap():

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from toksar import design as sizes, netlist
-from toksar.layout import devices as dev, rf_cell, rf_sense_amp
+from toksar.layout import devices as dev, rf_cell, rf_sense_amp, rules
 
 METAL = {(67, 5): "li", (68, 5): "met1", (69, 5): "met2", (70, 5): "met3"}
 PINS = {(68, 16): "met1", (69, 16): "met2", (70, 16): "met3"}
@@ -184,3 +184,42 @@ def test_minimum_input_pair_of_the_planted_fault_still_draws():
     _, plan = rf_sense_amp.build(sized("input", w=0.42, fingers=1))
     print(f"input 0.42 um x 1: {plan.width} x {plan.height} nm")
     assert [placed.item.name for placed in plan.strips["pair"].gates] == ["IR0", "IF0"]
+
+
+def test_front_end_rules_hold(written):
+    _, _, layout = written
+    found = rules.check(layout, layout.top_cell())
+    print({rule: len(markers) for rule, markers in found.items()})
+    assert all(not markers for markers in found.values())
+
+
+def test_substrate_taps_keep_their_psdm_inside_the_cell(written):
+    _, plan, layout = written
+    top = layout.top_cell()
+    taps = db.Region(top.shapes(layout.layer(*dev.LAYERS["tap"]))).merged()
+    psdm = db.Region(top.shapes(layout.layer(*dev.LAYERS["psdm"]))).merged()
+    for tap in (taps & psdm).each():
+        edge = min(tap.bbox().bottom, plan.height - tap.bbox().top)
+        print(f"substrate tap {tap.bbox()}: {edge} nm from the nearer edge")
+        assert edge >= dev.IMPLANT_ENCLOSURE
+        assert (db.Region(tap.bbox().enlarged(dev.IMPLANT_ENCLOSURE, dev.IMPLANT_ENCLOSURE)) - psdm).is_empty()
+
+
+@pytest.mark.parametrize("reset, latch_p", [(0.6, 1.0), (1.0, 0.6), (1.0, 1.0)])
+def test_reset_and_latch_pfets_of_unequal_widths_share_a_longer_terminal(reset, latch_p):
+    design = sized("reset", w=reset)
+    design["amplifier"]["device"]["latch_p"]["w"] = latch_p
+    canvas, plan = rf_sense_amp.build(design)
+    strip = plan.strips["p1_left"]
+    shared = next(placed for placed in strip.terminals if placed.item.net == "OR")
+    print(f"reset {reset} um, latch_p {latch_p} um: OR is {shared.x2 - shared.x1} nm long")
+    wanted = dev.SOURCE_DRAIN + dev.POLY_DIFF_SPACE if reset != latch_p else dev.CONTACTED_GAP
+    assert shared.x2 - shared.x1 == wanted
+    assert rules.source_drain(canvas.region("diff").merged(), canvas.region("poly").merged()).is_empty()
+
+
+def test_se_contact_that_would_leave_its_bar_is_refused(monkeypatch):
+    # li half a micron wide pushes the contact past SOR
+    monkeypatch.setattr(rf_sense_amp, "LI_HALF", 250)
+    with pytest.raises(rf_sense_amp.AmplifierError, match="leaves their poly bar"):
+        rf_sense_amp.build(sizes.load())

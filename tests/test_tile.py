@@ -200,8 +200,8 @@ def test_tile_needs_a_whole_word_count(tmp_path, words):
 
 
 def test_amplifier_vdd_tap_close_to_other_met1_fails(monkeypatch):
-    # 60 nm further right, the tap's pad comes 110 nm from the amplifier's VSS strap
-    monkeypatch.setattr(rf_tile, "VDD_TAP", rf_tile.VDD_TAP + 60)
+    # 90 nm further right, the tap's pad comes 110 nm from the amplifier's VSS strap
+    monkeypatch.setattr(rf_tile, "VDD_TAP", rf_tile.VDD_TAP + 90)
     with pytest.raises(rf_tile.TileError, match="VDD tap"):
         rf_tile.build(sizes.load())
 

@@ -18,6 +18,7 @@ DIFF_SPACE = 270
 POLY_SPACE = 210
 POLY_ENDCAP = 130
 POLY_DIFF_SPACE = 75
+SOURCE_DRAIN = 250
 LICON = 170
 LICON_SPACE = 170
 DIFF_ENCLOSES_LICON = 60
@@ -170,8 +171,14 @@ def fet_distance(first, second):
 
 
 def gate_gap(first, second, contacted):
-    """Diffusion length between two gates that share it"""
+    """Diffusion length between two gates that share it.
+
+    Between gates of unequal widths the diffusion steps down POLY_DIFF_SPACE before the narrower gate, and the
+    wider gate keeps SOURCE_DRAIN of full-width diffusion beside it (poly.7).
+    """
     gap = CONTACTED_GAP if contacted else PLAIN_GAP
+    if first.w != second.w:
+        gap = max(gap, SOURCE_DRAIN + POLY_DIFF_SPACE)
     needed = fet_distance(first.flavour, second.flavour)
     if needed and is_lvt(first.flavour) != is_lvt(second.flavour):
         needed = max(needed, LVT_TO_OTHER_FET_ALONG)

@@ -42,7 +42,6 @@ EXTRA_WIDTHS = range(0, 3000, 50)
 LINE_HALF = 70
 VIA_PAD_HALF = dev.VIA // 2 + dev.VIA_ENCLOSURE
 SHIELD_PITCH = LINE_HALF + dev.MET_SPACE + VIA_PAD_HALF
-DIFF_WIDTH = 150  # diff/tap.1
 
 # The precharge cell and the tile's channels expect the read bitlines at the columns that a 0.7 um feedback inverter
 # gives, so the middle shield starts at SHIELD_LEFT (nm) at every feedback length.
@@ -78,21 +77,11 @@ def read_port(design, port):
 
 def read_row(design, ports, middle, y):
     """Two read ports mirrored about x = middle, sharing their last terminal"""
-    left, right = stepped(read_port(design, ports[0])), stepped(read_port(design, ports[1]))
+    left, right = read_port(design, ports[0]), read_port(design, ports[1])
     shared = Terminal(left[-1].net, left[-1].length + right[-1].length, left[-1].contacted)
     items = left[:-1] + [shared] + right[-2::-1]
     start = middle - sum(item.l if isinstance(item, Gate) else item.length for item in left[:-1]) - left[-1].length
     return Strip(start, y, items)
-
-
-def stepped(items):
-    """items with each plain terminal between gates of unequal widths made long enough that the wider gate's
-    diffusion, which steps down POLY_DIFF_SPACE before the narrower gate, keeps the least diffusion width"""
-    for index in range(2, len(items) - 2, 2):
-        terminal, before, after = items[index], items[index - 1], items[index + 1]
-        if not terminal.contacted and before.w != after.w:
-            terminal.length = max(terminal.length, dev.POLY_DIFF_SPACE + DIFF_WIDTH)
-    return items
 
 
 @dataclass

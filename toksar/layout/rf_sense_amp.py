@@ -9,7 +9,7 @@ from toksar.layout.devices import Gate, Strip, Terminal, box, snap
 
 WIDTH = 5290
 RAIL = 260
-STRAP = 170
+STRAP = 140
 LEVEL = 450  # nm between met1 levels of one channel, which clears two via pads
 NAND_TERMINAL = 500
 DOUT_END = 500
@@ -19,7 +19,10 @@ HALF_LANDING = dev.LICON // 2 + dev.POLY_ENCLOSES_LICON_END
 MCON_HALF = dev.MCON // 2 + dev.MET1_ENCLOSES_MCON_END
 VIA_HALF = dev.VIA // 2 + dev.VIA_ENCLOSURE
 LI_HALF = dev.LI_WIDTH // 2
+LI_REACH = dev.LICON // 2 + dev.LI_ENCLOSES_LICON_END
 BUS_HALF = 200  # a bus of one mcon is 400 nm long, over met1's least area of 0.083 um2
+TAP_HALF = dev.LICON // 2 + dev.TAP_ENCLOSES_LICON
+TAP_INSET = dev.IMPLANT_ENCLOSURE + TAP_HALF  # nm from an edge to a substrate tap's centre, its psdm inside the cell
 
 # Drain net of each device, as in the template
 DRAINS = {"NR": "OR", "NF": "OF", "PR": "OR", "PF": "OF", "SOR": "OR", "SOF": "OF", "SDR": "DR", "SDF": "DF",
@@ -174,7 +177,8 @@ def place(design):
     heights = {key: max(item.w for item in items if isinstance(item, Gate))
                for key, items in (("tail", tail_items), ("pair", pair_items), ("p1", p1_items), ("n1", n1_items),
                                   ("p3", p3_items), ("n3", n3_items))}
-    levels["n3"] = RAIL + 340
+    # the bottom substrate tap's psdm ends below the NAND nfets' nsdm
+    levels["n3"] = max(RAIL + 340, TAP_INSET + TAP_HALF + max(2 * dev.IMPLANT_ENCLOSURE, dev.DIFF_SPACE))
     top = levels["n3"] + heights["n3"]
     levels["c6_contact"] = top + dev.PC_TO_DIFF + dev.LICON // 2
     levels["dout"] = levels["c6_contact"] + 300
@@ -339,7 +343,12 @@ def draw(plan):
         drawing.li_to(column, height - RAIL // 2)
     for column in drawing.contacts_of("VSS", ["n3"]):
         drawing.li_to(column, RAIL // 2)
-    taps = [dev.tap(canvas, "p", snap(width // 4), RAIL // 2), dev.tap(canvas, "p", snap(width // 4), height - RAIL // 2)]
+    taps = []
+    tap_x = snap(width // 4)
+    for tap_y, rail_y in ((TAP_INSET, RAIL // 2), (height - TAP_INSET, height - RAIL // 2)):
+        taps.append(dev.tap(canvas, "p", tap_x, tap_y, mcon=False))
+        canvas.add("li", box(tap_x - LI_REACH, rail_y, tap_x + LI_REACH, tap_y).enlarged(0, dev.LICON // 2))
+        canvas.add("mcon", dev.square(tap_x, rail_y, dev.MCON // 2))
 
     # TAIL bus between the tail and the pair
     xs = [drawing.li_to(column, levels["tail_bus"]) for column in drawing.contacts_of("TAIL")]
@@ -495,6 +504,17 @@ def draw_gates(drawing):
                                max(placed.x2 for placed in resets), bar_y + HALF_LANDING))
         reset = next(placed for placed in resets if placed.item.name in ("SOR", "SOF"))
         x = snap((reset.x1 + reset.x2) // 2)
+
+        # move the contact toward the latch until its li clears the li of the NAND's nearest VDD contact
+        clear = LI_HALF + dev.LI_SPACE + LI_HALF
+        vdd_xs = [column.center().x for column in drawing.contacts_of("VDD", ["p3"])]
+        if side == "left":
+            x = max([x] + [vdd_x + clear for vdd_x in vdd_xs if vdd_x < x + clear])
+        else:
+            x = min([x] + [vdd_x - clear for vdd_x in vdd_xs if vdd_x > x - clear])
+        reach = dev.LICON // 2 + dev.POLY_ENCLOSES_LICON
+        if x - reach < min(placed.x1 for placed in resets) or x + reach > max(placed.x2 for placed in resets):
+            raise AmplifierError(f"the SE contact of the {side} resets at {x} nm leaves their poly bar")
         drawing.poly_contact(x, bar_y)
         drawing.li_to(dev.square(x, bar_y, dev.LICON // 2), levels["se_bus"])
         drawing.reset_contacts.append(x)

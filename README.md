@@ -53,7 +53,7 @@ The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrow
 
 ## The tile
 
-rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit group, a precharge pfet on every read bitline and reference track, and 16 amplifiers, four under each bit (46.24 x 240.37 um). The reference column is four columns of replica cells, which carry the storage cell's read rows and met2 tracks. In each word, two replica stacks of each port are held on and two off, so each port's reference line has four bitlines of capacitance and is discharged at half a bitline's rate. The bitlines of ports 1 to 3 pass over the amplifiers of the ports above theirs on met4, between VSS shields. doc/studies/tile.md gives the floorplan, the coupling of the extracted cell and tile, and the run time of a transient of the extracted tile.
+rf_tile_16x4 is 16 words by 4 bits with the reference column of its four-bit group, a precharge pfet on every read bitline and reference track, and 16 amplifiers, four under each bit (46.24 x 240.59 um). The reference column is four columns of replica cells, which carry the storage cell's read rows and met2 tracks. In each word, two replica stacks of each port are held on and two off, so each port's reference line has four bitlines of capacitance and is discharged at half a bitline's rate. The bitlines of ports 1 to 3 pass over the amplifiers of the ports above theirs on met4, between VSS shields. doc/studies/tile.md gives the floorplan, the coupling of the extracted cell and tile, and the run time of a transient of the extracted tile.
 
 | Pins | Function |
 |---|---|
@@ -187,7 +187,10 @@ You need the sky130A PDK under $PDK_ROOT, ngspice 45, Magic, Netgen and KLayout 
 | Command | What it does |
 |---|---|
 | `make` | creates the virtual environment in .venv, installs toksar, renders every netlist and draws every layout into build/ |
-| `make test` | runs the Python tests, then `signoff run signoff/regfile_2w4r.toml`, then the prediction and its comparison with the sign-off run, and prints signoff/pending |
+| `make rules` | checks every layout in build/gds for poly.7 and for the enclosure of diffusion and tap by nsdm and psdm (nsd.5a and psd.5a) |
+| `make test` | renders the netlists, draws the layouts and runs `make rules`, then runs the Python tests, then `signoff run signoff/regfile_2w4r.toml`, then the prediction and its comparison with the sign-off run, and prints signoff/pending |
+
+Sign-off's DRC runs the kit's sky130A_mr.drc deck and Magic's full rules. The deck checks neither poly.7 nor the enclosure of diffusion and tap by their implant, and Magic's rules passed layouts that broke both, so `make rules` (toksar.layout.rules) checks them on every layout that the project draws. It also catches an implant that ends exactly on the edge of a diffusion or tap, as at a cell's boundary. It reports each broken rule with its count and places, as in `rf_sense_amp/poly.7: 2 of 'min. extension of diffusion beyond a gate: 0.25 um' at ...`, and exits non-zero. The box sweep runs it on every point, and the fault entries amplifier_taps_on_the_rails and stepped_gap_ignores_widths must make it fail.
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 

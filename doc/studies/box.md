@@ -32,8 +32,8 @@ Each generator either draws a size clean or refuses it before it draws anything,
 
 | Generator | Drawn | Refused before drawing |
 |---|---|---|
-| storage cell | every width of the box at every feedback length. Where the read stack's two devices differ in width, their uncontacted node is lengthened from 210 to 225 nm, so that the wider device's diffusion keeps 150 nm beside the narrower gate (diff/tap.1). At feedback lengths of 1.0 and 1.5 um the latch is mirrored, so the forward gates stay under the VDD shield and the read bitline tracks keep their columns (6.865 x 10.38 um and 7.365 x 10.38 um, against 5.78 x 9.76 um) | wordline tracks or bitline columns that do not fit in the generator's extra height or width |
-| sense amplifier | up to four input fingers a side in one row, and five to eight in two rows above and below the RBL and REF bars (19.61 um tall at 2.5 um a finger, against 16.96 um). The latch nfets are raised until DF's li clears the OR link by 170 nm (li.3) | an input pair of nine or more fingers, and more than one finger of a latch, reset or NAND device, which the rows draw one finger each |
+| storage cell | every width of the box at every feedback length. Where the read stack's two devices differ in width, their uncontacted node is lengthened from 210 to 325 nm, so that the wider gate keeps 250 nm of full-width diffusion beside it before the diffusion steps down 75 nm short of the narrower gate (poly.7). At feedback lengths of 1.0 and 1.5 um the latch is mirrored, so the forward gates stay under the VDD shield and the read bitline tracks keep their columns (6.865 x 10.38 um and 7.365 x 10.38 um, against 5.78 x 9.76 um) | wordline tracks or bitline columns that do not fit in the generator's extra height or width |
+| sense amplifier | up to four input fingers a side in one row, and five to eight in two rows above and below the RBL and REF bars (19.665 um tall at 2.5 um a finger, against 17.015 um). The latch nfets are raised until DF's li clears the OR link by 170 nm (li.3). Where the reset and latch pfets differ in width, their shared OR or OF terminal is 325 nm long (poly.7), and the SE contact under SOR or SOF moves toward the latch until its li clears the NAND's VDD li by 170 nm. The two substrate taps sit 125 nm inside the top and bottom edges, so that their psdm stays inside the cell (psd.5a) | an input pair of nine or more fingers, and more than one finger of a latch, reset or NAND device, which the rows draw one finger each |
 | precharge | fingers of up to 1.54 um each, stacked as source, gate, shared drain, gate and source on each port's level, 630 nm more a finger | a finger that breaks the n-well's 180 nm enclosure at the cell's edges (1.56 um and wider), a pfet too close to the n-well tap's implant or to its gate contact, a highest contact row within 140 nm of the VSS strap along the top edge, and a finger count that is not a whole number of 1 or more |
 | tile | the cells above by abutment, with the amplifiers and the precharge at their drawn heights | what its cells refuse |
 
@@ -41,6 +41,6 @@ The sweeps behind these generators went past the fixed points below. On the stor
 
 ## The fixed points
 
-`python -m toksar.box sweep` draws a fixed list of points and signs each drawn one off for DRC and LVS through signoff/box.toml, a sign-off configuration of its own that runs sign-off's DRC (the kit's KLayout deck and Magic's full rules) and LVS on the storage cell, the amplifier, the precharge cell on its own and the tile with its replica cells. The list holds today's sizes, each size at its least and at its greatest with the rest at today's, every size at its least, every size at its greatest, and mixtures of the cell's ends with the amplifier's. Where a mixture leaves a device on an illegal width, that width moves inwards to the nearest legal one and the point's name says so. The sweep writes doc/studies/box.csv, and tests/test_box.py runs the sweep again and holds the fresh table to the committed one.
+`python -m toksar.box sweep` draws a fixed list of points and signs each drawn one off for DRC and LVS through signoff/box.toml, a sign-off configuration of its own that runs sign-off's DRC (the kit's KLayout deck and Magic's full rules) and LVS on the storage cell, the amplifier, the precharge cell on its own and the tile with its replica cells. The list holds today's sizes, each size at its least and at its greatest with the rest at today's, every size at its least, every size at its greatest, and mixtures of the cell's ends with the amplifier's. Where a mixture leaves a device on an illegal width, that width moves inwards to the nearest legal one and the point's name says so. It also runs toksar.layout.rules on every layout of each drawn point, for poly.7 and the enclosure of diffusion and tap by their implant (nsd.5a and psd.5a), which sign-off's deck does not check, and writes the result in the table's rules column. The sweep writes doc/studies/box.csv, and tests/test_box.py runs the sweep again and holds the fresh table to the committed one.
 
 The last sweep was run on the tree committed as 4e44475, which draws the precharge's VSS strap, with four workers on eight cores, and tests/test_box.py gave the same table in the CI run of that commit. It drew all 43 points, each clean in DRC and LVS of the storage cell, the amplifier, the precharge cell and the tile, and refused none, in 4 minutes. doc/studies/box.csv is its table.

@@ -70,8 +70,8 @@ The SE delay is therefore bounded on both sides. Below about 0.45 ns, port 3's b
 | SE delay | 0.45 ns between the drivers' inputs, 0.50 to 0.53 ns at the pins |
 | precharge phase | 1.5 ns in a 3.5 ns cycle |
 | storage cell | 5.78 x 9.76 um |
-| sense amplifier | 5.29 x 16.96 um |
-| tile | 46.24 x 240.37 um |
+| sense amplifier | 5.29 x 17.015 um |
+| tile | 46.24 x 240.59 um |
 
 Attempt 9 gave these figures on the extracted tile.
 

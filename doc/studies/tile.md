@@ -4,11 +4,11 @@ rf_tile_16x4 holds 16 words of four storage cells, the reference column of its f
 
 | Part | Size (um) | Count |
 |---|---|---|
-| tile | 46.24 x 240.37 (11,115 um2) | 1 |
+| tile | 46.24 x 240.59 (11,125 um2) | 1 |
 | storage cell rf_cell_2w4r | 5.78 x 9.76 | 64 |
 | replica cells rf_replica_on and rf_replica_off | 5.78 x 9.76 | 32 each |
 | precharge cell rf_precharge | 5.78 x 5.57 | 8 |
-| sense amplifier rf_sense_amp | 5.29 x 16.96 | 16 |
+| sense amplifier rf_sense_amp | 5.29 x 17.015 | 16 |
 | channel above each row of amplifiers | 2.70 tall | 4 |
 
 ## Floorplan

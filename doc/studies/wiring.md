@@ -4,7 +4,7 @@ design/wiring.csv holds the extracted wiring capacitance of every read bitline, 
 
 ## The table
 
-The first line names the command that wrote the table. The second line gives the heights of the drawn tile that the parts were taken at, from the tile generator's plan (`# heights: cell_height_um=9.760, amplifier_height_um=16.960, channel_height_um=2.700`). A CSV header and one row per line and class follow.
+The first line names the command that wrote the table. The second line gives the heights of the drawn tile that the parts were taken at, from the tile generator's plan (`# heights: cell_height_um=9.760, amplifier_height_um=17.015, channel_height_um=2.700`). A CSV header and one row per line and class follow.
 
 | Column | Meaning |
 |---|---|
