@@ -289,7 +289,7 @@ Review of the search and prediction plan
    * - 39
      - A constraint on the sampled offset mean passes a symmetric amplifier at random.
      - minor
-     - The prediction gives the mismatch-off offset (0.40, 0.40 and -0.48 mV at tt, ss_cold and ff_hot, equal to sign-off's), which the search's constraint will take as the mean.
+     - The prediction gives the mismatch-off offset (0.48, 0.40 and -0.40 mV at tt, ss_cold and ff_hot in the CI runs of f32d372, equal to sign-off's), which the search's constraint will take as the mean.
      - The comparison of the mismatch-off offset. The feasibility test waits for the search.
    * - 40
      - Port 3's bitline carries more wiring than port 0's because it passes over three amplifiers, and the wiring table goes stale after a search.

@@ -47,7 +47,7 @@ rf_sense_amp is a latch-type (StrongARM) amplifier with an nfet input pair. Whil
 
 Every nfet is at the PDK's minimum length of 0.15 um, where nfet_01v8 is legal from 0.96 to 3.0 um, so the input pair takes its width in fingers. The offset is set by the width of the input pair, which gives about three quarters of its variance, and of the latch's nfets, which give most of the rest. The sizes are in the [amplifier] section of design/regfile_2w4r.toml, with their widths per finger. The netlist and the layout are rendered from them in the same way as the cell's.
 
-The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 8.93, 8.77 and 9.45 mV and the mean offset -0.96, -1.01 and -1.51 mV, so the sense margin is (77.9 - 1.51) / 9.45 = 8.08 sigmas against a goal of 5 (the sign-off run of 4e44475 on a clean clone).
+The offset testbench holds REF at the level that the read testbench shows at SE on the extracted tile, 1.053 V at tt, 1.075 V at ss_cold and 1.046 V at ff_hot (reference_level in the sizes file). There the offset sigma over 30 mismatch samples is 7.30, 7.17 and 7.47 mV and the mean offset 0.73, 0.78 and 0.10 mV, so the sense margin is (77.9 - 0.78) / 7.47 = 10.3 sigmas against a goal of 5 (the CI runs of f32d372 on clean clones). On the layout before f32d372, `signoff sim` of 1bb8b4f gave 8.93, 8.77 and 9.45 mV. That extraction listed the amplifier's devices in another order, and no larger sample has been run to tell a change of the layout from a change of the draw.
 
 The layout (build/gds/rf_sense_amp.gds) is as wide as the storage cell or narrower, so that four amplifiers stack under each bit of the tile. VSS runs along the top and bottom edges and VDD across the middle. RBL and REF enter from the top edge on met2, SE runs across the cell on met3, and DOUT is a met2 pin near the bottom. The two sides of the amplifier are mirror images, so RBL's side and REF's side carry the same diffusion and wiring.
 
@@ -194,19 +194,19 @@ Sign-off's DRC runs the kit's sky130A_mr.drc deck and Magic's full rules. The de
 
 pyproject.toml declares numpy, scipy, optuna, pymoo, jinja2, klayout and pytest, which are all installed from PyPI.
 
-.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. These are the times of two runs on clean clones: of 975c448 restricted to two cores with `taskset -c 0,1` and no other run beside it, and of 3a1f34d, which differs from it only in this README, on eight cores. Both ended in SIGNOFF PASS for regfile_2w4r, passed 757 Python tests with 4 expected failures, and found all 111 predicted figures inside.
+.ci/run installs what it uses, runs `make test` with an empty HOME and prints the time of each part. These are the times of two runs of f32d372 on clean clones, started a minute apart on one eight-core machine, one restricted to two cores with `taskset -c 0,1` and the other to the remaining six with `taskset -c 2-7`. Both ended in SIGNOFF PASS for regfile_2w4r with the same figures, passed 787 Python tests with 4 expected failures, and found all 111 predicted figures inside.
 
-| Part | 2 cores (s) | 8 cores (s) |
+| Part | 2 cores (s) | 6 cores (s) |
 |---|---|---|
-| system packages | 3 | 4 |
-| Python environment | 25 | 33 |
-| netlists and layouts | 1 | 1 |
-| Python tests | 556 | 402 |
-| sign-off | 2,618 | 1,380 |
-| prediction at nine corners and its comparison | 134 | 60 |
-| whole run | 3,337 | 1,880 |
+| system packages | 3 | 2 |
+| Python environment | 23 | 23 |
+| netlists, layouts and rules | 1 | 1 |
+| Python tests | 542 | 304 |
+| sign-off | 2,292 | 1,408 |
+| prediction at nine corners and its comparison | 114 | 58 |
+| whole run | 2,975 | 1,796 |
 
-Of the sign-off on two cores, every row took 1,348 s and the six faults 1,270 s. write_time_mismatch_corners leaves out the four fast corners to keep the two-core run within the hour; its entry in signoff/regfile_2w4r.toml gives their figures.
+Of the sign-off on two cores, every row took 1,347 s and the eight faults 945 s. write_time_mismatch_corners leaves out the four fast corners to keep the two-core run within the hour; its entry in signoff/regfile_2w4r.toml gives their figures.
 
 The specification is the locked file signoff/regfile_2w4r.limits.toml, which is copied from the project's lock and included by signoff/regfile_2w4r.toml. Every row must hold at 1.2 V at nine corners on the extracted netlist. signoff/pending lists every row, cell, fault and view that is not met or not built yet, each with its reason. Every row of regfile_2w4r now holds, so its sign-off passes, but the list still holds the width search, the variant study, the crossings, the views and the two larger register files, and no release is cut while it does.
 

@@ -43,4 +43,4 @@ The sweeps behind these generators went past the fixed points below. On the stor
 
 `python -m toksar.box sweep` draws a fixed list of points and signs each drawn one off for DRC and LVS through signoff/box.toml, a sign-off configuration of its own that runs sign-off's DRC (the kit's KLayout deck and Magic's full rules) and LVS on the storage cell, the amplifier, the precharge cell on its own and the tile with its replica cells. The list holds today's sizes, each size at its least and at its greatest with the rest at today's, every size at its least, every size at its greatest, and mixtures of the cell's ends with the amplifier's. Where a mixture leaves a device on an illegal width, that width moves inwards to the nearest legal one and the point's name says so. It also runs toksar.layout.rules on every layout of each drawn point, for poly.7 and the enclosure of diffusion and tap by their implant (nsd.5a and psd.5a), which sign-off's deck does not check, and writes the result in the table's rules column. The sweep writes doc/studies/box.csv, and tests/test_box.py runs the sweep again and holds the fresh table to the committed one.
 
-The last sweep was run on the tree committed as 4e44475, which draws the precharge's VSS strap, with four workers on eight cores, and tests/test_box.py gave the same table in the CI run of that commit. It drew all 43 points, each clean in DRC and LVS of the storage cell, the amplifier, the precharge cell and the tile, and refused none, in 4 minutes. doc/studies/box.csv is its table.
+The last sweep was run on the tree committed as f32d372, which keeps every gate 250 nm from a diffusion step and the amplifier's substrate taps inside their psdm, with four workers on eight cores, and tests/test_box.py gave the same table in the CI runs of that commit. It drew all 43 points, each clean in DRC and LVS of the storage cell, the amplifier, the precharge cell and the tile and in toksar.layout.rules, and refused none. doc/studies/box.csv is its table.
