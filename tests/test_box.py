@@ -5,9 +5,11 @@ import csv
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
 from toksar import box, design as sizes
+from toksar.layout import devices as dev
 
 ROOT = sizes.ROOT
 
@@ -123,3 +125,21 @@ def test_every_point_drawn_clean_or_refused(tmp_path):
     fresh = list(csv.reader(table.read_text().splitlines()[1:]))
     committed = list(csv.reader(box.TABLE.read_text().splitlines()[1:]))
     assert fresh == committed, f"{box.TABLE.name} is stale; rerun `{box.COMMAND}`"
+
+
+def test_rule_check_reports_a_broken_layout_and_refuses_an_empty_point(tmp_path):
+    with pytest.raises(box.rules.RuleError, match="holds no drawn layout"):
+        box.rule_check(tmp_path)
+
+    # a gate with 200 nm of diffusion on its left
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("probe")
+    cell.shapes(layout.layer(*dev.LAYERS["diff"])).insert(db.Box(0, 0, 600, 420))
+    cell.shapes(layout.layer(*dev.LAYERS["poly"])).insert(db.Box(200, -130, 350, 550))
+    cell.shapes(layout.layer(*dev.LAYERS["nsdm"])).insert(db.Box(-125, -125, 725, 545))
+    (tmp_path / "gds").mkdir()
+    layout.write(str(tmp_path / "gds" / "probe.gds"))
+    found = box.rule_check(tmp_path)
+    print(found)
+    assert len(found) == 1 and found[0].startswith("probe/poly.7: 1 of")

@@ -249,11 +249,7 @@ def rule_check(folder):
     paths = sorted((Path(folder) / "gds").glob("*.gds"))
     if not paths:
         raise rules.RuleError(f"{folder} holds no drawn layout")
-    broken = []
-    for path in paths:
-        layout, cell = rules.load(path)
-        broken += rules.lines(cell.name, rules.check(layout, cell))
-    return broken
+    return [line for path in paths for line in rules.check_file(path)[1]]
 
 
 def sweep(options):

@@ -8,11 +8,12 @@ import klayout.db as db
 
 from toksar.layout import devices as dev
 
+# The rule values are kept apart from the generators' own, so that a change there can't loosen the check.
 SOURCE_DRAIN = 250
 IMPLANT_ENCLOSURE = 125
 SHOWN = 3
 
-# rule: what it asks, in the kit's rule manual's words
+# rule: what it asks
 RULES = {
     "poly.7": "min. extension of diffusion beyond a gate: 0.25 um",
     "nsd.5a": "min. enclosure of diffusion or tap by nsdm: 0.125 um",
@@ -82,6 +83,12 @@ def check(layout, cell):
             for rule, region in found.items()}
 
 
+def check_file(path):
+    """(top cell name, report lines) of one GDS file"""
+    layout, cell = load(path)
+    return cell.name, lines(cell.name, check(layout, cell))
+
+
 def lines(name, found):
     """One line for each broken rule of a cell, as '<cell>/<rule>: N of '<what>' at (x, y) ...'"""
     out = []
@@ -102,17 +109,15 @@ def main(argv=None):
     broken = 0
     for path in options.gds:
         try:
-            layout, cell = load(path)
-            found = check(layout, cell)
+            name, reported = check_file(path)
         except RuleError as error:
             print(f"rules: {error}", file=sys.stderr)
             return 2
-        reported = lines(cell.name, found)
         for line in reported:
             print(line)
         broken += len(reported)
         verdict = "clean" if not reported else f"{len(reported)} rule{'s' if len(reported) != 1 else ''} broken"
-        print(f"rules: {cell.name}: {verdict} in {path}", flush=True)
+        print(f"rules: {name}: {verdict} in {path}", flush=True)
     return 1 if broken else 0
 
 
